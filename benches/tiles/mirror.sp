@@ -1,0 +1,47 @@
+mirror ratio bench, every output held at its input's voltage
+
+.param iref_n = 60u
+.param iref_p = 30u
+vdd vdd 0 {vdd}
+
+* nmos 1:4
+iref_n4 vdd in_n4 {iref_n}
+xn4 in_n4 out_n4 0 mirror_n4
+eout_n4 hold_n4 0 in_n4 0 1
+vout_n4 hold_n4 out_n4 0
+
+* nmos 1:8
+iref_n8 vdd in_n8 {iref_n}
+xn8 in_n8 out_n8 0 mirror_n8
+eout_n8 hold_n8 0 in_n8 0 1
+vout_n8 hold_n8 out_n8 0
+
+* pmos 1:4
+iref_p4 in_p4 0 {iref_p}
+xp4 in_p4 out_p4 vdd mirror_p4
+eout_p4 hold_p4 0 in_p4 0 1
+vout_p4 out_p4 hold_p4 0
+
+* pmos 1:8
+iref_p8 in_p8 0 {iref_p}
+xp8 in_p8 out_p8 vdd mirror_p8
+eout_p8 hold_p8 0 in_p8 0 1
+vout_p8 out_p8 hold_p8 0
+
+.control
+op
+let iref_n = 60u
+let iref_p = 30u
+let err_n4 = 100 * (i(vout_n4) / (4 * iref_n) - 1)
+let err_n8 = 100 * (i(vout_n8) / (8 * iref_n) - 1)
+let err_p4 = 100 * (i(vout_p4) / (4 * iref_p) - 1)
+let err_p8 = 100 * (i(vout_p8) / (8 * iref_p) - 1)
+let vsg_p4 = v(vdd) - v(in_p4)
+echo "vgs_n4_v = $&v(in_n4)"
+echo "vsg_p4_v = $&vsg_p4"
+echo "mirror_n4_out1_err_pct = $&err_n4"
+echo "mirror_n8_out1_err_pct = $&err_n8"
+echo "mirror_p4_out1_err_pct = $&err_p4"
+echo "mirror_p8_out1_err_pct = $&err_p8"
+.endc
+.end

@@ -1,0 +1,48 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from olotiler import load_kit
+from olotiler.arrays import mirror, pair, ringed
+from olotiler.netlist import write_spice
+
+MIRROR_LENGTH = {"nmos": 4.0, "pmos": 2.0}
+PAIR_NETS = {"DA": "DA", "DB": "DB", "GA": "GA", "GB": "GB", "S": "S", "B": "VSS"}
+
+
+def ringed_pair(kit, layout, name, fingers):
+    return ringed(kit, layout, name, [(pair(kit, layout, "nmos", 2.0, 0.5, fingers), PAIR_NETS, [])])
+
+
+def ringed_mirror(kit, layout, name, kind, ratios):
+    rail = "VSS" if kind == "nmos" else "VDD"
+    array = mirror(kit, layout, kind, 4.0, MIRROR_LENGTH[kind], ratios)
+    nets = {port: port for port in array.ports}
+    nets.update(S=rail, B=rail)
+    return ringed(kit, layout, name, [(array, nets, ["S"])])
+
+
+TILES = {
+    "pair_n2": lambda kit, layout: ringed_pair(kit, layout, "pair_n2", 2),
+    "pair_n8": lambda kit, layout: ringed_pair(kit, layout, "pair_n8", 8),
+    "mirror_n4": lambda kit, layout: ringed_mirror(kit, layout, "mirror_n4", "nmos", [4]),
+    "mirror_n8": lambda kit, layout: ringed_mirror(kit, layout, "mirror_n8", "nmos", [8]),
+    "mirror_p4": lambda kit, layout: ringed_mirror(kit, layout, "mirror_p4", "pmos", [4]),
+    "mirror_p8": lambda kit, layout: ringed_mirror(kit, layout, "mirror_p8", "pmos", [8]),
+}
+
+
+def build(out):
+    kit = load_kit("ihp-sg13g2")
+    out.mkdir(parents=True, exist_ok=True)
+    for name, make in TILES.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = make(kit, layout)
+        cell.write(out / f"{name}.gds")
+        write_spice(cell, out / f"{name}.spice")
+
+
+if __name__ == "__main__":
+    build(Path(sys.argv[1] if len(sys.argv) > 1 else "build/tiles"))

@@ -1,0 +1,264 @@
+Design review
+=============
+
+The design under review is the inductorless, single-ended, gm-boosted
+common-gate LNA for 0.46 to 2.2 GHz on IHP SG13G2 at 1.2 V, with three load
+modes in 6 dB steps, and the mode control that drives its load switches from
+the 3.3 V domain. Neither block is built yet, so every test or run that covers
+a case below is still open and is named by its row in ``signoff/pending``.
+
+Review of the architecture
+--------------------------
+
+The figures in this table come from small ngspice decks on the SG13G2 models,
+with device sizes matched to the currents of the plan, and not from the design
+of the project. The architecture was changed as each fix states (the
+architecture, sections The LNA, Mode control and Flow and budgets), and no
+limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1
+     - When A is the intrinsic gain of the inverter, it is 15 to 16.5 at low
+       frequency with a pole near 0.5 to 0.9 GHz. Rin drops to 13 to 19 ohm
+       and S11 at tt is only -5.9 to -6.9 dB. Moving ITUNE from 4 to 20 uA
+       shifts A only from 17.2 to 16.0.
+     - high
+     - RA runs from the inverter output to an AC-grounded node held at the
+       DC level of that output. This sets A near 5, flat beyond 6 GHz, and
+       ITUNE then tunes A through GM.
+     - The sp row ``s11`` in every mode at tt and ss_hot on the schematic,
+       and a study of A at 0.46, 1 and 2.2 GHz over ITUNE. Not run, because
+       the LNA is not built. Pending as ``lna:spec:*`` and
+       ``unbuilt:lna:schematic``.
+   * - 2
+     - With 0.6 mA in the inverter (GM of 12 mS), NF at 1 GHz is 5.1 to
+       5.3 dB at tt and 6.4 dB at ss_hot, and the inverter gives 67 to 80 %
+       of the added noise. At 1.2 mA with 160/240 um devices, NF at ss_hot is
+       still 4.35 dB and power at ff_cold reaches 2.46 mW.
+     - high
+     - The inverter carries 1.0 to 1.3 mA with devices near gm/Id 15 and a
+       GM of 25 mS or more. NF at ss_hot and power at ff_cold are sized
+       together before any layout is drawn.
+     - The noise row ``nf`` at ss_hot with the noise contributions of ngspice
+       printed, and the ``power`` row at ff_cold. Not run, because the LNA
+       is not built. Pending as ``lna:spec:*`` and
+       ``unbuilt:lna:schematic``.
+   * - 3
+     - Equation (4) of the LNA paper (A wideband sub-6GHz continuously
+       tunable gm-boosted CG Low Noise Amplifier in 28 nm FD-SOI CMOS
+       technology, Section III.A), as printed, predicts 0.4 to 1.4 dB for
+       small-signal values at which ngspice gives 4.5 to 5.3 dB. It divides
+       the inverter term by about 4 and makes the RD term smaller than
+       Rs/RD, which is the least that a shunt input resistor adds.
+     - high
+     - ``designs/lna/hand.py`` holds the printed form and a derived form.
+       The derived form is compared term by term with the noise
+       contributions of ngspice, and the study report states which form
+       holds.
+     - The hand analysis study against ngspice, with a tolerance of 1 dB on
+       NF. Not run, because the hand analysis is not coded yet. Pending as
+       ``unbuilt:lna:hand_analysis``.
+   * - 4
+     - RFOUT carries 117 to 150 fF from devices, wire and off switches, and
+       the output resistance of M1 (4.1 to 4.9 kohm) pulls R1 down. Gain at
+       the band edge is 18.05 dB at tt and 15.9 dB at ss_hot, and no value
+       of RA meets both S11 and 20 dB at 2.2 GHz.
+     - high
+     - A cascode raises the output resistance well above R1. R1 is near
+       1 kohm and the output node is held below 100 fF. The binding gain row
+       is taken at 1 GHz, where NF is taken, and the band-wide gain is the
+       stretch row ``gain_band``.
+     - The ac rows ``gain`` and ``gain_band`` at ss_hot. Not run, because
+       the LNA is not built. Pending as ``lna:spec:*`` and
+       ``unbuilt:lna:schematic``.
+   * - 5
+     - With branches of exactly R1 and R1/2, ``step_hm`` at 1 GHz is 4.6 to
+       5.6 dB with ideal switches and 3.1 to 4.9 dB with real PMOS switches,
+       at every corner. Narrow switches lose to on-resistance (2.0 to
+       2.6 kohm um) and wide ones to off capacitance (0.5 to 0.58 fF/um).
+     - high
+     - Branch values are taken from simulation so that the output impedance
+       at 1 GHz halves from mode to mode. The on-resistance at ss_hot, the
+       off capacitance, the output resistance and the output pole are all
+       included.
+     - The steps rows at all five corners and the 30-sample rows
+       ``step_hm_mc`` and ``step_ml_mc``. Not run, because the LNA is not
+       built. Pending as ``lna:spec:*`` and ``unbuilt:lna:schematic``.
+   * - 6
+     - An ngspice port or a 50 ohm source on RFIN is a DC path to ground.
+       RFIN falls from 0.14 to 0.04 V, the M1 current triples (1.04 mA at
+       tt, 1.29 mA at ff_cold) and power reaches 2.57 mW. Every RF figure
+       would then be taken at the wrong bias.
+     - high
+     - Every RF bench reaches RFIN, and RFOUT where a port is placed there,
+       through an ideal DC block that stands for the off-chip coupling
+       required by the datasheet. Each bench prints the M1 current.
+     - A test that the op and sp benches agree on the M1 current within 1 %
+       at tt. Not run, because the LNA is not built. Pending as
+       ``lna:spec:*`` and ``unbuilt:lna:schematic``.
+   * - 7
+     - With Rin near 36 to 40 ohm, halving M1 moves Rin toward 50 ohm and
+       improves S11 from -15.8 to -22.8 dB. The required fault then cannot
+       fail ``spec:s11``.
+     - medium
+     - Rin is placed between 50 and 70 ohm, with the current density of M1
+       set by its replica. The fault is tried on the schematic in the hand
+       analysis step. The design point is chosen on its merits, and a fault
+       that escapes stays a listed miss.
+     - The ``[[fault]]`` entry ``m1_half_width`` with
+       ``fails = "spec:s11"``. Not run, because no fault halves M1 yet.
+       Pending as ``unbuilt:lna:fault:m1_half_width``.
+   * - 8
+     - At ff_cold (1.26 V and 3.6 V) the gate-drain overlap of a pull-down
+       lifts the thin-oxide latch node to 1.34 V with 100 ps edges, and to
+       1.46 V with 50 ps edges and 4 um pull-downs. The limit of
+       ``lv_stress`` is 1.32 V.
+     - medium
+     - A thick-oxide cascode is placed between each pull-down and its latch
+       node. The input edge ``tedge`` (100 ps) is a locked corner
+       parameter.
+     - The modectl row ``lv_stress`` at ff_cold. Not run, because the mode
+       control is not built. Pending as ``modectl:spec:*`` and
+       ``unbuilt:modectl:schematic``.
+   * - 9
+     - Low-gain mode changes only RL, so M1 cuts off near 13 mV at RFIN
+       (about -27 dBm). P1dB and IIP3 in that mode fall about 10 dB short of
+       their stretch rows.
+     - medium
+     - No fix, because both are stretch rows and are reported as measured.
+       The known remedy is a switched replica ratio with a matching RD, or a
+       lower A through ITUNE in low gain.
+     - The compression and two-tone benches in low gain, compared with the
+       estimate of bias current over gm1(1+A). Not run, because these
+       benches are not built. Pending as ``unbuilt:lna:linearity``.
+   * - 10
+     - A 300 ns two-tone transient took 44 s on the schematic at ss_hot. On
+       extracted netlists at five corners, with a compression sweep as well,
+       the linearity benches alone could take more than 20 minutes.
+     - low
+     - The linearity rows run at tt, ss_hot and ff_cold only, and their run
+       time is measured when they are built.
+     - The CI time of the lna run, which CI will print once that run exists.
+       Pending as ``unbuilt:lna:linearity``.
+
+The same decks found no fault in the headroom at 1.14 V, where M1 keeps more
+than 0.8 V of VDS. The trip point of the thick-oxide input inverter lies
+between 1.15 and 1.95 V at every corner and for Wp/Wn from 1 to 4, except one
+case of 2.01 V at sf, 3.6 V, 85 C with Wp/Wn of 4. Note that this case is
+above the 2.0 V limit of ``trip_rise``. It lies outside the locked corners and
+is left to the crossing study of the mode control
+(``unbuilt:modectl:study:crossings``). The bias nodes have a single DC
+solution, thin-oxide leakage at the locked corners gave no failure, the area
+of about 2.9 pF of coupling MIM fits, and the layer and rule files of the kit
+showed no fault. K and Δ, a mode change as a transient, and the behaviour of
+the project scripts under missing or garbled input were not covered.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification, with
+nothing simulated, and none of them has been run yet because the parts are
+not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1
+     - Mismatch in the bias mirrors moves power, NF and S11, but Monte Carlo
+       is planned only for the mode steps, where this error cancels. With
+       ITUNE at 10 uA and 1.0 to 1.3 mA in the inverter, the diode-connected
+       copy of Mn is 1/100 to 1/130 of Mn. For Mn near 70 um wide at minimum
+       length the copy is about 0.6 um wide, with a Vth sigma near 10 mV,
+       which at gm/Id 15 gives a 15 % sigma of inverter current. Nominal
+       power at ff_cold is 1.5 mA x 1.1 x 1.26 V = 2.08 mW, and a +2 sigma
+       die adds about 0.45 mW, which is above 2.4 mW. A -2 sigma die loses
+       GM and A, so NF, gain and S11 get worse.
+     - high
+     - The LNA configuration will add Monte Carlo rows of the project for
+       power, NF, S11 and gain at ss_hot and ff_cold, with 30 samples and
+       fixed seeds. The bias copy of the inverter is fed through an
+       intermediate mirror whose devices are sized to meet these rows.
+     - Not run, because the LNA is not built. Pending as
+       ``lna:spec:power_mc``, ``lna:spec:nf_mc``, ``lna:spec:s11_mc`` and
+       ``lna:spec:gain_mc``.
+   * - 2
+     - The mode steps are held only at 1 GHz and can leave 6 ± 1 dB at the
+       top of the band. With R1 of 1 kohm and an output pole at 2 GHz
+       (80 fF), branches that halve the output impedance at 1 GHz give a
+       medium-gain load of about 459 ohm and a step of 6.0 dB at 1 GHz. At
+       2.2 GHz the capacitive admittance is 1.1 mS, the total admittance is
+       1.49 mS in high gain and 2.44 mS in medium gain, and the step falls
+       to 4.3 dB, below 5 dB.
+     - high
+     - The steps bench will print the smallest and the largest step of each
+       pair of modes from 0.46 to 2.2 GHz. Rows of the project hold both to
+       5 to 7 dB, so the output pole and the branch values must be chosen
+       for the whole band.
+     - Not run, because the LNA is not built. Pending as
+       ``lna:spec:step_hm_band`` and ``lna:spec:step_ml_band``.
+   * - 3
+     - The polarity from the 3.3 V controls to SEL1 and SEL2 is neither
+       stated nor tested. The branch switches are on when SEL is 0, so low
+       gain needs SEL1 = SEL2 = 0. An inverting channel driven with 0,0 for
+       low gain puts both SEL outputs at VDD and leaves the LNA in high gain,
+       12 dB too high. The trip and delay rows pass with either polarity.
+     - medium
+     - SEL1 follows SEL1_3V3 and SEL2 follows SEL2_3V3 without inversion,
+       with the codes of the table below. The dc bench will print a
+       polarity figure for each channel, which fails when an output has the
+       wrong level for its input.
+     - Not run, because the mode control is not built. Pending as
+       ``modectl:spec:polarity``.
+
+The rows named in this table are rows of the project's own, each listed on
+its own line in ``signoff/pending``. They will be defined in the LNA and mode
+control configurations, which are not written yet.
+
+The 3.3 V code of each mode is given below. At the inputs, 1 is 3.3 V and 0
+is 0 V. A SEL output at VDD turns its branch switch off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - ``mode``
+     - SEL1_3V3
+     - SEL2_3V3
+     - SEL1
+     - SEL2
+     - Load
+   * - high gain
+     - 0
+     - 1
+     - 1
+     - VDD
+     - VDD
+     - R1
+   * - medium gain
+     - 1
+     - 0
+     - 1
+     - 0
+     - VDD
+     - R1/2
+   * - low gain
+     - 2
+     - 0
+     - 0
+     - 0
+     - 0
+     - R1/4

@@ -1,0 +1,98 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    model: str
+    nets: dict
+    params: dict
+    dummy: bool = False
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: "Cell"
+    nets: dict
+
+
+@dataclass
+class Cell:
+    name: str
+    kit: object
+    layout: db.Layout
+    ports: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    marks: dict = field(default_factory=dict)
+    labels: bool = True
+    pins: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if self.layout.has_cell(self.name):
+            raise LayoutError(f"cell {self.name} is drawn twice")
+        self.top = self.layout.create_cell(self.name)
+
+    def dbu(self, value):
+        grid = round(self.kit.grid_um * 1000)
+        units = round(value * 1000)
+        if units % grid:
+            raise LayoutError(f"{self.name}: {value} um is off the {self.kit.grid_um} um grid")
+        return units
+
+    def index(self, layer):
+        number, datatype = self.kit.layer(layer)
+        return self.layout.layer(number, datatype)
+
+    def box(self, layer, left, bottom, right, top):
+        if right <= left or top <= bottom:
+            raise LayoutError(f"{self.name}: empty box on {layer} at ({left}, {bottom})")
+        shape = db.Box(self.dbu(left), self.dbu(bottom), self.dbu(right), self.dbu(top))
+        self.top.shapes(self.index(layer)).insert(shape)
+        return (left, bottom, right, top)
+
+    def pin(self, metal, net, left, bottom, right, top):
+        self.box(f"{metal}.drawing", left, bottom, right, top)
+        self.pins.setdefault(net, []).append((metal, (left, bottom, right, top)))
+        if net not in self.ports:
+            self.ports.append(net)
+        if not self.labels:
+            return
+        self.box(f"{metal}.pin", left, bottom, right, top)
+        centre = db.Trans(self.dbu(snap((left + right) / 2)), self.dbu(snap((bottom + top) / 2)))
+        self.top.shapes(self.index(f"{metal}.pin")).insert(db.Text(net, centre))
+        self.top.shapes(self.index(f"{metal}.text")).insert(db.Text(net, centre))
+
+    def place(self, name, child, x, y, nets):
+        missing = [port for port in child.ports if port not in nets]
+        if missing:
+            raise LayoutError(f"{self.name}: instance {name} leaves {', '.join(missing)} unconnected")
+        self.top.insert(db.CellInstArray(child.top.cell_index(), db.Trans(self.dbu(x), self.dbu(y))))
+        self.instances.append(Instance(name, child, dict(nets)))
+        if child.labels:
+            return
+        for port, shapes in child.pins.items():
+            for metal, (left, bottom, right, top) in shapes:
+                self.pin(metal, nets[port], snap(left + x), snap(bottom + y), snap(right + x), snap(top + y))
+
+    def extent(self):
+        region = db.Region()
+        for index in self.layout.layer_indexes():
+            region.insert(self.top.begin_shapes_rec(index))
+        box = region.bbox()
+        return tuple(value / 1000 for value in (box.left, box.bottom, box.right, box.top))
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)

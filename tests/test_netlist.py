@@ -1,0 +1,72 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from olotiler import LayoutError
+from olotiler.arrays import pair
+from olotiler.netlist import spice, subckt
+
+import build
+
+PORTS = {
+    "pair_n2": "DA DB GA GB S VSS",
+    "pair_n8": "DA DB GA GB S VSS",
+    "mirror_n4": "IN OUT1 VSS",
+    "mirror_n8": "IN OUT1 VSS",
+    "mirror_p4": "IN OUT1 VDD",
+    "mirror_p8": "IN OUT1 VDD",
+}
+
+
+def test_every_tile_is_listed():
+    assert set(build.TILES) == set(PORTS)
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_top_ports_in_stated_order(tiles, name):
+    text = (tiles / f"{name}.spice").read_text()
+    assert re.search(rf"^\.subckt {name} (.*)$", text, re.M).group(1) == PORTS[name]
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_no_multiplier_on_any_line(tiles, name):
+    for line in (tiles / f"{name}.spice").read_text().splitlines():
+        assert not re.search(r"\bm\s*=", line, re.I), line
+
+
+def test_device_lines_follow_the_placement(kit, layout):
+    cell = pair(kit, layout, "nmos", 2.0, 0.5, 8)
+    lines = [line for line in subckt(cell).splitlines() if line.startswith("X")]
+    assert len(lines) == len(cell.devices) == 4
+    assert lines[0] == "XMA DA GA S B sg13_lv_nmos w=16u l=0.5u ng=8"
+    assert lines[1] == "XMB DB GB S B sg13_lv_nmos w=16u l=0.5u ng=8"
+    assert subckt(cell).splitlines()[0] == ".subckt pair_nmos_w2_l0p5_f8 DA DB GA GB S B"
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_drawn_gates_match_the_netlist(tiles, name, kit):
+    layout = db.Layout()
+    layout.read(str(tiles / f"{name}.gds"))
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("GatPoly.drawing"))))
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Activ.drawing"))))
+    gates = (poly & activ).merged().count()
+    fingers = sum(int(value) for value in re.findall(r"\bng=(\d+)", (tiles / f"{name}.spice").read_text()))
+    assert gates == fingers
+
+
+def test_port_listed_twice_is_refused(kit, layout):
+    cell = pair(kit, layout, "nmos", 2.0, 0.5, 2)
+    cell.ports = ["DA", "DA", "GA", "GB", "S", "B"]
+    with pytest.raises(LayoutError, match="twice"):
+        spice(cell)
+
+
+def test_instance_with_open_port_is_refused(kit, layout):
+    from olotiler.cell import Cell
+
+    child = pair(kit, layout, "nmos", 2.0, 0.5, 2)
+    parent = Cell("parent", kit, layout)
+    with pytest.raises(LayoutError, match="GB"):
+        parent.place("X0", child, 0, 0, {"DA": "A", "DB": "B", "GA": "C", "S": "D", "B": "E"})
