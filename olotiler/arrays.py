@@ -1,10 +1,31 @@
 from olotiler.cell import Cell, Device, LayoutError, snap
 from olotiler.primitives import Finger, guard_ring, mos_row, tap
-from olotiler.route import TRACK_HALF, VIA_HALF, gate_pin, strap_gates, strap_strips, tie_dummy, via1
+from olotiler.route import TRACK_HALF, VIA_HALF, gate_pin, source_bus, strap_gates, strap_strips, tie_dummy, via1
 
 
 def size_name(value):
     return f"{value:g}".replace(".", "p")
+
+
+def placed_devices(cell, row, source, bulk, order=()):
+    """one record a device, summed over the fingers that the row drew"""
+    model = cell.kit.model(row.kind)
+    devices = {}
+    for finger in row.fingers:
+        if source not in (finger.left, finger.right):
+            raise LayoutError(f"{cell.name}: finger of {finger.device} has no strip on {source}")
+        drain = finger.right if finger.left == source else finger.left
+        nets = {"d": drain, "g": finger.gate, "s": source, "b": bulk}
+        device = devices.get(finger.device)
+        if device is None:
+            devices[finger.device] = Device(finger.device, row.kind, model, nets, {"w": row.w, "l": row.l, "ng": 1}, dummy=finger.device.startswith("MD"))
+        elif device.nets != nets:
+            raise LayoutError(f"{cell.name}: fingers of {finger.device} sit on different nets")
+        else:
+            device.params["ng"] += 1
+            device.params["w"] = snap(row.w * device.params["ng"])
+    rank = {name: index for index, name in enumerate(order)}
+    return sorted(devices.values(), key=lambda device: (device.dummy, rank.get(device.name, len(rank))))
 
 
 def dummies(fingers, source, head="bottom"):
@@ -36,10 +57,7 @@ def pair(kit, layout, kind, w, l, fingers, name=None):
         left, y, right = tracks[net]
         cell.pin("Metal2", net, left, snap(y - TRACK_HALF), right, snap(y + TRACK_HALF))
     cell.ports = ["DA", "DB", "GA", "GB", "S", "B"]
-    cell.devices = [
-        Device("MA", kind, kit.model(kind), {"d": "DA", "g": "GA", "s": "S", "b": "B"}, {"w": snap(w * fingers), "l": l, "ng": fingers}),
-        Device("MB", kind, kit.model(kind), {"d": "DB", "g": "GB", "s": "S", "b": "B"}, {"w": snap(w * fingers), "l": l, "ng": fingers}),
-    ] + [Device(dummy, kind, kit.model(kind), {"d": "DA", "g": "S", "s": "S", "b": "B"}, {"w": w, "l": l, "ng": 1}, dummy=True) for dummy in ("MDL", "MDR")]
+    cell.devices = placed_devices(cell, row, "S", "B")
     cell.marks.update(row=row, tracks=tracks, order=[finger.device for finger in row.fingers])
     return cell
 
@@ -81,6 +99,7 @@ def mirror(kit, layout, kind, w, l, ratios, unit_fingers=2, name=None):
     row = mos_row(cell, kind, w, l, dummies(sequence, "S"))
     tie_dummy(cell, row, 0, 0)
     tie_dummy(cell, row, len(row.fingers) - 1, len(row.strips) - 1)
+    buses = {"S": source_bus(cell, row, "S")}
     last = row.strip_x(len(row.strips) - 1)
     connector = snap(last + 0.6)
     tracks = strap_strips(cell, row, ["IN"] + outputs + ["S"], reach={"IN": (connector, connector)})
@@ -93,12 +112,8 @@ def mirror(kit, layout, kind, w, l, ratios, unit_fingers=2, name=None):
         left, y, right = tracks[net]
         cell.pin("Metal2", net, left, snap(y - TRACK_HALF), right, snap(y + TRACK_HALF))
     cell.ports = ["IN"] + outputs + ["S", "B"]
-    model = kit.model(kind)
-    for device, count in counts:
-        cell.devices.append(Device(device, kind, model, {"d": drains[device], "g": "IN", "s": "S", "b": "B"},
-                                   {"w": snap(w * count * unit_fingers), "l": l, "ng": count * unit_fingers}))
-    for dummy in ("MDL", "MDR"):
-        cell.devices.append(Device(dummy, kind, model, {"d": "S", "g": "S", "s": "S", "b": "B"}, {"w": w, "l": l, "ng": 1}, dummy=True))
+    cell.devices = placed_devices(cell, row, "S", "B", order=[device for device, _ in counts])
+    cell.marks["buses"] = buses
     cell.marks.update(row=row, tracks=tracks, order=[finger.device for finger in row.fingers])
     return cell
 
@@ -137,8 +152,12 @@ def ringed(kit, layout, name, arrays, clearance=0.6, width=0.5, bulk=None):
         cell.box("Metal1.drawing", snap(inner[0] - width + 0.02), snap(bottom + 0.02), snap(inner[2] + width - 0.02), snap(top - 0.02))
     guard_ring(cell, tap_kind, inner, width, bulk)
     ring_x = snap(inner[0] - width / 2)
-    for array, nets, ties, offset in placed:
+    floors = [inner[1]] + [top for _, top in tap_rows]
+    for (array, nets, ties, offset), floor in zip(placed, floors):
         for port in ties:
+            if port in array.marks.get("buses", {}):
+                left, bottom, right, _ = array.marks["buses"][port]
+                cell.box("Metal1.drawing", left, snap(floor - 0.05), right, snap(offset + bottom + 0.05))
             left, track_y, right = array.marks["tracks"][port]
             cell.box("Metal2.drawing", snap(ring_x - VIA_HALF - 0.05), snap(offset + track_y - TRACK_HALF), left, snap(offset + track_y + TRACK_HALF))
             via1(cell, ring_x, snap(offset + track_y))

@@ -1,5 +1,5 @@
 from olotiler.cell import LayoutError, snap
-from olotiler.primitives import STRIP_HALF
+from olotiler.primitives import HEAD_GAP, HEAD_HEIGHT, STRIP_HALF
 
 VIA_HALF = 0.095
 TRACK_HALF = 0.11
@@ -67,6 +67,21 @@ def tie_dummy(cell, row, index, outer):
         cell.box("Metal1.drawing", snap(strip - STRIP_HALF), snap(strip_high - 0.05), snap(strip + STRIP_HALF), snap(low + 0.05))
     else:
         cell.box("Metal1.drawing", snap(strip - STRIP_HALF), snap(high - 0.05), snap(strip + STRIP_HALF), snap(strip_low + 0.05))
+
+
+def source_bus(cell, row, net):
+    """a Metal1 bus under the row, on every strip of net, for the ring to join"""
+    strip_low, _ = row.strip_span()
+    _, high = row.pad_y("bottom")
+    low = row.y - HEAD_GAP - HEAD_HEIGHT
+    left = snap(row.strip_x(0) - STRIP_HALF)
+    right = snap(row.strip_x(len(row.strips) - 1) + STRIP_HALF)
+    for index, strip in enumerate(row.strips):
+        if strip == net:
+            x = row.strip_x(index)
+            cell.box("Metal1.drawing", snap(x - STRIP_HALF), snap(high - 0.05), snap(x + STRIP_HALF), snap(strip_low + 0.05))
+    cell.box("Metal1.drawing", left, snap(low), right, snap(high))
+    return left, snap(low), right, snap(high)
 
 
 def gate_pin(cell, net, x, y):

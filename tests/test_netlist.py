@@ -16,6 +16,7 @@ PORTS = {
     "mirror_n8": "IN OUT1 VSS",
     "mirror_p4": "IN OUT1 VDD",
     "mirror_p8": "IN OUT1 VDD",
+    "stack_n": "IN1 OUT1 OUT2 IN2 OUT3 VSS",
 }
 
 
@@ -70,3 +71,21 @@ def test_instance_with_open_port_is_refused(kit, layout):
     parent = Cell("parent", kit, layout)
     with pytest.raises(LayoutError, match="GB"):
         parent.place("X0", child, 0, 0, {"DA": "A", "DB": "B", "GA": "C", "S": "D", "B": "E"})
+
+
+def test_records_are_summed_from_the_drawn_fingers(kit, layout):
+    from olotiler.arrays import placed_devices
+    from olotiler.primitives import Finger, Row
+
+    fingers = [Finger("MDL", "S", "S", "D", "bottom"), Finger("MA", "G", "D", "S"), Finger("MA", "G", "S", "D"), Finger("MDR", "S", "D", "S", "bottom")]
+    row = Row("nmos", 2.0, 0.5, 0.0, 0.0, 0.88, fingers, [])
+    cell = pair(kit, layout, "nmos", 2.0, 0.5, 2)
+    devices = placed_devices(cell, row, "S", "B")
+    assert [(device.name, device.params["ng"], device.params["w"], device.nets["d"]) for device in devices] == [
+        ("MA", 2, 4.0, "D"), ("MDL", 1, 2.0, "D"), ("MDR", 1, 2.0, "D")]
+    row.fingers[2] = Finger("MA", "G", "S", "X")
+    with pytest.raises(LayoutError, match="different nets"):
+        placed_devices(cell, row, "S", "B")
+    row.fingers[2] = Finger("MA", "G", "X", "Y")
+    with pytest.raises(LayoutError, match="no strip on S"):
+        placed_devices(cell, row, "S", "B")

@@ -28,6 +28,17 @@ xp8 in_p8 out_p8 vdd mirror_p8
 eout_p8 hold_p8 0 in_p8 0 1
 vout_p8 out_p8 hold_p8 0
 
+* nmos 1:2:4 below a tap row, 1:1 above
+iref_s1 vdd in1_s {iref_n}
+iref_s2 vdd in2_s {iref_n}
+xstack in1_s out1_s out2_s in2_s out3_s 0 stack_n
+eout_s1 hold_s1 0 in1_s 0 1
+vout_s1 hold_s1 out1_s 0
+eout_s2 hold_s2 0 in1_s 0 1
+vout_s2 hold_s2 out2_s 0
+eout_s3 hold_s3 0 in2_s 0 1
+vout_s3 hold_s3 out3_s 0
+
 .control
 op
 let iref_n = 60u
@@ -36,6 +47,9 @@ let err_n4 = 100 * (i(vout_n4) / (4 * iref_n) - 1)
 let err_n8 = 100 * (i(vout_n8) / (8 * iref_n) - 1)
 let err_p4 = 100 * (i(vout_p4) / (4 * iref_p) - 1)
 let err_p8 = 100 * (i(vout_p8) / (8 * iref_p) - 1)
+let err_s1 = 100 * (i(vout_s1) / (2 * iref_n) - 1)
+let err_s2 = 100 * (i(vout_s2) / (4 * iref_n) - 1)
+let err_s3 = 100 * (i(vout_s3) / (1 * iref_n) - 1)
 let vsg_p4 = v(vdd) - v(in_p4)
 echo "vgs_n4_v = $&v(in_n4)"
 echo "vsg_p4_v = $&vsg_p4"
@@ -43,5 +57,8 @@ echo "mirror_n4_out1_err_pct = $&err_n4"
 echo "mirror_n8_out1_err_pct = $&err_n8"
 echo "mirror_p4_out1_err_pct = $&err_p4"
 echo "mirror_p8_out1_err_pct = $&err_p8"
+echo "stack_n_out1_err_pct = $&err_s1"
+echo "stack_n_out2_err_pct = $&err_s2"
+echo "stack_n_out3_err_pct = $&err_s3"
 .endc
 .end

@@ -23,6 +23,15 @@ def ringed_mirror(kit, layout, name, kind, ratios):
     return ringed(kit, layout, name, [(array, nets, ["S"])])
 
 
+def stacked_mirrors(kit, layout, name):
+    lower = mirror(kit, layout, "nmos", 4.0, MIRROR_LENGTH["nmos"], [2, 4])
+    upper = mirror(kit, layout, "nmos", 4.0, MIRROR_LENGTH["nmos"], [1], unit_fingers=4)
+    return ringed(kit, layout, name, [
+        (lower, {"IN": "IN1", "OUT1": "OUT1", "OUT2": "OUT2", "S": "VSS", "B": "VSS"}, ["S"]),
+        (upper, {"IN": "IN2", "OUT1": "OUT3", "S": "VSS", "B": "VSS"}, ["S"]),
+    ])
+
+
 TILES = {
     "pair_n2": lambda kit, layout: ringed_pair(kit, layout, "pair_n2", 2),
     "pair_n8": lambda kit, layout: ringed_pair(kit, layout, "pair_n8", 8),
@@ -30,6 +39,7 @@ TILES = {
     "mirror_n8": lambda kit, layout: ringed_mirror(kit, layout, "mirror_n8", "nmos", [8]),
     "mirror_p4": lambda kit, layout: ringed_mirror(kit, layout, "mirror_p4", "pmos", [4]),
     "mirror_p8": lambda kit, layout: ringed_mirror(kit, layout, "mirror_p8", "pmos", [8]),
+    "stack_n": lambda kit, layout: stacked_mirrors(kit, layout, "stack_n"),
 }
 
 
