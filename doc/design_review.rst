@@ -166,7 +166,13 @@ Second review of the plan
 
 These cases were found by reading the plan and the specification, with
 nothing simulated, and none of them has been run yet because the parts are
-not built.
+not built. The arithmetic of each was redone by hand, and each holds for the
+plan. In case 1 the kit's mismatch table gives 3.9 mV um for the threshold of
+sg13_lv_nmos, so a copy of 0.6 um by 0.13 um has a sigma of 14 mV, or 21 % of
+inverter current at gm/Id 15, which is worse than the case assumes. In case 2
+the medium-gain branch of 458 ohm gives steps of 6.6 dB at 0.46 GHz, 6.0 dB at
+1 GHz and 4.3 dB at 2.2 GHz. In case 3 neither the text nor the pin table of
+the mode control states a polarity.
 
 .. list-table::
    :header-rows: 1

@@ -40,3 +40,14 @@ The mirror bench (`benches/tiles/mirror.sp`) feeds each NMOS reference with 60 u
 The nominal error is set by the drop on the source straps, which is largest in mirror_n8 (-0.060 % at tt). The single outputs over the same 30 samples have a sigma of 0.27 % (mirror_p4, mirror_p8) to 0.43 % (mirror_n8).
 
 The pairs have no bench of their own. They are checked in DRC, LVS and extraction only, and the design that uses them will simulate them in place.
+
+## Corner crossings
+
+The locked corners pair slow devices with heat and fast devices with cold. `studies/tiles_crossings.sh` runs the mirror bench once on the extracted netlists at the two crossings that they leave out, outside CI. The tiles hold no passive device, so there is no crossing of passives against transistors, and every mirror holds one device type, so sf and fs give nothing that ss and ff do not.
+
+| crossing | ratio_err_pct (%) | largest output |
+| --- | --- | --- |
+| ss at 1.14 V and -40 C | -0.069 | mirror_n8 |
+| ff at 1.14 V and 85 C | -0.062 | mirror_n8 |
+
+Both are within the 2 % of mirror_ratio, so no case was added as a row.
