@@ -27,7 +27,8 @@ The project needs the `signoff` command, which runs the PDK's DRC and LVS, extra
 | designs/tiles/ | the regression arrays, one generator for every cell |
 | benches/ | ngspice decks of each design and the scripts that read their output |
 | signoff/ | the sign-off configuration of each design, the locked limits and the pending list |
-| doc/ | the regression array report and the design review table |
+| studies/ | runs outside CI, such as the corner crossings of the tiles |
+| doc/ | the regression array report (doc/tiles.md) and the design review table |
 | tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files taken from elsewhere, tests/faults/ planted-fault patches |
 | .ci/run | the CI job |
 
