@@ -48,4 +48,4 @@ Widths are the width of one finger in um. Ports are written in the order that ea
 
 ## CI
 
-`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` and `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails when any step fails. A clean clone took CI_TIME on 8 cores.
+`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` and `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails when any step fails. On a clean clone it took 23 s on 8 cores and 37 s when held to 2 cores with `taskset -c 0,1` (runs of 2026-12-23 on the commit that added the tiles crossing study).
