@@ -93,7 +93,7 @@ def mirror(kit, layout, kind, w, l, ratios, unit_fingers=2, name=None):
     drains = {"MREF": "IN", **{f"MOUT{index + 1}": net for index, net in enumerate(outputs)}}
     sequence = []
     for device in centroid_units(counts):
-        for finger in range(unit_fingers // 2):
+        for _ in range(unit_fingers // 2):
             sequence.append(Finger(device, "IN", "S", drains[device], "top"))
             sequence.append(Finger(device, "IN", drains[device], "S", "top"))
     row = mos_row(cell, kind, w, l, dummies(sequence, "S"))
@@ -113,8 +113,7 @@ def mirror(kit, layout, kind, w, l, ratios, unit_fingers=2, name=None):
         cell.pin("Metal2", net, left, snap(y - TRACK_HALF), right, snap(y + TRACK_HALF))
     cell.ports = ["IN"] + outputs + ["S", "B"]
     cell.devices = placed_devices(cell, row, "S", "B", order=[device for device, _ in counts])
-    cell.marks["buses"] = buses
-    cell.marks.update(row=row, tracks=tracks, order=[finger.device for finger in row.fingers])
+    cell.marks.update(row=row, tracks=tracks, buses=buses, order=[finger.device for finger in row.fingers])
     return cell
 
 
@@ -122,7 +121,7 @@ RING_TAPS = {"nmos": ("ptap", "VSS"), "pmos": ("ntap", "VDD")}
 
 
 def ringed(kit, layout, name, arrays, clearance=0.6, width=0.5, bulk=None):
-    """arrays: (cell, nets, ties) stacked bottom up; ties are the ports joined to the ring on Metal2"""
+    """arrays: (cell, nets, ties) stacked bottom up; ties are the ports joined to the ring, on a Metal1 bus where the array has one and on Metal2"""
     if not arrays:
         raise LayoutError(f"{name}: a ringed array needs at least one array")
     kinds = {array.marks["row"].kind for array, _, _ in arrays}
