@@ -41,8 +41,8 @@ vout_s3 hold_s3 out3_s 0
 
 .control
 op
-let iref_n = 60u
-let iref_p = 30u
+let iref_n = @iref_n4[dc]
+let iref_p = @iref_p4[dc]
 let err_n4 = 100 * (i(vout_n4) / (4 * iref_n) - 1)
 let err_n8 = 100 * (i(vout_n8) / (8 * iref_n) - 1)
 let err_p4 = 100 * (i(vout_p4) / (4 * iref_p) - 1)
