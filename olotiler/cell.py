@@ -3,6 +3,9 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 
+DBU_UM = 0.001
+
+
 class LayoutError(Exception):
     pass
 
@@ -37,6 +40,7 @@ class Cell:
     pins: dict = field(default_factory=dict)
 
     def __post_init__(self):
+        check_layout(self.layout)
         if self.layout.has_cell(self.name):
             raise LayoutError(f"cell {self.name} is drawn twice")
         self.top = self.layout.create_cell(self.name)
@@ -96,3 +100,54 @@ class Cell:
 
 def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 3)
+
+
+def check_layout(layout):
+    if not isinstance(layout, db.Layout):
+        raise LayoutError(f"layout must be a klayout.db.Layout, not {type(layout).__name__}")
+    if abs(layout.dbu - DBU_UM) > 1e-12:
+        raise LayoutError(f"layout dbu is {layout.dbu:g} um; olotiler draws in {DBU_UM:g} um database units")
+
+
+def whole(name, value, least=1):
+    """a count given as int or as a float with a whole value"""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value or int(value) != value:
+        raise LayoutError(f"{name} must be a whole number, not {value!r}")
+    if value < least:
+        raise LayoutError(f"{name} must be at least {least}, not {value!r}")
+    return int(value)
+
+
+def on_grid(name, value, grid, least=None):
+    """a size in um on the kit's grid"""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+        raise LayoutError(f"{name} must be a number in um, not {value!r}")
+    if abs(value / grid - round(value / grid)) > 1e-6:
+        raise LayoutError(f"{name} = {value} um is off the {grid} um grid")
+    if least is not None and value < least - 1e-9:
+        raise LayoutError(f"{name} = {value} um is below the least {least} um")
+    return snap(value, grid)
+
+
+_DRAWN = {}
+
+
+def drawn(layout, name, key):
+    """the cell already drawn under name with the same parameters, or None"""
+    entry = _DRAWN.get(id(layout))
+    if entry is None or entry[0] is not layout:
+        return None
+    found = entry[1].get(name)
+    if found is None:
+        return None
+    if found[0] != key:
+        raise LayoutError(f"cell {name} is already drawn in this layout with other parameters")
+    return found[1]
+
+
+def remember(layout, name, key, cell):
+    entry = _DRAWN.get(id(layout))
+    if entry is None or entry[0] is not layout:
+        entry = _DRAWN[id(layout)] = (layout, {})
+    entry[1][name] = (key, cell)
+    return cell

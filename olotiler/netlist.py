@@ -1,24 +1,30 @@
+import os
+
 from olotiler.cell import LayoutError
 
 TERMINALS = ("d", "g", "s", "b")
+MOS_KINDS = ("nmos", "pmos", "nmos_hv", "pmos_hv")
+FORMS = ("spice", "cdl")
 
 
 def number(value):
     return f"{value:.6g}"
 
 
-def device_line(device):
+def device_line(device, form="spice"):
+    # the kit's own lvs reader builds transistors from M lines only and reads w as total width
+    letter = "M" if form == "cdl" and device.kind in MOS_KINDS else "X"
     nets = " ".join(device.nets[terminal] for terminal in TERMINALS)
     sizes = f"w={number(device.params['w'])}u l={number(device.params['l'])}u ng={device.params['ng']}"
-    return f"X{device.name} {nets} {device.model} {sizes}"
+    return f"{letter}{device.name} {nets} {device.model} {sizes}"
 
 
-def subckt(cell):
+def subckt(cell, form="spice"):
     for port in cell.ports:
         if cell.ports.count(port) > 1:
             raise LayoutError(f"{cell.name}: port {port} is listed twice")
     lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
-    lines += [device_line(device) for device in cell.devices]
+    lines += [device_line(device, form) for device in cell.devices]
     for instance in cell.instances:
         nets = " ".join(instance.nets[port] for port in instance.cell.ports)
         lines.append(f"X{instance.name} {nets} {instance.cell.name}")
@@ -35,12 +41,34 @@ def hierarchy(cell, seen=None):
     return seen
 
 
-def spice(cell):
-    blocks = [f"* {cell.name}, written by the olotiler netlister from its placement records"]
-    blocks += [subckt(each) for each in hierarchy(cell)]
+def netlist(cell, form):
+    if form not in FORMS:
+        raise LayoutError(f"{cell.name}: unknown netlist form {form!r}, expected one of {', '.join(FORMS)}")
+    title = "" if form == "spice" else f" in {form.upper()} form"
+    blocks = [f"* {cell.name}{title}, written by the olotiler netlister from its placement records"]
+    blocks += [subckt(each, form) for each in hierarchy(cell)]
     return "\n\n".join(blocks) + "\n"
 
 
-def write_spice(cell, path):
-    with open(path, "w") as handle:
-        handle.write(spice(cell))
+def spice(cell):
+    return netlist(cell, "spice")
+
+
+def cdl(cell):
+    return netlist(cell, "cdl")
+
+
+def write_spice(cell, path, form="spice"):
+    text = netlist(cell, form)
+
+    # written beside the target and renamed into place to avoid a partial netlist at path
+    path = os.fspath(path)
+    partial = f"{path}.{os.getpid()}.partial"
+    try:
+        with open(partial, "w") as handle:
+            handle.write(text)
+        os.replace(partial, path)
+    except BaseException:
+        if os.path.exists(partial):
+            os.remove(partial)
+        raise

@@ -1,15 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from olotiler.cell import LayoutError, snap
-
-STRIP_HALF = 0.105
-STRIP_INSET = 0.02
-HEAD_HALF = 0.15
-PAD_HALF = 0.08
-HEAD_GAP = 0.15
-HEAD_HEIGHT = 0.30
-CONTACT_LIFT = 0.22
+from olotiler.cell import LayoutError, on_grid, snap
 
 
 @dataclass
@@ -31,6 +23,7 @@ class Row:
     pitch: float
     fingers: list
     strips: list
+    draw: object
 
     def strip_x(self, index):
         return snap(self.x + index * self.pitch)
@@ -38,25 +31,34 @@ class Row:
     def gate_x(self, index):
         return snap(self.x + (index + 0.5) * self.pitch)
 
+    def centre_x(self):
+        return snap((self.strip_x(0) + self.strip_x(len(self.strips) - 1)) / 2)
+
     def pad_y(self, head):
+        draw = self.draw
         if head == "top":
-            return self.y + self.w + CONTACT_LIFT - 0.05, self.y + self.w + CONTACT_LIFT + 0.21
-        return self.y - CONTACT_LIFT - 0.21, self.y - CONTACT_LIFT + 0.05
+            low = self.y + self.w + draw.contact_lift
+        else:
+            low = self.y - draw.contact_lift - draw.contact
+        return snap(low - draw.metal1_endcap), snap(low + draw.contact + draw.metal1_endcap)
 
     def strip_span(self):
-        return snap(self.y + STRIP_INSET), snap(self.y + self.w - STRIP_INSET)
+        return snap(self.y + self.draw.strip_inset), snap(self.y + self.w - self.draw.strip_inset)
 
 
-def contact_column(length, size=0.16, space=0.18, margin=0.07):
+def contact_column(draw, length):
+    size, space, margin = draw.contact, draw.contact_space, draw.contact_margin
     count = math.floor((length - 2 * margin - size) / (size + space) + 1e-9) + 1
     if count < 1:
         raise LayoutError(f"{length} um leaves no room for a contact")
     span = count * size + (count - 1) * space
-    low = math.floor((length - span) / 2 / 0.005 + 1e-9) * 0.005
+    low = math.floor((length - span) / 2 / draw.grid + 1e-9) * draw.grid
     return snap(low), snap(low + span)
 
 
-def contacts(cell, axis, centre, low, high, size=0.16, space=0.18):
+def contacts(cell, axis, centre, low, high):
+    draw = cell.kit.draw
+    size, space = draw.contact, draw.contact_space
     count = round((high - low + space) / (size + space))
     for index in range(count):
         start = snap(low + index * (size + space))
@@ -67,75 +69,94 @@ def contacts(cell, axis, centre, low, high, size=0.16, space=0.18):
 
 
 def mos_finger(cell, row, index):
+    draw = cell.kit.draw
     finger = row.fingers[index]
     centre = row.gate_x(index)
     half = row.l / 2
     top = row.y + row.w
     if finger.head == "top":
-        cell.box("GatPoly.drawing", snap(centre - half), row.y - 0.18, snap(centre + half), top + HEAD_GAP + HEAD_HEIGHT)
-        head_low = top + HEAD_GAP
+        head_low = top + draw.head_gap
+        cell.box("GatPoly.drawing", snap(centre - half), snap(row.y - draw.gate_endcap), snap(centre + half), snap(head_low + draw.head))
     else:
-        cell.box("GatPoly.drawing", snap(centre - half), row.y - HEAD_GAP - HEAD_HEIGHT, snap(centre + half), top + 0.18)
-        head_low = row.y - HEAD_GAP - HEAD_HEIGHT
-    head = max(HEAD_HALF, half)
-    cell.box("GatPoly.drawing", snap(centre - head), snap(head_low), snap(centre + head), snap(head_low + HEAD_HEIGHT))
-    contact_low = snap(head_low + 0.07)
-    cell.box("Cont.drawing", snap(centre - 0.08), contact_low, snap(centre + 0.08), snap(contact_low + 0.16))
+        head_low = row.y - draw.head_gap - draw.head
+        cell.box("GatPoly.drawing", snap(centre - half), snap(head_low), snap(centre + half), snap(top + draw.gate_endcap))
+    head = max(draw.head / 2, half)
+    cell.box("GatPoly.drawing", snap(centre - head), snap(head_low), snap(centre + head), snap(head_low + draw.head))
+    contact_low = snap(head_low + draw.poly_contact_margin)
+    cell.box("Cont.drawing", snap(centre - draw.contact / 2), contact_low, snap(centre + draw.contact / 2), snap(contact_low + draw.contact))
     pad_low, pad_high = row.pad_y(finger.head)
-    cell.box("Metal1.drawing", snap(centre - PAD_HALF), snap(pad_low), snap(centre + PAD_HALF), snap(pad_high))
+    cell.box("Metal1.drawing", snap(centre - draw.pad / 2), pad_low, snap(centre + draw.pad / 2), pad_high)
 
 
 def sd_strip(cell, row, index):
+    draw = cell.kit.draw
     centre = row.strip_x(index)
-    low, high = contact_column(row.w)
+    low, high = contact_column(draw, row.w)
     contacts(cell, "y", centre, snap(row.y + low), snap(row.y + high))
     bottom, top = row.strip_span()
-    cell.box("Metal1.drawing", snap(centre - STRIP_HALF), bottom, snap(centre + STRIP_HALF), top)
+    cell.box("Metal1.drawing", snap(centre - draw.strip / 2), bottom, snap(centre + draw.strip / 2), top)
+
+
+def check_length(draw, l):
+    on_grid("l", l, draw.grid)
+    steps = l / draw.gate_length_step
+    if abs(steps - round(steps)) > 1e-6 or l < draw.gate_min_length - 1e-9:
+        raise LayoutError(f"l = {l} um must be a multiple of {draw.gate_length_step} um and at least {draw.gate_min_length} um")
+    return snap(l, draw.grid)
+
+
+def check_width(draw, w):
+    return on_grid("w", w, draw.grid, least=draw.finger_min_width)
 
 
 def mos_row(cell, kind, w, l, fingers, x=0.0, y=0.0):
+    draw = cell.kit.draw
     if kind not in ("nmos", "pmos"):
         raise LayoutError(f"no MOS finger for kind {kind!r}")
     if not fingers:
         raise LayoutError(f"{cell.name}: a MOS row needs at least one finger")
-    if w < 0.5:
-        raise LayoutError(f"{cell.name}: finger width {w} um is below 0.5 um")
-    if round(l * 1000) % 10 or l < cell.kit.rule("Gat_a"):
-        raise LayoutError(f"{cell.name}: gate length {l} um must be a multiple of 0.01 um and at least {cell.kit.rule('Gat_a')} um")
+    w = check_width(draw, w)
+    l = check_length(draw, l)
     cell.kit.model(kind)
     for left, right in zip(fingers, fingers[1:]):
         if left.right != right.left:
             raise LayoutError(f"{cell.name}: fingers {left.device} and {right.device} meet on {left.right} and {right.left}")
     strips = [fingers[0].left] + [finger.right for finger in fingers]
-    pitch = snap(l + 2 * cell.kit.rule("Cnt_f") + cell.kit.rule("Cnt_a"))
-    row = Row(kind, w, l, x, y, pitch, list(fingers), strips)
-    edge = cell.kit.rule("Cnt_a") / 2 + cell.kit.rule("Cnt_c")
-    cell.box("Activ.drawing", snap(x - edge), y, snap(row.strip_x(len(fingers)) + edge), snap(y + w))
+    pitch = snap(l + 2 * draw.contact_to_gate + draw.contact)
+    row = Row(kind, w, l, x, y, pitch, list(fingers), strips, draw)
+    edge = draw.contact / 2 + draw.contact_margin
+    left, right = snap(x - edge), snap(row.strip_x(len(fingers)) + edge)
+    cell.box("Activ.drawing", left, y, right, snap(y + w))
     for index in range(len(fingers)):
         mos_finger(cell, row, index)
     for index in range(len(strips)):
         sd_strip(cell, row, index)
     if kind == "pmos":
-        cell.box("pSD.drawing", snap(x - edge - 0.18), snap(y - 0.63), snap(row.strip_x(len(fingers)) + edge + 0.18), snap(y + w + 0.63))
+        reach = draw.head_gap + draw.head + draw.psd_margin
+        cell.box("pSD.drawing", snap(left - draw.psd_margin), snap(y - reach), snap(right + draw.psd_margin), snap(y + w + reach))
+        well = draw.nwell_margin
+        cell.box("NWell.drawing", snap(left - well), snap(y - well), snap(right + well), snap(y + w + well))
     return row
 
 
 def tap(cell, kind, left, bottom, right, top):
+    draw = cell.kit.draw
     cell.box("Activ.drawing", left, bottom, right, top)
     if kind == "ptap":
-        cell.box("pSD.drawing", snap(left - 0.03), snap(bottom - 0.03), snap(right + 0.03), snap(top + 0.03))
+        margin = draw.tap_psd_margin
+        cell.box("pSD.drawing", snap(left - margin), snap(bottom - margin), snap(right + margin), snap(top + margin))
     elif kind != "ntap":
         raise LayoutError(f"no tap of kind {kind!r}")
-    inset = 0.07
     if right - left >= top - bottom:
         centre = snap((bottom + top) / 2)
-        low, high = contact_column(right - left)
+        low, high = contact_column(draw, right - left)
         contacts(cell, "x", centre, snap(left + low), snap(left + high))
     else:
         centre = snap((left + right) / 2)
-        low, high = contact_column(top - bottom)
+        low, high = contact_column(draw, top - bottom)
         contacts(cell, "y", centre, snap(bottom + low), snap(bottom + high))
-    cell.box("Metal1.drawing", snap(left + inset - 0.05), snap(bottom + inset - 0.05), snap(right - inset + 0.05), snap(top - inset + 0.05))
+    inset = draw.tap_metal_inset
+    cell.box("Metal1.drawing", snap(left + inset), snap(bottom + inset), snap(right - inset), snap(top - inset))
 
 
 def ring_edge(cell, kind, side, inner, width):
@@ -153,9 +174,11 @@ def ring_edge(cell, kind, side, inner, width):
 
 
 def guard_ring(cell, kind, inner, width, net, sides=("bottom", "top", "left", "right")):
+    inset = cell.kit.draw.tap_metal_inset
     for side in sides:
         ring_edge(cell, kind, side, inner, width)
     left, bottom, right, top = inner
     for side_left, side_right in ((left - width, left), (right, right + width)):
-        cell.box("Metal1.drawing", snap(side_left + 0.02), snap(bottom - width + 0.02), snap(side_right - 0.02), snap(top + width - 0.02))
-    cell.pin("Metal1", net, snap(left - width + 0.07), snap(bottom - width + 0.07), snap(right + width - 0.07), snap(bottom - 0.07))
+        cell.box("Metal1.drawing", snap(side_left + inset), snap(bottom - width + inset), snap(side_right - inset), snap(top + width - inset))
+    pin = inset + 0.05
+    cell.pin("Metal1", net, snap(left - width + pin), snap(bottom - width + pin), snap(right + width - pin), snap(bottom - pin))

@@ -1,89 +1,111 @@
-from olotiler.cell import LayoutError, snap
-from olotiler.primitives import HEAD_GAP, HEAD_HEIGHT, STRIP_HALF
+import math
 
-VIA_HALF = 0.095
-TRACK_HALF = 0.11
-TRACK_PITCH = 0.45
-TRACK_MARGIN = 0.25
-MIN_TRACK = 0.7
+from olotiler.cell import LayoutError, snap
 
 
 def via1(cell, x, y):
-    cell.box("Via1.drawing", snap(x - VIA_HALF), snap(y - VIA_HALF), snap(x + VIA_HALF), snap(y + VIA_HALF))
+    half = cell.kit.draw.via / 2
+    cell.box("Via1.drawing", snap(x - half), snap(y - half), snap(x + half), snap(y + half))
 
 
-def track_y(row, index, count):
-    low, high = row.strip_span()
-    centre = snap(row.y + row.w - TRACK_MARGIN - index * TRACK_PITCH)
-    if centre - VIA_HALF < low + 0.05 or centre + VIA_HALF > high - 0.05:
-        raise LayoutError(f"finger width {row.w} um holds no {count} Metal2 tracks; widen the fingers")
-    return centre
+def pin_top(draw):
+    """top of a bottom-head gate pin, from the bottom of the diffusion"""
+    return -(draw.contact_lift + draw.contact / 2) + draw.gate_pin_height / 2
 
 
-def strap_strips(cell, row, nets, reach=None):
+def least_width(draw, count, pin_below=False):
+    """least finger width that holds count Metal2 tracks over its strips"""
+    drop = draw.track_margin + (count - 1) * draw.track_pitch
+    need = drop + draw.via / 2 + draw.strip_inset + draw.via_endcap
+    if pin_below:
+        need = max(need, drop + draw.track / 2 + draw.metal2_space + pin_top(draw))
+    need = max(need, draw.finger_min_width)
+    return snap(math.ceil(need / draw.grid - 1e-6) * draw.grid, draw.grid)
+
+
+def track_y(row, index, count, pin_below=False):
+    draw = row.draw
+    least = least_width(draw, count, pin_below)
+    if row.w < least - 1e-9:
+        raise LayoutError(f"w = {row.w} um holds no {count} Metal2 tracks; this array accepts w >= {least} um")
+    return snap(row.y + row.w - draw.track_margin - index * draw.track_pitch)
+
+
+def strap_strips(cell, row, nets, reach=None, pin_below=False):
     """one Metal2 track a net over the diffusion, a via on every strip of that net"""
+    draw = cell.kit.draw
     reach = reach or {}
     tracks = {}
     for index, net in enumerate(nets):
-        y = track_y(row, index, len(nets))
+        y = track_y(row, index, len(nets), pin_below)
         columns = [row.strip_x(k) for k, strip in enumerate(row.strips) if strip == net]
         if not columns:
             raise LayoutError(f"{cell.name}: no strip carries {net}")
         for x in columns:
             via1(cell, x, y)
-        left = min(columns + [reach.get(net, (columns[0],))[0]]) - VIA_HALF - 0.05
-        right = max(columns + [reach.get(net, (None, columns[-1]))[-1]]) + VIA_HALF + 0.05
-        if right - left < MIN_TRACK:
+        end = draw.via / 2 + draw.via_endcap
+        left = min(columns + [reach.get(net, (columns[0],))[0]]) - end
+        right = max(columns + [reach.get(net, (None, columns[-1]))[-1]]) + end
+        if right - left < draw.track_min_length:
             middle = (left + right) / 2
-            left, right = middle - MIN_TRACK / 2, middle + MIN_TRACK / 2
-        cell.box("Metal2.drawing", snap(left), snap(y - TRACK_HALF), snap(right), snap(y + TRACK_HALF))
+            left, right = middle - draw.track_min_length / 2, middle + draw.track_min_length / 2
+        cell.box("Metal2.drawing", snap(left), snap(y - draw.track / 2), snap(right), snap(y + draw.track / 2))
         tracks[net] = (snap(left), y, snap(right))
     return tracks
 
 
 def strap_gates(cell, row, net, head):
+    draw = cell.kit.draw
     columns = [row.gate_x(k) for k, finger in enumerate(row.fingers) if finger.gate == net and finger.head == head]
     if not columns:
         raise LayoutError(f"{cell.name}: no gate of {net} has its head at the {head}")
     low, high = row.pad_y(head)
-    left = min(columns) - 0.08
-    right = max(columns) + 0.08
-    if right - left < 0.3:
+    left = min(columns) - draw.pad / 2
+    right = max(columns) + draw.pad / 2
+    if right - left < draw.head:
         middle = (left + right) / 2
-        left, right = middle - 0.15, middle + 0.15
-    cell.box("Metal1.drawing", snap(left), snap(low), snap(right), snap(high))
+        left, right = middle - draw.head / 2, middle + draw.head / 2
+    cell.box("Metal1.drawing", snap(left), low, snap(right), high)
     return snap(left), snap((low + high) / 2), snap(right)
 
 
 def tie_dummy(cell, row, index, outer):
     """join a dummy gate to its outer strip on Metal1"""
+    draw = cell.kit.draw
     finger = row.fingers[index]
     centre = row.gate_x(index)
     strip = row.strip_x(outer)
     low, high = row.pad_y(finger.head)
     strip_low, strip_high = row.strip_span()
-    cell.box("Metal1.drawing", snap(min(strip - STRIP_HALF, centre - 0.08)), snap(low), snap(max(strip + STRIP_HALF, centre + 0.08)), snap(high))
+    half = draw.strip / 2
+    overlap = draw.metal1_endcap
+    cell.box("Metal1.drawing", snap(min(strip - half, centre - draw.pad / 2)), low, snap(max(strip + half, centre + draw.pad / 2)), high)
     if finger.head == "top":
-        cell.box("Metal1.drawing", snap(strip - STRIP_HALF), snap(strip_high - 0.05), snap(strip + STRIP_HALF), snap(low + 0.05))
+        cell.box("Metal1.drawing", snap(strip - half), snap(strip_high - overlap), snap(strip + half), snap(low + overlap))
     else:
-        cell.box("Metal1.drawing", snap(strip - STRIP_HALF), snap(high - 0.05), snap(strip + STRIP_HALF), snap(strip_low + 0.05))
+        cell.box("Metal1.drawing", snap(strip - half), snap(high - overlap), snap(strip + half), snap(strip_low + overlap))
 
 
 def source_bus(cell, row, net):
     """a Metal1 bus under the row, on every strip of net, for the ring to join"""
+    draw = cell.kit.draw
     strip_low, _ = row.strip_span()
     _, high = row.pad_y("bottom")
-    low = row.y - HEAD_GAP - HEAD_HEIGHT
-    left = snap(row.strip_x(0) - STRIP_HALF)
-    right = snap(row.strip_x(len(row.strips) - 1) + STRIP_HALF)
+    low = row.y - draw.head_gap - draw.head
+    half = draw.strip / 2
+    overlap = draw.metal1_endcap
+    left = snap(row.strip_x(0) - half)
+    right = snap(row.strip_x(len(row.strips) - 1) + half)
     for index, strip in enumerate(row.strips):
         if strip == net:
             x = row.strip_x(index)
-            cell.box("Metal1.drawing", snap(x - STRIP_HALF), snap(high - 0.05), snap(x + STRIP_HALF), snap(strip_low + 0.05))
-    cell.box("Metal1.drawing", left, snap(low), right, snap(high))
-    return left, snap(low), right, snap(high)
+            cell.box("Metal1.drawing", snap(x - half), snap(high - overlap), snap(x + half), snap(strip_low + overlap))
+    cell.box("Metal1.drawing", left, snap(low), right, high)
+    return left, snap(low), right, high
 
 
 def gate_pin(cell, net, x, y):
+    draw = cell.kit.draw
     via1(cell, x, y)
-    cell.pin("Metal2", net, snap(x - 0.3), snap(y - 0.15), snap(x + 0.3), snap(y + 0.15))
+    width, height = draw.gate_pin_width / 2, draw.gate_pin_height / 2
+    cell.pin("Metal2", net, snap(x - width), snap(y - height), snap(x + width), snap(y + height))

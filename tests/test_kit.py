@@ -1,3 +1,4 @@
+import json
 import shutil
 
 import pytest
@@ -71,4 +72,28 @@ def test_garbled_rule_file(kit, tmp_path):
     rules = tmp_path / sg13g2.NAME / sg13g2.RULE_FILE
     rules.write_text('{"drc_rules": {"grid": 0.005,')
     with pytest.raises(KitError, match=str(rules)):
+        sg13g2.load(tmp_path)
+
+
+def test_drawing_table_follows_the_rules(kit, tmp_path):
+    draw = kit.draw
+    assert (draw.contact, draw.contact_space, draw.via, draw.metal2_space, draw.nwell_margin) == (0.16, 0.18, 0.19, 0.21, 0.31)
+    assert draw.strip == 0.21 and draw.head == 0.3 and draw.contact_lift == 0.22
+    copy_kit(kit, tmp_path)
+    rules = tmp_path / sg13g2.NAME / sg13g2.RULE_FILE
+    table = json.loads(rules.read_text())
+    table["drc_rules"]["NW_c"] = 0.4
+    table["drc_rules"]["V1_c"] = 0.02
+    rules.write_text(json.dumps(table))
+    changed = sg13g2.load(tmp_path).draw
+    assert changed.nwell_margin == 0.4 and changed.strip == 0.23
+
+
+def test_drawing_rule_missing(kit, tmp_path):
+    copy_kit(kit, tmp_path)
+    rules = tmp_path / sg13g2.NAME / sg13g2.RULE_FILE
+    table = json.loads(rules.read_text())
+    del table["drc_rules"]["Mn_b"]
+    rules.write_text(json.dumps(table))
+    with pytest.raises(KitError, match="Mn_b"):
         sg13g2.load(tmp_path)

@@ -11,17 +11,21 @@ from worst import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "tiles" / "mirror.sp"
-CELLS = ["mirror_n4", "mirror_n8", "mirror_p4", "mirror_p8", "stack_n"]
+CELLS = ["mirror_n3", "mirror_n4", "mirror_n8", "mirror_n23", "mirror_p4", "mirror_p8", "stack_n"]
 OUTPUTS = {
     "n4": ("mirror_n4", 0, "MOUT1"),
     "n8": ("mirror_n8", 0, "MOUT1"),
+    "n3": ("mirror_n3", 0, "MOUT1"),
+    "n23_1": ("mirror_n23", 0, "MOUT1"),
+    "n23_2": ("mirror_n23", 0, "MOUT2"),
     "p4": ("mirror_p4", 0, "MOUT1"),
     "p8": ("mirror_p8", 0, "MOUT1"),
     "s1": ("stack_n", 0, "MOUT1"),
     "s2": ("stack_n", 0, "MOUT2"),
     "s3": ("stack_n", 1, "MOUT1"),
 }
-FIGURES = ["mirror_n4_out1_err_pct", "mirror_n8_out1_err_pct", "mirror_p4_out1_err_pct", "mirror_p8_out1_err_pct",
+FIGURES = ["mirror_n4_out1_err_pct", "mirror_n8_out1_err_pct", "mirror_n3_out1_err_pct", "mirror_n23_out1_err_pct",
+           "mirror_n23_out2_err_pct", "mirror_p4_out1_err_pct", "mirror_p8_out1_err_pct",
            "stack_n_out1_err_pct", "stack_n_out2_err_pct", "stack_n_out3_err_pct"]
 
 

@@ -10,8 +10,12 @@ from olotiler.netlist import spice, subckt
 import build
 
 PORTS = {
-    "pair_n2": "DA DB GA GB S VSS",
+    "pair_n4": "DA DB GA GB S VSS",
     "pair_n8": "DA DB GA GB S VSS",
+    "pair_nmin": "DA DB GA GB S VSS",
+    "pair_pmin": "DA DB GA GB S VDD",
+    "mirror_n3": "IN OUT1 VSS",
+    "mirror_n23": "IN OUT1 OUT2 VSS",
     "mirror_n4": "IN OUT1 VSS",
     "mirror_n8": "IN OUT1 VSS",
     "mirror_p4": "IN OUT1 VDD",
@@ -58,7 +62,7 @@ def test_drawn_gates_match_the_netlist(tiles, name, kit):
 
 
 def test_port_listed_twice_is_refused(kit, layout):
-    cell = pair(kit, layout, "nmos", 2.0, 0.5, 2)
+    cell = pair(kit, layout, "nmos", 2.0, 0.5, 4)
     cell.ports = ["DA", "DA", "GA", "GB", "S", "B"]
     with pytest.raises(LayoutError, match="twice"):
         spice(cell)
@@ -67,7 +71,7 @@ def test_port_listed_twice_is_refused(kit, layout):
 def test_instance_with_open_port_is_refused(kit, layout):
     from olotiler.cell import Cell
 
-    child = pair(kit, layout, "nmos", 2.0, 0.5, 2)
+    child = pair(kit, layout, "nmos", 2.0, 0.5, 4)
     parent = Cell("parent", kit, layout)
     with pytest.raises(LayoutError, match="GB"):
         parent.place("X0", child, 0, 0, {"DA": "A", "DB": "B", "GA": "C", "S": "D", "B": "E"})
@@ -78,8 +82,8 @@ def test_records_are_summed_from_the_drawn_fingers(kit, layout):
     from olotiler.primitives import Finger, Row
 
     fingers = [Finger("MDL", "S", "S", "D", "bottom"), Finger("MA", "G", "D", "S"), Finger("MA", "G", "S", "D"), Finger("MDR", "S", "D", "S", "bottom")]
-    row = Row("nmos", 2.0, 0.5, 0.0, 0.0, 0.88, fingers, [])
-    cell = pair(kit, layout, "nmos", 2.0, 0.5, 2)
+    row = Row("nmos", 2.0, 0.5, 0.0, 0.0, 0.88, fingers, [], kit.draw)
+    cell = pair(kit, layout, "nmos", 2.0, 0.5, 4)
     devices = placed_devices(cell, row, "S", "B")
     assert [(device.name, device.params["ng"], device.params["w"], device.nets["d"]) for device in devices] == [
         ("MA", 2, 4.0, "D"), ("MDL", 1, 2.0, "D"), ("MDR", 1, 2.0, "D")]

@@ -16,6 +16,20 @@ xn8 in_n8 out_n8 0 mirror_n8
 eout_n8 hold_n8 0 in_n8 0 1
 vout_n8 hold_n8 out_n8 0
 
+* nmos 1:3
+iref_n3 vdd in_n3 {iref_n}
+xn3 in_n3 out_n3 0 mirror_n3
+eout_n3 hold_n3 0 in_n3 0 1
+vout_n3 hold_n3 out_n3 0
+
+* nmos 1:2:3
+iref_n23 vdd in_n23 {iref_n}
+xn23 in_n23 out1_n23 out2_n23 0 mirror_n23
+eout_n23_1 hold_n23_1 0 in_n23 0 1
+vout_n23_1 hold_n23_1 out1_n23 0
+eout_n23_2 hold_n23_2 0 in_n23 0 1
+vout_n23_2 hold_n23_2 out2_n23 0
+
 * pmos 1:4
 iref_p4 in_p4 0 {iref_p}
 xp4 in_p4 out_p4 vdd mirror_p4
@@ -45,6 +59,9 @@ let iref_n = @iref_n4[dc]
 let iref_p = @iref_p4[dc]
 let err_n4 = 100 * (i(vout_n4) / (4 * iref_n) - 1)
 let err_n8 = 100 * (i(vout_n8) / (8 * iref_n) - 1)
+let err_n3 = 100 * (i(vout_n3) / (3 * iref_n) - 1)
+let err_n23_1 = 100 * (i(vout_n23_1) / (2 * iref_n) - 1)
+let err_n23_2 = 100 * (i(vout_n23_2) / (3 * iref_n) - 1)
 let err_p4 = 100 * (i(vout_p4) / (4 * iref_p) - 1)
 let err_p8 = 100 * (i(vout_p8) / (8 * iref_p) - 1)
 let err_s1 = 100 * (i(vout_s1) / (2 * iref_n) - 1)
@@ -55,6 +72,9 @@ echo "vgs_n4_v = $&v(in_n4)"
 echo "vsg_p4_v = $&vsg_p4"
 echo "mirror_n4_out1_err_pct = $&err_n4"
 echo "mirror_n8_out1_err_pct = $&err_n8"
+echo "mirror_n3_out1_err_pct = $&err_n3"
+echo "mirror_n23_out1_err_pct = $&err_n23_1"
+echo "mirror_n23_out2_err_pct = $&err_n23_2"
 echo "mirror_p4_out1_err_pct = $&err_p4"
 echo "mirror_p8_out1_err_pct = $&err_p8"
 echo "stack_n_out1_err_pct = $&err_s1"

@@ -4,19 +4,24 @@ from pathlib import Path
 import klayout.db as db
 
 from olotiler import load_kit
-from olotiler.arrays import mirror, pair, ringed
+from olotiler.arrays import mirror, pair, pair_least_width, ringed
 from olotiler.netlist import write_spice
 
 MIRROR_LENGTH = {"nmos": 4.0, "pmos": 2.0}
-PAIR_NETS = {"DA": "DA", "DB": "DB", "GA": "GA", "GB": "GB", "S": "S", "B": "VSS"}
+RAIL = {"nmos": "VSS", "pmos": "VDD"}
 
 
-def ringed_pair(kit, layout, name, fingers):
-    return ringed(kit, layout, name, [(pair(kit, layout, "nmos", 2.0, 0.5, fingers), PAIR_NETS, [])])
+def ringed_pair(kit, layout, name, fingers, w=2.0, l=0.5, kind="nmos"):
+    nets = {"DA": "DA", "DB": "DB", "GA": "GA", "GB": "GB", "S": "S", "B": RAIL[kind]}
+    return ringed(kit, layout, name, [(pair(kit, layout, kind, w, l, fingers), nets, [])])
+
+
+def narrowest_pair(kit, layout, name, kind):
+    return ringed_pair(kit, layout, name, 4, pair_least_width(kit), 0.13, kind)
 
 
 def ringed_mirror(kit, layout, name, kind, ratios):
-    rail = "VSS" if kind == "nmos" else "VDD"
+    rail = RAIL[kind]
     array = mirror(kit, layout, kind, 4.0, MIRROR_LENGTH[kind], ratios)
     nets = {port: port for port in array.ports}
     nets.update(S=rail, B=rail)
@@ -33,10 +38,14 @@ def stacked_mirrors(kit, layout, name):
 
 
 TILES = {
-    "pair_n2": lambda kit, layout: ringed_pair(kit, layout, "pair_n2", 2),
+    "pair_n4": lambda kit, layout: ringed_pair(kit, layout, "pair_n4", 4),
     "pair_n8": lambda kit, layout: ringed_pair(kit, layout, "pair_n8", 8),
+    "pair_nmin": lambda kit, layout: narrowest_pair(kit, layout, "pair_nmin", "nmos"),
+    "pair_pmin": lambda kit, layout: narrowest_pair(kit, layout, "pair_pmin", "pmos"),
     "mirror_n4": lambda kit, layout: ringed_mirror(kit, layout, "mirror_n4", "nmos", [4]),
     "mirror_n8": lambda kit, layout: ringed_mirror(kit, layout, "mirror_n8", "nmos", [8]),
+    "mirror_n3": lambda kit, layout: ringed_mirror(kit, layout, "mirror_n3", "nmos", [3]),
+    "mirror_n23": lambda kit, layout: ringed_mirror(kit, layout, "mirror_n23", "nmos", [2, 3]),
     "mirror_p4": lambda kit, layout: ringed_mirror(kit, layout, "mirror_p4", "pmos", [4]),
     "mirror_p8": lambda kit, layout: ringed_mirror(kit, layout, "mirror_p8", "pmos", [8]),
     "stack_n": lambda kit, layout: stacked_mirrors(kit, layout, "stack_n"),
@@ -52,6 +61,7 @@ def build(out):
         cell = make(kit, layout)
         cell.write(out / f"{name}.gds")
         write_spice(cell, out / f"{name}.spice")
+        write_spice(cell, out / f"{name}.cdl", form="cdl")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from olotiler.kits import KitError
+from olotiler.kits import Drawing, KitError
 
 NAME = "ihp-sg13g2"
 LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
@@ -30,6 +30,7 @@ class Kit:
     rules: dict
     grid_um: float
     devices: dict = field(default_factory=dict)
+    draw: Drawing = None
 
     def layer(self, name):
         try:
@@ -97,4 +98,43 @@ def load(pdk_root=None):
     grid = float(rules.get("grid", GRID_UM))
     if abs(grid - GRID_UM) > 1e-9:
         raise KitError(f"{NAME}: rule file gives a grid of {grid} um, not {GRID_UM} um")
-    return Kit(NAME, root, read_layers(root / LAYER_FILE), rules, grid, dict(DEVICES))
+    return Kit(NAME, root, read_layers(root / LAYER_FILE), rules, grid, dict(DEVICES), drawing(rules, root / RULE_FILE))
+
+
+def drawing(rules, path):
+    def rule(name):
+        try:
+            return float(rules[name])
+        except (KeyError, TypeError, ValueError):
+            raise KitError(f"{NAME}: rule {name!r} is missing or not a number in {path}") from None
+
+    return Drawing(
+        grid=rule("grid"),
+        contact=rule("Cnt_a"),
+        contact_space=rule("Cnt_b"),
+        contact_margin=rule("Cnt_c"),
+        poly_contact_margin=rule("Cnt_d"),
+        contact_to_gate=rule("Cnt_f"),
+        gate_min_length=rule("Gat_a"),
+        gate_length_step=0.01,
+        gate_endcap=rule("Gat_c"),
+        metal1_endcap=rule("M1_c1"),
+        strip=round(rule("V1_a") + 2 * rule("V1_c"), 3),
+        strip_inset=0.02,
+        pad=round(rule("Cnt_a") + 2 * rule("M1_c"), 3),
+        head=round(rule("Cnt_a") + 2 * rule("Cnt_d"), 3),
+        head_gap=0.15,
+        via=rule("V1_a"),
+        via_endcap=rule("V1_c1"),
+        metal2_space=rule("Mn_b"),
+        track=0.22,
+        track_pitch=0.45,
+        track_margin=0.25,
+        track_min_length=0.7,
+        gate_pin_width=0.6,
+        gate_pin_height=0.3,
+        psd_margin=rule("pSD_c"),
+        tap_psd_margin=rule("pSD_c1"),
+        tap_metal_inset=0.02,
+        nwell_margin=rule("NW_c"),
+    )

@@ -2,7 +2,7 @@
 
 olotiler draws analog layout on open PDKs from a few unit primitives, tiles them into arrays, and writes the SPICE netlist of exactly what it placed. That netlist is the LVS source and the schematic that the testbenches simulate, so a layout edit cannot drift away from its schematic. Layout is drawn with klayout.db. Layer numbers come from the PDK's KLayout layer properties and rule values from its DRC rule table, both read under `PDK_ROOT` at run time, and nothing of the PDK is copied into this repository.
 
-The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the MOS finger, substrate and NWell taps, guard rings, and three arrays (interdigitated pair, mirror, ringed array), checked as the regression cells of `designs/tiles/`.
+The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the MOS finger, substrate and NWell taps, guard rings, and three arrays (interdigitated pair, mirror, ringed array), checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md.
 
 ## Setting up a fresh machine
 
@@ -34,17 +34,34 @@ The project needs the `signoff` command, which runs the PDK's DRC and LVS, extra
 
 ## Library
 
-A cell is a function of its parameters and is named from them, so the same parameters give the same cell. Each primitive keeps a placement record (device kind, model, sizes and the net of each terminal), and the netlister reads only these records, never extracted geometry.
+A cell is a function of its parameters and is named from them. A second call with the same parameters in one layout returns the cell already drawn, and the same name with other parameters raises `LayoutError`. Each primitive keeps a placement record (device kind, model, sizes and the net of each terminal), and the netlister reads only these records, never extracted geometry. The calls below can be imported from `olotiler` itself.
 
-| call | draws |
-| --- | --- |
-| `load_kit("ihp-sg13g2")` | the kit table, or `KitError` naming the kit or file that is missing or unreadable |
-| `pair(kit, layout, kind, w, l, fingers)` | two devices of `fingers` fingers each in ABBA order, a dummy at each end with its gate on the source |
-| `mirror(kit, layout, kind, w, l, ratios)` | a diode-connected reference and one output for each ratio, in units of two fingers spread about the row's centre, with dummies |
-| `ringed(kit, layout, name, arrays)` | arrays stacked with a tap row between each two, closed in a p+ ring (NMOS) or an n+ ring in NWell (PMOS) |
-| `write_spice(cell, path)` | a `.subckt` for every placed array and an `X` line where it is placed |
+| call | module | draws |
+| --- | --- | --- |
+| `load_kit("ihp-sg13g2")` | olotiler.kits | the kit table, or `KitError` naming the kit or file that is missing or unreadable |
+| `pair(kit, layout, kind, w, l, fingers)` | olotiler.arrays | two devices of `fingers` fingers each in the group order ABBA (fingers AABBBBAA), a dummy at each end with all its terminals on S |
+| `mirror(kit, layout, kind, w, l, ratios, unit_fingers=2)` | olotiler.arrays | a diode-connected reference of `unit_fingers` fingers and one output for each ratio, fingers placed about the row's centre, with dummies |
+| `ringed(kit, layout, name, arrays)` | olotiler.arrays | arrays stacked with a tap row between each two, closed in a p+ ring (NMOS) or an n+ ring in NWell (PMOS) |
+| `write_spice(cell, path, form="spice")` | olotiler.netlist | a `.subckt` for every placed array and an `X` line where it is placed, with MOS devices as `X` lines (`form="spice"`, read by signoff) or `M` lines (`form="cdl"`, for the kit's own KLayout LVS deck, which matches only cells without wholly shorted dummies, see doc/tiles.md) |
 
-Widths are the width of one finger in um. Ports are written in the order that each generator states, for example `DA DB GA GB S B` for a pair and `IN OUT1 ... S B` for a mirror. No subcircuit of the project is placed with `m=`, because ngspice can drop it, so parallel copies are repeated lines.
+Only `ringed()` gives a cell with pin labels and taps, which can be signed off on its own. Pair and mirror cells hold no labels and no taps, and their bulk must be tied by the cell that places them. A PMOS array holds its own NWell, so its subcircuit is true of the cell wherever it is placed.
+
+| argument | unit | accepted on SG13G2 |
+| --- | --- | --- |
+| `layout` | | a `klayout.db.Layout` with a database unit of 0.001 um |
+| `kind` | | `nmos` or `pmos` |
+| `w` | um, one finger | on the 0.005 um grid, and at least 1.32 for a pair and 0.865 + 0.45 n for a mirror of n outputs (`pair_least_width(kit)`, `mirror_least_width(kit, n)`), so that the Metal2 tracks fit over the strips |
+| `l` | um | a multiple of 0.01, at least 0.13 |
+| `fingers` | fingers a side | a multiple of 4, because two-finger groups share each drain and an odd number of groups a side cannot put both centroids on the centre with the dummies on S |
+| `ratios` | | whole numbers of 1 or more |
+| `unit_fingers` | fingers | an even whole number of 2 or more |
+| `arrays` | | (cell, nets, ties) tuples; every port mapped, B on the ring's bulk, no two other ports on one net, and a port on the bulk listed in `ties` |
+
+A count may be given as a float with a whole value (`4.0`). Any other argument outside these limits raises `LayoutError` naming it before anything is drawn, and a failed `write_spice` leaves no file.
+
+In a mirror, the centroid of every device lies on the row's centre when at most one device has an odd number of two-finger groups and the group count is odd, or at most two when it is even. Otherwise the offsets cannot all be zero and `cell.marks["centred"]` is false. The offset can then exceed half a finger pitch, for example two pitches for the outputs 2 and 3 of a 1:1:1 mirror. The offset of each device in um is kept in `cell.marks["centroid_offset"]` in every case, and `unit_fingers=4` always centres.
+
+Every dimension that the drawing code uses comes from the kit's `Drawing` table (`kit.draw`). Its entries are taken from the kit's rule table by rule name where the kit has a rule (contact, enclosure, endcap, via, implant and well margins) and are the project's own choice elsewhere (track pitch, head gap, pin size). Ports are written in the order that each generator states, for example `DA DB GA GB S B` for a pair and `IN OUT1 ... S B` for a mirror. No subcircuit of the project is placed with `m=`, because ngspice can drop it, so parallel copies are repeated lines.
 
 ## CI
 
