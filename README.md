@@ -65,4 +65,4 @@ Every dimension that the drawing code uses comes from the kit's `Drawing` table 
 
 ## CI
 
-`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` and `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails when any step fails. On a clean clone it took 23 s on 8 cores and 37 s when held to 2 cores with `taskset -c 0,1` (runs of 2026-12-23 on the commit that added the tiles crossing study).
+`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` and `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 34 s (run of 2026-12-23 on commit 8b274c1, the array compiler repairs).
