@@ -120,6 +120,14 @@ def slot_fingers(drain_ends, slots, drains, source, gates, heads):
     return fingers
 
 
+def pair_least_width(kit):
+    return least_width(kit.draw, 3, pin_below=True)
+
+
+def mirror_least_width(kit, outputs=1):
+    return least_width(kit.draw, outputs + 2)
+
+
 def pair(kit, layout, kind, w, l, fingers, name=None):
     check_layout(layout)
     check_kind(kit, kind)
@@ -128,7 +136,7 @@ def pair(kit, layout, kind, w, l, fingers, name=None):
     if fingers % 4:
         raise LayoutError(f"fingers = {fingers}: a pair needs a multiple of 4 fingers a side, so that both centroids lie on the row's centre and the dummies touch only S")
     w, l = check_width(draw, w), check_length(draw, l)
-    least = least_width(draw, 3, pin_below=True)
+    least = pair_least_width(kit)
     if w < least:
         raise LayoutError(f"w = {w} um holds no 3 Metal2 tracks; a pair accepts w >= {least} um")
     name = name or f"pair_{kind}_w{size_name(w)}_l{size_name(l)}_f{fingers}"
@@ -171,7 +179,7 @@ def mirror(kit, layout, kind, w, l, ratios, unit_fingers=2, name=None):
         raise LayoutError(f"unit_fingers = {unit_fingers}: a mirror unit needs an even number of fingers")
     w, l = check_width(draw, w), check_length(draw, l)
     outputs = [f"OUT{index + 1}" for index in range(len(ratios))]
-    least = least_width(draw, len(outputs) + 2)
+    least = mirror_least_width(kit, len(outputs))
     if w < least:
         raise LayoutError(f"w = {w} um holds no {len(outputs) + 2} Metal2 tracks; this mirror accepts w >= {least} um")
     unit = "" if unit_fingers == 2 else f"_u{unit_fingers}"
@@ -314,10 +322,3 @@ def ringed(kit, layout, name, arrays, clearance=0.6, width=0.5, bulk=None):
     cell.marks.update(ring=(tap_kind, inner, width), tap_rows=tap_rows)
     return remember(layout, name, key, cell)
 
-
-def pair_least_width(kit):
-    return least_width(kit.draw, 3, pin_below=True)
-
-
-def mirror_least_width(kit, outputs=1):
-    return least_width(kit.draw, outputs + 2)
