@@ -2,8 +2,12 @@ import os
 
 from olotiler.cell import LayoutError
 
-TERMINALS = ("d", "g", "s", "b")
 MOS_KINDS = ("nmos", "pmos", "nmos_hv", "pmos_hv")
+TERMINALS = {kind: ("d", "g", "s", "b") for kind in MOS_KINDS}
+TERMINALS.update(poly_resistor=("plus", "minus", "b"), mim=("plus", "minus"))
+SIZES = {kind: ("w", "l", "ng") for kind in MOS_KINDS}
+SIZES.update(poly_resistor=("w", "l", "b"), mim=("w", "l"))
+LENGTHS = ("w", "l")
 FORMS = ("spice", "cdl")
 
 
@@ -13,9 +17,11 @@ def number(value):
 
 def device_line(device, form="spice"):
     # the kit's own lvs reader builds transistors from M lines only and reads w as total width
+    if device.kind not in TERMINALS:
+        raise LayoutError(f"device {device.name}: no netlist form for kind {device.kind!r}")
     letter = "M" if form == "cdl" and device.kind in MOS_KINDS else "X"
-    nets = " ".join(device.nets[terminal] for terminal in TERMINALS)
-    sizes = f"w={number(device.params['w'])}u l={number(device.params['l'])}u ng={device.params['ng']}"
+    nets = " ".join(device.nets[terminal] for terminal in TERMINALS[device.kind])
+    sizes = " ".join(f"{key}={number(device.params[key])}u" if key in LENGTHS else f"{key}={device.params[key]}" for key in SIZES[device.kind])
     return f"{letter}{device.name} {nets} {device.model} {sizes}"
 
 
