@@ -1,9 +1,13 @@
 VENV := .venv
-PYTHON ?= $(VENV)/bin/python
+PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TILES_GDS = $(wildcard $(BUILD)/tiles/*.gds)
 
-.PHONY: all setup tiles test signoff clean
+# a copy of the tree imports its own olotiler, not the one the venv was installed from
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all setup tiles test check-rules signoff clean
 
 all: tiles
 
@@ -16,6 +20,13 @@ tiles:
 
 test:
 	$(PYTHON) -m pytest -q
+
+check-rules:
+	@status=0; \
+	for rule in latchup wide_metal rings; do \
+		$(PYTHON) rules/$$rule.py $(TILES_GDS) || status=1; \
+	done; \
+	exit $$status
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,9 +1,6 @@
 from olotiler.cell import Cell, Device, LayoutError, check_layout, drawn, remember, snap, whole
-from olotiler.primitives import Finger, check_length, check_width, guard_ring, mos_row, tap
+from olotiler.primitives import MOS_KINDS, Finger, check_length, check_width, guard_ring, is_pmos, mos_row, tap
 from olotiler.route import gate_pin, least_width, source_bus, strap_gates, strap_strips, tie_dummy, via1
-
-MOS_KINDS = ("nmos", "pmos")
-
 
 def size_name(value):
     return f"{value:g}".replace(".", "p")
@@ -135,7 +132,7 @@ def pair(kit, layout, kind, w, l, fingers, name=None):
     fingers = whole("fingers", fingers, least=4)
     if fingers % 4:
         raise LayoutError(f"fingers = {fingers}: a pair needs a multiple of 4 fingers a side, so that both centroids lie on the row's centre and the dummies touch only S")
-    w, l = check_width(draw, w), check_length(draw, l)
+    w, l = check_width(draw, w), check_length(draw, l, kind)
     least = pair_least_width(kit)
     if w < least:
         raise LayoutError(f"w = {w} um holds no 3 Metal2 tracks; a pair accepts w >= {least} um")
@@ -177,7 +174,7 @@ def mirror(kit, layout, kind, w, l, ratios, unit_fingers=2, name=None):
     unit_fingers = whole("unit_fingers", unit_fingers, least=2)
     if unit_fingers % 2:
         raise LayoutError(f"unit_fingers = {unit_fingers}: a mirror unit needs an even number of fingers")
-    w, l = check_width(draw, w), check_length(draw, l)
+    w, l = check_width(draw, w), check_length(draw, l, kind)
     outputs = [f"OUT{index + 1}" for index in range(len(ratios))]
     least = mirror_least_width(kit, len(outputs))
     if w < least:
@@ -224,7 +221,7 @@ def mirror(kit, layout, kind, w, l, ratios, unit_fingers=2, name=None):
     return remember(layout, name, key, cell)
 
 
-RING_TAPS = {"nmos": ("ptap", "VSS"), "pmos": ("ntap", "VDD")}
+RING_TAPS = {"nmos": ("ptap", "VSS"), "pmos": ("ntap", "VDD"), "nmos_hv": ("ptap", "VSS"), "pmos_hv": ("ntap", "VDD")}
 
 
 def check_ring_nets(name, array, nets, ties, bulk):
@@ -312,7 +309,7 @@ def ringed(kit, layout, name, arrays, clearance=0.6, width=0.5, bulk=None):
             cell.box("Metal2.drawing", snap(ring_x - draw.via / 2 - draw.via_endcap), snap(offset + track_y - draw.track / 2), left, snap(offset + track_y + draw.track / 2))
             via1(cell, ring_x, snap(offset + track_y))
 
-    if kind == "pmos":
+    if is_pmos(kind):
         well = draw.nwell_margin
         cell.box("NWell.drawing", snap(inner[0] - width - well), snap(inner[1] - width - well), snap(inner[2] + width + well), snap(inner[3] + width + well))
     ports = []
@@ -321,4 +318,15 @@ def ringed(kit, layout, name, arrays, clearance=0.6, width=0.5, bulk=None):
     cell.ports = ports + [bulk]
     cell.marks.update(ring=(tap_kind, inner, width), tap_rows=tap_rows)
     return remember(layout, name, key, cell)
+
+
+def rings_record(cell):
+    """the rings and tap rows that the generator placed, for rules/rings.py"""
+    record = {"cell": cell.name, "rings": [], "tap_rows": []}
+    if "ring" in cell.marks:
+        tap_kind, inner, width = cell.marks["ring"]
+        record["rings"].append({"tap": tap_kind, "box": list(inner), "width": width})
+        for bottom, top in cell.marks.get("tap_rows", []):
+            record["tap_rows"].append({"tap": tap_kind, "box": [inner[0], bottom, inner[2], top]})
+    return record
 

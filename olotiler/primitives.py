@@ -97,11 +97,23 @@ def sd_strip(cell, row, index):
     cell.box("Metal1.drawing", snap(centre - draw.strip / 2), bottom, snap(centre + draw.strip / 2), top)
 
 
-def check_length(draw, l):
+MOS_KINDS = ("nmos", "pmos", "nmos_hv", "pmos_hv")
+
+
+def is_pmos(kind):
+    return kind.startswith("pmos")
+
+
+def is_thick(kind):
+    return kind.endswith("_hv")
+
+
+def check_length(draw, l, kind="nmos"):
     on_grid("l", l, draw.grid)
+    least = getattr(draw, f"{kind}_min_length") if is_thick(kind) else draw.gate_min_length
     steps = l / draw.gate_length_step
-    if abs(steps - round(steps)) > 1e-6 or l < draw.gate_min_length - 1e-9:
-        raise LayoutError(f"l = {l} um must be a multiple of {draw.gate_length_step} um and at least {draw.gate_min_length} um")
+    if abs(steps - round(steps)) > 1e-6 or l < least - 1e-9:
+        raise LayoutError(f"l = {l} um must be a multiple of {draw.gate_length_step} um and at least {least} um for {kind}")
     return snap(l, draw.grid)
 
 
@@ -111,12 +123,12 @@ def check_width(draw, w):
 
 def mos_row(cell, kind, w, l, fingers, x=0.0, y=0.0):
     draw = cell.kit.draw
-    if kind not in ("nmos", "pmos"):
+    if kind not in MOS_KINDS:
         raise LayoutError(f"no MOS finger for kind {kind!r}")
     if not fingers:
         raise LayoutError(f"{cell.name}: a MOS row needs at least one finger")
     w = check_width(draw, w)
-    l = check_length(draw, l)
+    l = check_length(draw, l, kind)
     cell.kit.model(kind)
     for left, right in zip(fingers, fingers[1:]):
         if left.right != right.left:
@@ -131,11 +143,14 @@ def mos_row(cell, kind, w, l, fingers, x=0.0, y=0.0):
         mos_finger(cell, row, index)
     for index in range(len(strips)):
         sd_strip(cell, row, index)
-    if kind == "pmos":
-        reach = draw.head_gap + draw.head + draw.psd_margin
-        cell.box("pSD.drawing", snap(left - draw.psd_margin), snap(y - reach), snap(right + draw.psd_margin), snap(y + w + reach))
-        well = draw.nwell_margin
+    reach = draw.head_gap + draw.head
+    if is_pmos(kind):
+        cell.box("pSD.drawing", snap(left - draw.psd_margin), snap(y - reach - draw.psd_margin), snap(right + draw.psd_margin), snap(y + w + reach + draw.psd_margin))
+        well = draw.thick_nwell_margin if is_thick(kind) else draw.nwell_margin
         cell.box("NWell.drawing", snap(left - well), snap(y - well), snap(right + well), snap(y + w + well))
+    if is_thick(kind):
+        oxide = draw.thick_oxide_margin
+        cell.box("ThickGateOx.drawing", snap(left - oxide), snap(y - reach - oxide), snap(right + oxide), snap(y + w + reach + oxide))
     return row
 
 

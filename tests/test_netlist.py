@@ -21,6 +21,12 @@ PORTS = {
     "mirror_p4": "IN OUT1 VDD",
     "mirror_p8": "IN OUT1 VDD",
     "stack_n": "IN1 OUT1 OUT2 IN2 OUT3 VSS",
+    "pair_hvn4": "DA DB GA GB S VSS",
+    "pair_hvp4": "DA DB GA GB S VDD",
+    "rlbank_s4": "OUT FIX SW1 SW2 B",
+    "rlbank_p3": "OUT FIX SW1 SW2 B",
+    "mim_2x2": "PLUS MINUS",
+    "mim_3x4": "PLUS MINUS",
 }
 
 

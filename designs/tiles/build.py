@@ -1,14 +1,17 @@
+import json
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 from olotiler import load_kit
-from olotiler.arrays import mirror, pair, pair_least_width, ringed
+from olotiler.arrays import mirror, pair, pair_least_width, ringed, rings_record
+from olotiler.capacitors import mim_array
 from olotiler.netlist import write_spice
+from olotiler.resistors import rl_bank
 
 MIRROR_LENGTH = {"nmos": 4.0, "pmos": 2.0}
-RAIL = {"nmos": "VSS", "pmos": "VDD"}
+RAIL = {"nmos": "VSS", "pmos": "VDD", "nmos_hv": "VSS", "pmos_hv": "VDD"}
 
 
 def ringed_pair(kit, layout, name, fingers, w=2.0, l=0.5, kind="nmos"):
@@ -49,6 +52,12 @@ TILES = {
     "mirror_p4": lambda kit, layout: ringed_mirror(kit, layout, "mirror_p4", "pmos", [4]),
     "mirror_p8": lambda kit, layout: ringed_mirror(kit, layout, "mirror_p8", "pmos", [8]),
     "stack_n": lambda kit, layout: stacked_mirrors(kit, layout, "stack_n"),
+    "pair_hvn4": lambda kit, layout: ringed_pair(kit, layout, "pair_hvn4", 4, 2.0, 0.45, "nmos_hv"),
+    "pair_hvp4": lambda kit, layout: ringed_pair(kit, layout, "pair_hvp4", 4, 2.0, 0.4, "pmos_hv"),
+    "rlbank_s4": lambda kit, layout: rl_bank(kit, layout, 2.0, 10.0, [(4, 1), (4, 1), (2, 1)], name="rlbank_s4"),
+    "rlbank_p3": lambda kit, layout: rl_bank(kit, layout, 3.0, 6.0, [(3, 1), (3, 1), (3, 2)], name="rlbank_p3"),
+    "mim_2x2": lambda kit, layout: mim_array(kit, layout, 10.0, 10.0, 2, 2, name="mim_2x2"),
+    "mim_3x4": lambda kit, layout: mim_array(kit, layout, 10.0, 10.0, 3, 4, name="mim_3x4"),
 }
 
 
@@ -62,6 +71,7 @@ def build(out):
         cell.write(out / f"{name}.gds")
         write_spice(cell, out / f"{name}.spice")
         write_spice(cell, out / f"{name}.cdl", form="cdl")
+        (out / f"{name}.rings.json").write_text(json.dumps(rings_record(cell), indent=1) + "\n")
 
 
 if __name__ == "__main__":

@@ -40,6 +40,10 @@ class Drawing:
     tap_psd_margin: float
     tap_metal_inset: float
     nwell_margin: float
+    nmos_hv_min_length: float
+    pmos_hv_min_length: float
+    thick_oxide_margin: float
+    thick_nwell_margin: float
 
     @property
     def finger_min_width(self):

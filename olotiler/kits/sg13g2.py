@@ -137,4 +137,8 @@ def drawing(rules, path):
         tap_psd_margin=rule("pSD_c1"),
         tap_metal_inset=0.02,
         nwell_margin=rule("NW_c"),
+        nmos_hv_min_length=rule("Gat_a3"),
+        pmos_hv_min_length=rule("Gat_a4"),
+        thick_oxide_margin=max(rule("TGO_a"), rule("TGO_c")),
+        thick_nwell_margin=rule("NW_c1"),
     )
