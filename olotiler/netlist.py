@@ -8,6 +8,8 @@ TERMINALS.update(poly_resistor=("plus", "minus", "b"), mim=("plus", "minus"))
 SIZES = {kind: ("w", "l", "ng") for kind in MOS_KINDS}
 SIZES.update(poly_resistor=("w", "l", "b"), mim=("w", "l"))
 LENGTHS = ("w", "l")
+CDL_LETTERS = {kind: "M" for kind in MOS_KINDS}
+CDL_LETTERS.update(poly_resistor="R", mim="C")
 FORMS = ("spice", "cdl")
 
 
@@ -16,10 +18,10 @@ def number(value):
 
 
 def device_line(device, form="spice"):
-    # the kit's own lvs reader builds transistors from M lines only and reads w as total width
+    # the kit's own lvs reader builds devices from M, R and C lines only and reads w as total width
     if device.kind not in TERMINALS:
         raise LayoutError(f"device {device.name}: no netlist form for kind {device.kind!r}")
-    letter = "M" if form == "cdl" and device.kind in MOS_KINDS else "X"
+    letter = CDL_LETTERS[device.kind] if form == "cdl" else "X"
     nets = " ".join(device.nets[terminal] for terminal in TERMINALS[device.kind])
     sizes = " ".join(f"{key}={number(device.params[key])}u" if key in LENGTHS else f"{key}={device.params[key]}" for key in SIZES[device.kind])
     return f"{letter}{device.name} {nets} {device.model} {sizes}"

@@ -72,7 +72,7 @@ def name(item):
 def device(item):
     if item is None:
         return "-"
-    sizes = " ".join(f"{size}={item.parameter(size):g}" for size in ("W", "L"))
+    sizes = " ".join(f"{size}={item.parameter(size):g}" for size in ("W", "L") if item.device_class().has_parameter(size))
     return f"{item.expanded_name()} {item.device_class().name} {sizes}"
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# mirror bench at the crossings that the locked corners leave out, on the extracted netlists
+# tiles benches at the crossings that the locked corners leave out, on the extracted netlists
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -7,7 +7,9 @@ make tiles
 signoff run signoff/tiles.toml --only lvs,pex > /dev/null
 
 run() {
-    signoff sim signoff/tiles.toml mirror --samples 0 "$@" | grep -E "^(mirror|row) "
+    for bench in mirror rlbank mimarray; do
+        signoff sim signoff/tiles.toml "$bench" --samples 0 "$@" | grep -E "^($bench|row) "
+    done
 }
 
 # slow and cold

@@ -4,6 +4,8 @@ import pytest
 
 from olotiler import LayoutError
 from olotiler.arrays import mirror, pair, ringed
+from olotiler.capacitors import mim_array
+from olotiler.resistors import rl_bank
 from olotiler.netlist import cdl, spice, write_spice
 
 
@@ -25,7 +27,11 @@ CELLS = {
     "pair": lambda kit, layout: pair(kit, layout, "nmos", 2.0, 0.5, 4),
     "ringed_mirror": ringed_mirror,
     "ringed_pair": ringed_pair,
+    "rl_bank": lambda kit, layout: rl_bank(kit, layout, 1.0, 2.0, [(2, 1), (1, 2)]),
+    "mim_array": lambda kit, layout: mim_array(kit, layout, 5.0, 5.0, 1, 2),
 }
+LETTERS = {"mirror": "M", "pair": "M", "ringed_mirror": "M", "ringed_pair": "M", "rl_bank": "R", "mim_array": "C"}
+TERMINALS = {"M": 4, "R": 3, "C": 2}
 
 
 def parse(text):
@@ -34,7 +40,7 @@ def parse(text):
     for line in text.splitlines():
         if line.startswith((".subckt", ".ends")):
             blocks.append(line)
-        elif line[:1] in ("X", "M"):
+        elif line[:1] in ("X", "M", "R", "C"):
             fields = line.split()
             sizes = dict(field.split("=", 1) for field in fields if "=" in field)
             if not sizes:
@@ -46,8 +52,13 @@ def parse(text):
 
 
 @pytest.fixture(params=sorted(CELLS))
-def cell(request, kit, layout):
-    return CELLS[request.param](kit, layout)
+def case(request):
+    return request.param
+
+
+@pytest.fixture
+def cell(case, kit, layout):
+    return CELLS[case](kit, layout)
 
 
 def test_both_forms_list_the_same_devices(cell):
@@ -60,10 +71,11 @@ def test_both_forms_list_the_same_devices(cell):
         assert cdl_record == spice_record
 
 
-def test_cdl_uses_m_lines_for_transistors(cell):
+def test_cdl_letters_follow_the_device(case, cell):
     _, devices, instances = parse(cdl(cell))
-    assert {letter for letter, *_ in devices} == {"M"}
-    assert all(len(nets) == 4 for _, _, nets, _, _ in devices)
+    letter = LETTERS[case]
+    assert {first for first, *_ in devices} == {letter}
+    assert all(len(nets) == TERMINALS[letter] for _, _, nets, _, _ in devices)
     assert all(line.startswith("X") for line in instances)
     assert not re.search(r"\bm\s*=", cdl(cell), re.I)
 
@@ -106,3 +118,10 @@ def test_unknown_form_is_refused(kit, layout, tmp_path):
     with pytest.raises(LayoutError, match="verilog"):
         write_spice(cell, path, form="verilog")
     assert not path.exists()
+
+
+def test_cdl_lines_of_passives(kit, layout):
+    bank = cdl(rl_bank(kit, layout, 1.0, 2.0, [(2, 1), (1, 1)], name="bank")).splitlines()
+    assert "RR0_0_0 OUT n0_0_1 B rppd w=1u l=2u b=0" in bank
+    capacitors = cdl(mim_array(kit, layout, 5.0, 5.0, 1, 2, name="caps")).splitlines()
+    assert "CC0_1 PLUS MINUS cap_cmim w=5u l=5u" in capacitors

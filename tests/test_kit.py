@@ -1,10 +1,9 @@
-import json
-import shutil
 
 import pytest
 
 from olotiler import KitError, load_kit
 from olotiler.kits import sg13g2
+from support import copy_kit, edit_rules
 
 
 def test_unknown_kit_is_named():
@@ -39,14 +38,6 @@ def test_kit_folder_missing(tmp_path):
         sg13g2.load(tmp_path)
 
 
-def copy_kit(kit, root, layers=True):
-    for name in (sg13g2.RULE_FILE, sg13g2.LAYER_FILE) if layers else (sg13g2.RULE_FILE,):
-        target = root / sg13g2.NAME / name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(kit.root / name, target)
-    return root / sg13g2.NAME / sg13g2.LAYER_FILE
-
-
 def test_missing_layer_file(kit, tmp_path):
     path = copy_kit(kit, tmp_path, layers=False)
     with pytest.raises(KitError, match=f"{path}.*missing"):
@@ -79,21 +70,12 @@ def test_drawing_table_follows_the_rules(kit, tmp_path):
     draw = kit.draw
     assert (draw.contact, draw.contact_space, draw.via, draw.metal2_space, draw.nwell_margin) == (0.16, 0.18, 0.19, 0.21, 0.31)
     assert draw.strip == 0.21 and draw.head == 0.3 and draw.contact_lift == 0.22
-    copy_kit(kit, tmp_path)
-    rules = tmp_path / sg13g2.NAME / sg13g2.RULE_FILE
-    table = json.loads(rules.read_text())
-    table["drc_rules"]["NW_c"] = 0.4
-    table["drc_rules"]["V1_c"] = 0.02
-    rules.write_text(json.dumps(table))
+    edit_rules(kit, tmp_path, lambda rules: rules.update(NW_c=0.4, V1_c=0.02))
     changed = sg13g2.load(tmp_path).draw
     assert changed.nwell_margin == 0.4 and changed.strip == 0.23
 
 
 def test_drawing_rule_missing(kit, tmp_path):
-    copy_kit(kit, tmp_path)
-    rules = tmp_path / sg13g2.NAME / sg13g2.RULE_FILE
-    table = json.loads(rules.read_text())
-    del table["drc_rules"]["Mn_b"]
-    rules.write_text(json.dumps(table))
+    edit_rules(kit, tmp_path, lambda rules: rules.pop("Mn_b"))
     with pytest.raises(KitError, match="Mn_b"):
         sg13g2.load(tmp_path)

@@ -1,12 +1,10 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 
 import build
+from support import schematic_run
 from worst import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,20 +49,8 @@ def test_post_script_reads_every_figure():
 
 
 def test_schematic_mirrors_hold_their_ratio(kit, tiles, tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    models = kit.root / "libs.tech" / "ngspice"
-    (tmp_path / ".spiceinit").write_text("".join(f"osdi '{models / 'osdi' / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")))
-    header = [
-        "* mirror bench on the schematic at tt",
-        f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_tt",
-        ".temp 27",
-        ".param vdd=1.2",
-    ] + [f".include {tiles / name}.spice" for name in CELLS]
-    body = DECK.read_text().split("\n", 1)[1]
-    (tmp_path / "run.sp").write_text("\n".join(header) + "\n" + body)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert result.returncode == 0, result.stdout + result.stderr
-    figures = read_figures(result.stdout, FIGURES)
+    output = schematic_run(kit, tmp_path, "mirror bench on the schematic at tt", [("cornerMOSlv.lib", "mos_tt")],
+                           ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"], [tiles / f"{name}.spice" for name in CELLS], DECK)
+    figures = read_figures(output, FIGURES)
     for name, value in figures.items():
         assert abs(value) < 5, f"{name} = {value}"

@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
 from fractions import Fraction
 from pathlib import Path
 
@@ -12,6 +9,7 @@ import build
 from olotiler import LayoutError
 from olotiler.netlist import spice
 from olotiler.resistors import rl_bank
+from support import schematic_run
 from worst import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -140,21 +138,9 @@ def hand_segment(w, l):
 
 
 def test_schematic_banks_match_hand_values(kit, tiles, tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    models = kit.root / "libs.tech" / "ngspice"
-    (tmp_path / ".spiceinit").write_text(f"osdi '{models / 'osdi' / 'r3_cmc.osdi'}'\n")
-    header = [
-        "* rl bank bench on the schematic at tt",
-        f".lib {models / 'models' / 'cornerRES.lib'} res_typ",
-        ".temp 27",
-        ".param vdd=1.2",
-    ] + [f".include {tiles / name}.spice" for name in BANKS]
-    body = DECK.read_text().split("\n", 1)[1]
-    (tmp_path / "run.sp").write_text("\n".join(header) + "\n" + body)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert result.returncode == 0, result.stdout + result.stderr
-    figures = read_figures(result.stdout, FIGURES)
+    output = schematic_run(kit, tmp_path, "rl bank bench on the schematic at tt", [("cornerRES.lib", "res_typ")], ["r3_cmc.osdi"],
+                           [tiles / f"{name}.spice" for name in BANKS], DECK)
+    figures = read_figures(output, FIGURES)
     layout = db.Layout()
     layout.dbu = 0.001
     for name in BANKS:

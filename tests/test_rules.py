@@ -1,8 +1,6 @@
-import json
 import os
 import random
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from olotiler.kits import sg13g2
+from support import copy_kit, edit_rules
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "rules"))
@@ -48,15 +47,6 @@ def inside(place, where, slack=0.0015):
     left, bottom, right, top = where
     return (box.left >= left - slack and box.bottom >= bottom - slack
             and box.right <= right + slack and box.top <= top + slack)
-
-
-def copy_kit(kit, root, layers=True):
-    names = [sg13g2.RULE_FILE, sg13g2.LAYER_FILE] if layers else [sg13g2.RULE_FILE]
-    for name in names:
-        target = root / sg13g2.NAME / name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(kit.root / name, target)
-    return root
 
 
 def script(name, *arguments, env=None):
@@ -107,12 +97,7 @@ def test_strip_fails_only_beyond_the_limit(reports):
 # rule values follow the kit's table
 
 def test_rule_values_come_from_the_table(kit, cases, tmp_path):
-    copy_kit(kit, tmp_path)
-    rules = tmp_path / sg13g2.NAME / sg13g2.RULE_FILE
-    table = json.loads(rules.read_text())
-    table["drc_rules"]["LU_b"] = 10.0
-    table["drc_rules"]["M1_e"] = 0.2
-    rules.write_text(json.dumps(table))
+    edit_rules(kit, tmp_path, lambda rules: rules.update(LU_b=10.0, M1_e=0.2))
     changed = sg13g2.load(tmp_path)
 
     report = latchup.check(cases["lu_x_19990"], changed)

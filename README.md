@@ -2,14 +2,14 @@
 
 olotiler draws analog layout on open PDKs from a few unit primitives, tiles them into arrays, and writes the SPICE netlist of exactly what it placed. That netlist is the LVS source and the schematic that the testbenches simulate, so a layout edit cannot drift away from its schematic. Layout is drawn with klayout.db. Layer numbers come from the PDK's KLayout layer properties and rule values from its DRC rule table, both read under `PDK_ROOT` at run time, and nothing of the PDK is copied into this repository.
 
-The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the MOS finger, substrate and NWell taps, guard rings, and three arrays (interdigitated pair, mirror, ringed array), checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md.
+The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the thin- and thick-oxide MOS finger, the rppd poly-resistor segment, the cap_cmim MIM unit, substrate and NWell taps and guard rings, and five arrays (interdigitated pair, mirror, segmented RL bank, MIM array, ringed array). They are checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md, together with the project's own layout rule scripts in `rules/`.
 
 ## Setting up a fresh machine
 
-Both commands run from the repository root. The first sets up a Python environment, builds every layout and netlist into `build/` and runs sign-off on each design. The second sets up the same environment and runs the tests.
+Both commands run from the repository root. The first sets up a Python environment, builds every layout and netlist into `build/`, runs the project's own layout rules on them and runs sign-off on each design. The second sets up the same environment and runs the tests.
 
 ```
-make setup all signoff
+make setup all check-rules signoff
 make setup test
 ```
 
@@ -26,6 +26,7 @@ The project needs the `signoff` command, which runs the PDK's DRC and LVS, extra
 | olotiler/ | the library: kit tables (olotiler/kits/), primitives, array compiler, routing helpers, netlister |
 | designs/tiles/ | the regression arrays, one generator for every cell |
 | benches/ | ngspice decks of each design and the scripts that read their output |
+| rules/ | the project's own layout rule scripts in KLayout Python |
 | signoff/ | the sign-off configuration of each design, the locked limits and the pending list |
 | studies/ | runs outside CI, such as the corner crossings of the tiles |
 | doc/ | the regression array report (doc/tiles.md) and the design review table |
@@ -41,28 +42,49 @@ A cell is a function of its parameters and is named from them. A second call wit
 | `load_kit("ihp-sg13g2")` | olotiler.kits | the kit table, or `KitError` naming the kit or file that is missing or unreadable |
 | `pair(kit, layout, kind, w, l, fingers)` | olotiler.arrays | two devices of `fingers` fingers each in the group order ABBA (fingers AABBBBAA), a dummy at each end with all its terminals on S |
 | `mirror(kit, layout, kind, w, l, ratios, unit_fingers=2)` | olotiler.arrays | a diode-connected reference of `unit_fingers` fingers and one output for each ratio, fingers placed about the row's centre, with dummies |
+| `rl_bank(kit, layout, w, l, branches)` | olotiler.resistors | rppd segments of w x l in one row, one branch for each (series, parallel) pair, every branch from OUT to its own port, a shorted dummy segment at each end, in a p+ ring |
+| `mim_array(kit, layout, w, l, rows, columns)` | olotiler.capacitors | cap_cmim units of w x l in rows and columns on one Metal5 bottom plate, the top plates joined on TopMetal1 |
 | `ringed(kit, layout, name, arrays)` | olotiler.arrays | arrays stacked with a tap row between each two, closed in a p+ ring (NMOS) or an n+ ring in NWell (PMOS) |
-| `write_spice(cell, path, form="spice")` | olotiler.netlist | a `.subckt` for every placed array and an `X` line where it is placed, with MOS devices as `X` lines (`form="spice"`, read by signoff) or `M` lines (`form="cdl"`, for the kit's own KLayout LVS deck, which matches only cells without wholly shorted dummies, see doc/tiles.md) |
+| `write_spice(cell, path, form="spice")` | olotiler.netlist | a `.subckt` for every placed array and an `X` line where it is placed, with every device as an `X` line (`form="spice"`, read by signoff) or as an `M`, `R` or `C` line (`form="cdl"`, for the kit's own KLayout LVS deck, which matches only cells without wholly shorted dummies, see doc/tiles.md) |
 
-Only `ringed()` gives a cell with pin labels and taps, which can be signed off on its own. Pair and mirror cells hold no labels and no taps, and their bulk must be tied by the cell that places them. A PMOS array holds its own NWell, so its subcircuit is true of the cell wherever it is placed.
+`ringed()`, `rl_bank()` and `mim_array()` give cells with pin labels, which can be signed off on their own. Pair and mirror cells hold no labels and no taps, and their bulk must be tied by the cell that places them. The RL bank carries its own ring, which ties the resistors' bulk terminal B. The MIM array has no tap, because neither plate needs one. A PMOS array holds its own NWell, so its subcircuit is true of the cell wherever it is placed.
 
 | argument | unit | accepted on SG13G2 |
 | --- | --- | --- |
 | `layout` | | a `klayout.db.Layout` with a database unit of 0.001 um |
-| `kind` | | `nmos` or `pmos` |
+| `kind` | | `nmos`, `pmos` (sg13_lv_nmos, sg13_lv_pmos), `nmos_hv` or `pmos_hv` (sg13_hv_nmos, sg13_hv_pmos, drawn in ThickGateOx) |
 | `w` | um, one finger | on the 0.005 um grid, and at least 1.32 for a pair and 0.865 + 0.45 n for a mirror of n outputs (`pair_least_width(kit)`, `mirror_least_width(kit, n)`), so that the Metal2 tracks fit over the strips |
-| `l` | um | a multiple of 0.01, at least 0.13 |
+| `l` of a transistor | um | a multiple of 0.01, at least 0.13, or 0.45 for `nmos_hv` and 0.4 for `pmos_hv` |
 | `fingers` | fingers a side | a multiple of 4, because two-finger groups share each drain and an odd number of groups a side cannot put both centroids on the centre with the dummies on S |
 | `ratios` | | whole numbers of 1 or more |
 | `unit_fingers` | fingers | an even whole number of 2 or more |
 | `arrays` | | (cell, nets, ties) tuples; every port mapped, B on the ring's bulk, no two other ports on one net, and a port on the bulk listed in `ties` |
+| `w`, `l` of an RL bank segment | um | on the 0.005 um grid, at least 0.5 (Rppd.a, Rppd.e) |
+| `branches` | (series, parallel) | at least two pairs of whole numbers of 1 or more, the fixed branch first |
+| `gap` of an RL bank | um | at most 0.4, so that the salicide blocks of neighbouring segments merge (Sal.b), or at least 0.82 |
+| `w`, `l` of a MIM unit | um | on the 0.005 um grid, at least 2.36 so that the top plate, drawn 0.36 inside the MIM, keeps the 1.64 um of TM1.a, and at most 5625 um2 a unit (MIM.g) |
+| `rows`, `columns` | | whole numbers of 1 or more, with at most 174800 um2 of MIM in all (MIM.gR) |
 
 A count may be given as a float with a whole value (`4.0`). Any other argument outside these limits raises `LayoutError` naming it before anything is drawn, and a failed `write_spice` leaves no file.
 
 In a mirror, the centroid of every device lies on the row's centre when at most one device has an odd number of two-finger groups and the group count is odd, or at most two when it is even. Otherwise the offsets cannot all be zero and `cell.marks["centred"]` is false. The offset can then exceed half a finger pitch, for example two pitches for the outputs 2 and 3 of a 1:1:1 mirror. The offset of each device in um is kept in `cell.marks["centroid_offset"]` in every case, and `unit_fingers=4` always centres.
 
+An RL bank's ports are `OUT`, then `FIX` for the fixed branch and `SW1`, `SW2` and so on for the switched branches, then `B`. Each branch is `parallel` strings of `series` segments, so its value is series / parallel segment values, and the branch ends are Metal2 straps where a switch is joined. A MIM array's ports are `PLUS` (top plate, TopMetal1) and `MINUS` (bottom plate, Metal5), and its netlist has one cap_cmim line a unit with the top plate first.
+
 Every dimension that the drawing code uses comes from the kit's `Drawing` table (`kit.draw`). Its entries are taken from the kit's rule table by rule name where the kit has a rule (contact, enclosure, endcap, via, implant and well margins) and are the project's own choice elsewhere (track pitch, head gap, pin size). Ports are written in the order that each generator states, for example `DA DB GA GB S B` for a pair and `IN OUT1 ... S B` for a mirror. No subcircuit of the project is placed with `m=`, because ngspice can drop it, so parallel copies are repeated lines.
+
+## Layout rules of the project
+
+Three rule scripts in KLayout Python check every GDS that `make tiles` builds, run by `make check-rules`. Each prints every violation with its rule, cell and place in um, ends with a summary line, and exits with 1 on a violation and 2 when a file, its record, the kit's layer table or rule table cannot be read. Limits are read from the kit's rule table.
+
+| script | rule | figure printed |
+| --- | --- | --- |
+| rules/latchup.py | LU.b: every part of N+ diffusion outside NWell within 20 um of a contacted p+ substrate tie | the largest distance from N+ to a tie, for each cell |
+| rules/wide_metal.py | M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR: the space beside a wide line over a parallel run | the least such space found up to twice the rule |
+| rules/rings.py | every MOS gate of a ringed cell inside a closed ring of its own type (p+ for NMOS, n+ in NWell for PMOS), and every ring and tap row that the generator recorded present and contacted | |
+
+The kit's deck flags an N+ shape only when no part of it lies within 20 um of a tie, so rules/latchup.py also fails the part of a long shape that lies beyond. It also checks a space between two wide lines and TM2.bR, which the kit's deck leaves out or runs only as a recommendation. rules/rings.py reads the record `CELL.rings.json` that the tiles build writes beside each GDS from the generator's placement, so a ring or tap row that the generator meant to draw but left out is found.
 
 ## CI
 
-`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` and `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 34 s (run of 2026-12-23 on commit 8b274c1, the array compiler repairs).
+`.ci/run` checks that the tools are present, creates the Python environment, runs `make all`, `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 34 s (run of 2026-12-23 on commit 8b274c1, the array compiler repairs).
