@@ -87,4 +87,4 @@ The kit's deck flags an N+ shape only when no part of it lies within 20 um of a 
 
 ## CI
 
-`.ci/run` checks that the tools are present, creates the Python environment, runs `make all`, `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 34 s (run of 2026-12-23 on commit 8b274c1, the array compiler repairs).
+`.ci/run` checks that the tools are present, creates the Python environment, runs `make all`, `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 55 s (run of 2026-12-23 on commit b612b5c, the passive tiles and the project's own layout rules).
