@@ -221,7 +221,7 @@ def mirror(kit, layout, kind, w, l, ratios, unit_fingers=2, name=None):
     return remember(layout, name, key, cell)
 
 
-RING_TAPS = {"nmos": ("ptap", "VSS"), "pmos": ("ntap", "VDD"), "nmos_hv": ("ptap", "VSS"), "pmos_hv": ("ntap", "VDD")}
+RING_TAPS = {kind: ("ntap", "VDD") if is_pmos(kind) else ("ptap", "VSS") for kind in MOS_KINDS}
 
 
 def check_ring_nets(name, array, nets, ties, bulk):

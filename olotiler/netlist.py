@@ -1,8 +1,8 @@
 import os
 
 from olotiler.cell import LayoutError
+from olotiler.primitives import MOS_KINDS
 
-MOS_KINDS = ("nmos", "pmos", "nmos_hv", "pmos_hv")
 TERMINALS = {kind: ("d", "g", "s", "b") for kind in MOS_KINDS}
 TERMINALS.update(poly_resistor=("plus", "minus", "b"), mim=("plus", "minus"))
 SIZES = {kind: ("w", "l", "ng") for kind in MOS_KINDS}

@@ -130,13 +130,12 @@ def rl_bank(kit, layout, w, l, branches, name=None, gap=0.35, clearance=1.0, rin
         segment = segments[column]
         if step == 0:
             ends.setdefault(index, []).append(("OUT", segment.top))
+        head = "bottom" if step % 2 == 0 else "top"
         if step + 1 < series:
-            head = "bottom" if step % 2 == 0 else "top"
             left = getattr(segment, head)
             right = getattr(segments[column + 1], head)
             cell.box("Metal1.drawing", left[0], left[1], right[2], right[3])
         else:
-            head = "bottom" if step % 2 == 0 else "top"
             ends.setdefault(index, []).append((ports[index], getattr(segment, head)))
         plus = "OUT" if step == 0 else f"n{index}_{string}_{step}"
         minus = ports[index] if step + 1 == series else f"n{index}_{string}_{step + 1}"
@@ -150,6 +149,7 @@ def rl_bank(kit, layout, w, l, branches, name=None, gap=0.35, clearance=1.0, rin
     out_y = snap(head_top + space + track / 2)
     top_y = snap(out_y + track + space)
     bottom_y = snap(head_bottom - space - track / 2)
+    reach = snap(draw.via / 2 + draw.via_endcap)
     spans = {}
     for index, heads in ends.items():
         for net, metal in heads:
@@ -158,12 +158,9 @@ def rl_bank(kit, layout, w, l, branches, name=None, gap=0.35, clearance=1.0, rin
                 y = out_y
             else:
                 y = top_y if metal[1] > 0 else bottom_y
-            low = min(metal[3], snap(y - draw.via / 2 - draw.via_endcap))
-            high = max(metal[1], snap(y + draw.via / 2 + draw.via_endcap))
-            cell.box("Metal1.drawing", metal[0], min(low, metal[1]), metal[2], max(high, metal[3]))
+            cell.box("Metal1.drawing", metal[0], min(metal[1], snap(y - reach)), metal[2], max(metal[3], snap(y + reach)))
             via1(cell, centre, y)
             spans.setdefault((net, y), []).append(centre)
-    reach = snap(draw.via / 2 + draw.via_endcap)
     for (net, y), centres in spans.items():
         left, right = snap(min(centres) - reach), snap(max(centres) + reach)
         if right - left < draw.track_min_length:
@@ -177,15 +174,14 @@ def rl_bank(kit, layout, w, l, branches, name=None, gap=0.35, clearance=1.0, rin
              snap(right_edge + rules["salicide_margin"] + clearance), snap(top_y + track / 2 + clearance))
     guard_ring(cell, "ptap", inner, ring, "B")
     if dummies:
-        for segment, outward in ((segments[0], inner[0]), (segments[-1], inner[2])):
+        for side, segment, outward in (("L", segments[0], inner[0]), ("R", segments[-1], inner[2])):
             for metal in (segment.top, segment.bottom):
                 if outward < metal[0]:
                     cell.box("Metal1.drawing", snap(outward - draw.tap_metal_inset), metal[1], metal[2], metal[3])
                 else:
                     cell.box("Metal1.drawing", metal[0], metal[1], snap(outward + draw.tap_metal_inset), metal[3])
-            cell.devices.append(Device(f"RD{len(cell.devices)}", "poly_resistor", model, {"plus": "B", "minus": "B", "b": "B"},
+            cell.devices.append(Device(f"RD{side}", "poly_resistor", model, {"plus": "B", "minus": "B", "b": "B"},
                                        {"w": w, "l": l, "b": 0}, dummy=True))
-    cell.devices.sort(key=lambda device: device.dummy)
     cell.ports = ["OUT"] + ports + ["B"]
     cell.marks.update(branches=branches, unit=(w, l), order=slots, ring=("ptap", inner, ring), tap_rows=[])
     return remember(layout, name, key, cell)
