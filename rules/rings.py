@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout_input import InputError, Report, Violation, read_top, region, run
+from layout_input import InputError, Report, Violation, box_text, read_top, region, run
 
 RULE = "rings"
 TAP_KINDS = ("ptap", "ntap")
@@ -39,7 +39,7 @@ def um_box(box, dbu):
 
 
 def place(box, dbu):
-    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}; {box.right * dbu:.3f}, {box.top * dbu:.3f})"
+    return box_text(box.to_dtype(dbu))
 
 
 def check(path, kit):
