@@ -7,9 +7,9 @@ TILES_GDS = $(wildcard $(BUILD)/tiles/*.gds)
 # a copy of the tree imports its own olotiler, not the one the venv was installed from
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup tiles test check-rules signoff clean
+.PHONY: all setup tiles lna test check-rules signoff clean
 
-all: tiles
+all: tiles lna
 
 setup:
 	python3 -m venv $(VENV)
@@ -17,6 +17,9 @@ setup:
 
 tiles:
 	$(PYTHON) designs/tiles/build.py $(BUILD)/tiles
+
+lna:
+	$(PYTHON) designs/lna/build.py $(BUILD)/lna
 
 test:
 	$(PYTHON) -m pytest -q

@@ -1,4 +1,5 @@
 import os
+from dataclasses import dataclass, field
 
 from olotiler.cell import LayoutError
 from olotiler.primitives import MOS_KINDS
@@ -11,6 +12,15 @@ LENGTHS = ("w", "l")
 CDL_LETTERS = {kind: "M" for kind in MOS_KINDS}
 CDL_LETTERS.update(poly_resistor="R", mim="C")
 FORMS = ("spice", "cdl")
+
+
+@dataclass
+class Schematic:
+    """a circuit listed device by device before its layout is drawn"""
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
 
 
 def number(value):
@@ -53,7 +63,8 @@ def netlist(cell, form):
     if form not in FORMS:
         raise LayoutError(f"{cell.name}: unknown netlist form {form!r}, expected one of {', '.join(FORMS)}")
     title = "" if form == "spice" else f" in {form.upper()} form"
-    blocks = [f"* {cell.name}{title}, written by the olotiler netlister from its placement records"]
+    origin = "device list" if isinstance(cell, Schematic) else "placement records"
+    blocks = [f"* {cell.name}{title}, written by the olotiler netlister from its {origin}"]
     blocks += [subckt(each, form) for each in hierarchy(cell)]
     return "\n\n".join(blocks) + "\n"
 

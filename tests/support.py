@@ -24,13 +24,14 @@ def edit_rules(kit, root, edit):
     rules.write_text(json.dumps(table))
 
 
-def schematic_run(kit, folder, title, libraries, osdi, netlists, deck):
+def schematic_run(kit, folder, title, libraries, osdi, netlists, deck, params=None):
     """a bench deck on the netlister's schematics at tt; its printed output"""
     models = kit.root / "libs.tech" / "ngspice"
     (folder / ".spiceinit").write_text("".join(f"osdi '{models / 'osdi' / name}'\n" for name in osdi))
     header = [f"* {title}"]
     header += [f".lib {models / 'models' / library} {section}" for library, section in libraries]
-    header += [".temp 27", ".param vdd=1.2"] + [f".include {path}" for path in netlists]
+    header += [".temp 27", ".param vdd=1.2"] + [f".param {name}={value}" for name, value in (params or {}).items()]
+    header += [f".include {path}" for path in netlists]
     body = deck.read_text().split("\n", 1)[1]
     (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
     if not shutil.which("ngspice"):
