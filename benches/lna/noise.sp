@@ -1,0 +1,43 @@
+LNA noise figure at 1 GHz against a noiseless 50 ohm source
+
+.param vsel1 = {mode > 0.5 ? 0 : vdd}
+.param vsel2 = {mode > 1.5 ? 0 : vdd}
+
+vdd vdd 0 {vdd}
+ibias vdd ibias {ibias}
+itune vdd itune {itune}
+vsel1 sel1 0 {vsel1}
+vsel2 sel2 0 {vsel2}
+xdut vdd 0 rfin rfout ibias itune sel1 sel2 lna
+cload rfout 0 {cload}
+
+* the source resistor is noiseless, so inoise is the amplifier's own noise referred to the source
+vsource source 0 dc 0 ac 1
+rsource source coupled 50 noisy=0
+cblock coupled rfin 1
+
+.control
+op
+let m1 = @n.xdut.xm1.nsg13_lv_nmos[ids] * 1e6
+echo "m1_current_ua = $&m1"
+
+noise v(rfout) vsource lin 1 1g 1g 1
+setplot noise1
+let factor = 1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50)
+let nf = 10 * log10(factor)
+echo "nf_1g_db = $&nf"
+
+* share of the output noise by device group, in percent
+let total = onoise_spectrum^2
+let m1_share = 100 * onoise_n.xdut.xm1.nsg13_lv_nmos^2 / total
+let mn_share = 100 * onoise_n.xdut.xmn.nsg13_lv_nmos^2 / total
+let mp_share = 100 * onoise_n.xdut.xmp.nsg13_lv_pmos^2 / total
+let rd_share = 100 * onoise_n.xdut.xrd.nr1^2 / total
+let ra_share = 100 * onoise_n.xdut.xra.nr1^2 / total
+echo "noise_m1_pct = $&m1_share"
+echo "noise_mn_pct = $&mn_share"
+echo "noise_mp_pct = $&mp_share"
+echo "noise_rd_pct = $&rd_share"
+echo "noise_ra_pct = $&ra_share"
+.endc
+.end
