@@ -4,8 +4,13 @@ Design review
 The design under review is the inductorless, single-ended, gm-boosted
 common-gate LNA for 0.46 to 2.2 GHz on IHP SG13G2 at 1.2 V, with three load
 modes in 6 dB steps, and the mode control that drives its load switches from
-the 3.3 V domain. Neither block is built yet, so every test or run that covers
-a case below is still open and is named by its row in ``signoff/pending``.
+the 3.3 V domain. The LNA exists as a schematic, sized in
+``designs/lna/sizing.py`` and signed off on its schematic at the five locked
+corners (doc/lna.md). Its layout and the mode control are not built yet, so a
+case that needs them is still open and is named by its row in
+``signoff/pending``. Every LNA figure below comes from ``signoff run
+signoff/lna.toml`` on the schematic of doc/lna.md, unless the covering cell
+names another run.
 
 Review of the architecture
 --------------------------
@@ -34,10 +39,13 @@ limit was changed.
      - RA runs from the inverter output to an AC-grounded node held at the
        DC level of that output. This sets A near 5, flat beyond 6 GHz, and
        ITUNE then tunes A through GM.
-     - The sp row ``s11`` in every mode at tt and ss_hot on the schematic,
-       and a study of A at 0.46, 1 and 2.2 GHz over ITUNE. Not run, because
-       the LNA is not built. Pending as ``lna:spec:*`` and
-       ``unbuilt:lna:schematic``.
+     - ``s11/schematic`` holds at every corner and mode, worst -12.19 dB at
+       ff_cold in low gain (-16.28 dB at tt, -17.63 dB at ss_hot).
+       ``studies/lna_boost.sh`` gives A at tt of 8.15, 7.53 and 6.04 at 0.46,
+       1 and 2.2 GHz, and ITUNE from 4 to 20 uA moves A at 1 GHz from 5.69 to
+       8.86. A is higher than the planned 5 and its pole lies near 3 GHz, not
+       above 6 GHz (doc/lna.md). The row ``s11`` itself stays pending as
+       ``lna:spec:s11`` until the layout exists.
    * - 2
      - With 0.6 mA in the inverter (GM of 12 mS), NF at 1 GHz is 5.1 to
        5.3 dB at tt and 6.4 dB at ss_hot, and the inverter gives 67 to 80 %
@@ -47,10 +55,12 @@ limit was changed.
      - The inverter carries 1.0 to 1.3 mA with devices near gm/Id 15 and a
        GM of 25 mS or more. NF at ss_hot and power at ff_cold are sized
        together before any layout is drawn.
-     - The noise row ``nf`` at ss_hot with the noise contributions of ngspice
-       printed, and the ``power`` row at ff_cold. Not run, because the LNA
-       is not built. Pending as ``lna:spec:*`` and
-       ``unbuilt:lna:schematic``.
+     - ``nf/schematic`` holds with 3.86 dB at ss_hot, where the noise bench
+       prints MP 35 %, MN 24 %, M1 15 %, RD 5 % and RA 3 % of the output
+       noise. ``power/schematic`` holds with 2.31 mW at ff_cold. The inverter
+       carries 1.39 mA at tt and 1.19 mA at ss_hot, with a GM of 35.6 mS at
+       tt. Over mismatch both fail (``lna:spec:nf_mc``, 4.24 dB, and
+       ``lna:spec:power_mc``, 2.75 mW), see case 1 of the second review.
    * - 3
      - Equation (4) of the LNA paper (A wideband sub-6GHz continuously
        tunable gm-boosted CG Low Noise Amplifier in 28 nm FD-SOI CMOS
@@ -63,9 +73,12 @@ limit was changed.
        The derived form is compared term by term with the noise
        contributions of ngspice, and the study report states which form
        holds.
-     - The hand analysis study against ngspice, with a tolerance of 1 dB on
-       NF. Not run, because the hand analysis is not coded yet. Pending as
-       ``unbuilt:lna:hand_analysis``.
+     - ``studies/lna_hand.py`` at tt in high gain (doc/hand_analysis.md).
+       The printed (4) gives 0.57 dB against 2.95 dB from ngspice and fails
+       the 1 dB tolerance. The derived form gives 2.66 dB and holds. Its rd,
+       inverter and ra terms agree with the noise contributions of ngspice
+       within 3 %, and its m1 and rl terms are 38 % and 25 % low, for the
+       input admittance of the coupling paths that the form leaves out.
    * - 4
      - RFOUT carries 117 to 150 fF from devices, wire and off switches, and
        the output resistance of M1 (4.1 to 4.9 kohm) pulls R1 down. Gain at
@@ -76,9 +89,13 @@ limit was changed.
        1 kohm and the output node is held below 100 fF. The binding gain row
        is taken at 1 GHz, where NF is taken, and the band-wide gain is the
        stretch row ``gain_band``.
-     - The ac rows ``gain`` and ``gain_band`` at ss_hot. Not run, because
-       the LNA is not built. Pending as ``lna:spec:*`` and
-       ``unbuilt:lna:schematic``.
+     - ``gain/schematic`` holds with 25.76 dB at ss_hot. The stretch row
+       ``gain_band`` is missed there with 19.30 dB and held at the other
+       corners. The cascode keeps an output resistance of 112 kohm at tt
+       (doc/hand_analysis.md), and RFOUT holds 81 fF with cload. The fixed
+       branch is 1.73 kohm, above the planned 1 kohm, for the noise of the
+       load (doc/lna.md). The row stays pending as ``lna:spec:gain`` until
+       the layout exists, and RFOUT must be held again after extraction.
    * - 5
      - With branches of exactly R1 and R1/2, ``step_hm`` at 1 GHz is 4.6 to
        5.6 dB with ideal switches and 3.1 to 4.9 dB with real PMOS switches,
@@ -89,9 +106,12 @@ limit was changed.
        at 1 GHz halves from mode to mode. The on-resistance at ss_hot, the
        off capacitance, the output resistance and the output pole are all
        included.
-     - The steps rows at all five corners and the 30-sample rows
-       ``step_hm_mc`` and ``step_ml_mc``. Not run, because the LNA is not
-       built. Pending as ``lna:spec:*`` and ``unbuilt:lna:schematic``.
+     - ``step_hm/schematic`` holds from 6.00 to 6.24 dB and
+       ``step_ml/schematic`` from 5.60 to 6.66 dB over the five corners. The
+       30-sample rows at tt hold from 6.06 to 6.16 dB and from 6.04 to
+       6.23 dB. The branches were set by simulation: the fixed branch of five
+       segments, branch 1 of two strings of five behind a 10 um switch, and
+       branch 2 of one segment behind an 8 um switch (doc/lna.md).
    * - 6
      - An ngspice port or a 50 ohm source on RFIN is a DC path to ground.
        RFIN falls from 0.14 to 0.04 V, the M1 current triples (1.04 mA at
@@ -101,9 +121,10 @@ limit was changed.
      - Every RF bench reaches RFIN, and RFOUT where a port is placed there,
        through an ideal DC block that stands for the off-chip coupling
        required by the datasheet. Each bench prints the M1 current.
-     - A test that the op and sp benches agree on the M1 current within 1 %
-       at tt. Not run, because the LNA is not built. Pending as
-       ``lna:spec:*`` and ``unbuilt:lna:schematic``.
+     - ``tests/test_lna.py`` runs the op and sp benches on the schematic at
+       tt and holds their M1 currents within 1 % (both 190.6 uA), and checks
+       that every RF bench reaches RFIN through ``cblock``. RFIN sits at
+       0.20 V at tt.
    * - 7
      - With Rin near 36 to 40 ohm, halving M1 moves Rin toward 50 ohm and
        improves S11 from -15.8 to -22.8 dB. The required fault then cannot
@@ -114,8 +135,14 @@ limit was changed.
        analysis step. The design point is chosen on its merits, and a fault
        that escapes stays a listed miss.
      - The ``[[fault]]`` entry ``m1_half_width`` with
-       ``fails = "spec:s11"``. Not run, because no fault halves M1 yet.
-       Pending as ``unbuilt:lna:fault:m1_half_width``.
+       ``fails = "spec:s11"``, pending as ``lna:faults:m1_half_width`` until
+       the layout exists. Run once on the schematic with ``signoff sim
+       signoff/lna.toml sp --schematic`` on a patched copy: S11 passes
+       -10 dB at every corner and mode, worst -13.22 dB at ff_cold in high
+       gain (-15.24 dB at tt). The fault escapes. The design point has Rin
+       near 40 ohm at tt and 30 ohm at ff_cold, below the planned 50 to
+       70 ohm, because NF at ss_hot needs the higher input transconductance.
+       It stays a listed miss.
    * - 8
      - At ff_cold (1.26 V and 3.6 V) the gate-drain overlap of a pull-down
        lifts the thin-oxide latch node to 1.34 V with 100 ps edges, and to
@@ -165,8 +192,7 @@ Second review of the plan
 -------------------------
 
 These cases were found by reading the plan and the specification, with
-nothing simulated, and none of them has been run yet because the parts are
-not built. The arithmetic of each was redone by hand, and each holds for the
+nothing simulated. The arithmetic of each was redone by hand, and each holds for the
 plan. In case 1 the kit's mismatch table gives 3.9 mV um for the threshold of
 sg13_lv_nmos, so a copy of 0.6 um by 0.13 um has a sigma of 14 mV, or 21 % of
 inverter current at gm/Id 15, which is worse than the case assumes. In case 2
@@ -198,9 +224,11 @@ the mode control states a polarity.
        power, NF, S11 and gain at ss_hot and ff_cold, with 30 samples and
        fixed seeds. The bias copy of the inverter is fed through an
        intermediate mirror whose devices are sized to meet these rows.
-     - Not run, because the LNA is not built. Pending as
-       ``lna:spec:power_mc``, ``lna:spec:nf_mc``, ``lna:spec:s11_mc`` and
-       ``lna:spec:gain_mc``.
+     - The four rows are in ``signoff/lna.toml`` and run on the schematic.
+       power_mc reaches 2.75 mW at ff_cold and nf_mc 4.24 dB at ss_hot, so
+       both are pending as ``lna:spec:power_mc/schematic`` and
+       ``lna:spec:nf_mc/schematic``. s11_mc (-11.37 dB) and gain_mc
+       (24.83 dB) hold. The bias copy is not mended yet.
    * - 2
      - The mode steps are held only at 1 GHz and can leave 6 ± 1 dB at the
        top of the band. With R1 of 1 kohm and an output pole at 2 GHz
@@ -214,8 +242,9 @@ the mode control states a polarity.
        pair of modes from 0.46 to 2.2 GHz. Rows of the project hold both to
        5 to 7 dB, so the output pole and the branch values must be chosen
        for the whole band.
-     - Not run, because the LNA is not built. Pending as
-       ``lna:spec:step_hm_band`` and ``lna:spec:step_ml_band``.
+     - The rows are in ``signoff/lna.toml``, but the steps bench does not
+       print their figures yet. Pending as ``lna:spec:step_hm_band`` and
+       ``lna:spec:step_ml_band``, with their schematic items.
    * - 3
      - The polarity from the 3.3 V controls to SEL1 and SEL2 is neither
        stated nor tested. The branch switches are on when SEL is 0, so low
@@ -230,9 +259,9 @@ the mode control states a polarity.
      - Not run, because the mode control is not built. Pending as
        ``modectl:spec:polarity``.
 
-The rows named in this table are rows of the project's own, each listed on
-its own line in ``signoff/pending``. They will be defined in the LNA and mode
-control configurations, which are not written yet.
+The rows named in this table are rows of the project's own. Those of the LNA
+are defined in ``signoff/lna.toml``, and ``polarity`` will be defined in the
+mode control configuration, which is not written yet.
 
 The 3.3 V code of each mode is given below. At the inputs, 1 is 3.3 V and 0
 is 0 V. A SEL output at VDD turns its branch switch off.

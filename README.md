@@ -2,7 +2,7 @@
 
 olotiler draws analog layout on open PDKs from a few unit primitives, tiles them into arrays, and writes the SPICE netlist of exactly what it placed. That netlist is the LVS source and the schematic that the testbenches simulate, so a layout edit cannot drift away from its schematic. Layout is drawn with klayout.db. Layer numbers come from the PDK's KLayout layer properties and rule values from its DRC rule table, both read under `PDK_ROOT` at run time, and nothing of the PDK is copied into this repository.
 
-The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the thin- and thick-oxide MOS finger, the rppd poly-resistor segment, the cap_cmim MIM unit, substrate and NWell taps and guard rings, and five arrays (interdigitated pair, mirror, segmented RL bank, MIM array, ringed array). They are checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md, together with the project's own layout rule scripts in `rules/`.
+The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the thin- and thick-oxide MOS finger, the rppd poly-resistor segment, the cap_cmim MIM unit, substrate and NWell taps and guard rings, and five arrays (interdigitated pair, mirror, segmented RL bank, MIM array, ringed array). They are checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md, together with the project's own layout rule scripts in `rules/`. The LNA is sized and signed off on its schematic at the five locked corners (doc/lna.md), with the paper's equations coded and compared with ngspice (doc/hand_analysis.md). Its layout is not drawn yet.
 
 ## Setting up a fresh machine
 
@@ -13,7 +13,7 @@ make setup all check-rules signoff
 make setup test
 ```
 
-The machine must have `PDK_ROOT` with `ihp-sg13g2` under it, and `ngspice`, `klayout`, `magic`, `netgen` and the `signoff` command on `PATH`. The Python environment (`.venv`) gets the PyPI packages `klayout` and `pytest`.
+The machine must have `PDK_ROOT` with `ihp-sg13g2` under it, and `ngspice`, `klayout`, `magic`, `netgen` and the `signoff` command on `PATH`. The Python environment (`.venv`) gets the PyPI packages `klayout`, `numpy`, `scikit-rf` and `pytest`. The S-parameter post script of the LNA runs in it, so `signoff run signoff/lna.toml` needs `.venv` in the repository root.
 
 ## Sign-off
 
@@ -25,11 +25,12 @@ The project needs the `signoff` command, which runs the PDK's DRC and LVS, extra
 | --- | --- |
 | olotiler/ | the library: kit tables (olotiler/kits/), primitives, array compiler, routing helpers, netlister |
 | designs/tiles/ | the regression arrays, one generator for every cell |
+| designs/lna/ | the LNA: its device list and sizes (sizing.py), the netlist build, and the paper's equations as code (hand.py) |
 | benches/ | ngspice decks of each design and the scripts that read their output |
 | rules/ | the project's own layout rule scripts in KLayout Python |
 | signoff/ | the sign-off configuration of each design, the locked limits and the pending list |
-| studies/ | runs outside CI, such as the corner crossings of the tiles |
-| doc/ | the regression array report (doc/tiles.md) and the design review table |
+| studies/ | runs outside CI, such as the corner crossings of the tiles, the hand analysis of the LNA and its boost against ITUNE |
+| doc/ | the regression array report (doc/tiles.md), the LNA (doc/lna.md), its hand analysis (doc/hand_analysis.md) and the design review table |
 | tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files taken from elsewhere, tests/faults/ planted-fault patches |
 | .ci/run | the CI job |
 
@@ -46,6 +47,8 @@ A cell is a function of its parameters and is named from them. A second call wit
 | `mim_array(kit, layout, w, l, rows, columns)` | olotiler.capacitors | cap_cmim units of w x l in rows and columns on one Metal5 bottom plate, the top plates joined on TopMetal1 |
 | `ringed(kit, layout, name, arrays)` | olotiler.arrays | arrays stacked with a tap row between each two, closed in a p+ ring (NMOS) or an n+ ring in NWell (PMOS) |
 | `write_spice(cell, path, form="spice")` | olotiler.netlist | a `.subckt` for every placed array and an `X` line where it is placed, with every device as an `X` line (`form="spice"`, read by signoff) or as an `M`, `R` or `C` line (`form="cdl"`, for the kit's own KLayout LVS deck, which matches only cells without wholly shorted dummies, see doc/tiles.md) |
+
+`write_spice` also takes a `Schematic` (olotiler.netlist), a name, a port list and a device list with no layout, which is how the LNA's netlist is written before its layout is drawn.
 
 `ringed()`, `rl_bank()` and `mim_array()` give cells with pin labels, which can be signed off on their own. Pair and mirror cells hold no labels and no taps, and their bulk must be tied by the cell that places them. The RL bank carries its own ring, which ties the resistors' bulk terminal B. The MIM array has no tap, because neither plate needs one. A PMOS array holds its own NWell, so its subcircuit is true of the cell wherever it is placed.
 
@@ -73,6 +76,10 @@ An RL bank's ports are `OUT`, then `FIX` for the fixed branch and `SW1`, `SW2` a
 
 Every dimension that the drawing code uses comes from the kit's `Drawing` table (`kit.draw`). Its entries are taken from the kit's rule table by rule name where the kit has a rule (contact, enclosure, endcap, via, implant and well margins) and are the project's own choice elsewhere (track pitch, head gap, pin size). Ports are written in the order that each generator states, for example `DA DB GA GB S B` for a pair and `IN OUT1 ... S B` for a mirror. No subcircuit of the project is placed with `m=`, because ngspice can drop it, so parallel copies are repeated lines.
 
+## LNA
+
+`make lna` writes `build/lna/lna.spice` and its CDL form from the device list in `designs/lna/sizing.py`. The benches in `benches/lna/` (sp, ac, noise, steps and op) are plain ngspice decks that signoff runs at every locked corner. `benches/lna/sparam.py` reads the two-port that the sp bench writes with `wrs2p` and prints the least Rollett K and the largest |Δ| from 10 MHz to 6 GHz, with scikit-rf. Until the layout exists, every row of `signoff/lna.toml` is held on the schematic by its item `ROW/schematic`, and the row itself is listed in `signoff/pending`. The sizing, the results by corner and the testbenches are described in doc/lna.md.
+
 ## Layout rules of the project
 
 Three rule scripts in KLayout Python check every GDS that `make tiles` builds, run by `make check-rules`. Each prints every violation with its rule, cell and place in um, ends with a summary line, and exits with 1 on a violation and 2 when a file, its record, the kit's layer table or rule table cannot be read. Limits are read from the kit's rule table.
@@ -87,4 +94,4 @@ The kit's deck flags an N+ shape only when no part of it lies within 20 um of a 
 
 ## CI
 
-`.ci/run` checks that the tools are present, creates the Python environment, runs `make all`, `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 55 s (run of 2026-12-23 on commit b612b5c, the passive tiles and the project's own layout rules).
+`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` (the tiles and the LNA netlist), `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` (tiles and lna) and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 55 s (run of 2026-12-23 on commit b612b5c, the passive tiles and the project's own layout rules).
