@@ -94,4 +94,4 @@ The kit's deck flags an N+ shape only when no part of it lies within 20 um of a 
 
 ## CI
 
-`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` (the tiles and the LNA netlist), `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` (tiles and lna) and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 55 s (run of 2026-12-23 on commit b612b5c, the passive tiles and the project's own layout rules).
+`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` (the tiles and the LNA netlist), `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` (tiles and lna) and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 193 s (run of 2026-12-23 on commit 353cd62, with the LNA signed off on its schematic, of which 118 s in `signoff run signoff/lna.toml`).

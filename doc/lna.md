@@ -90,6 +90,8 @@ At ss_hot the output noise comes from MP (35 %), MN (24 %), M1 (15 %), RD (5 %),
 
 The hand analysis of the paper's equations against these benches is in doc/hand_analysis.md.
 
+Note that the rppd model (r3_cmc) prints a warning at the operating point that the voltage from a resistor's terminals to its bulk exceeds its vmax, for the resistors whose nodes sit highest above VSS (the load bank, RA and the gate bias resistors). The bulk of every rppd is VSS, as in the layout, and the warning is left standing.
+
 ## Not done yet
 
 The layout, extraction, the linearity benches (two-tone and compression), the step rows over the band, the corner crossings and the views are not built. The bias copy of the inverter is mended in the work on mismatch. Each open item is a row of `signoff/pending`.
