@@ -49,13 +49,10 @@ def test_replica_ratio_follows_the_sizing(kit):
 
 
 def test_duplicate_device_fails(kit):
-    mims = dict(sizing.MIMS)
-    mims["CN"] = (14.0, 1, 1, "GN", "RFIN")
-    mims["CN_0"] = (14.0, 1, 1, "GN", "RFIN")
     resistors = dict(sizing.RESISTORS)
     resistors["CN_0_0"] = (2.0, 7.0, 1, 1, "RFIN", "VSS")
     with pytest.raises(LayoutError, match="CN_0_0 is listed twice"):
-        sizing.schematic(kit, resistors=resistors, mims=mims)
+        sizing.schematic(kit, resistors=resistors)
 
 
 def m1_current(kit, lna, folder, bench):
