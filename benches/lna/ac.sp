@@ -21,6 +21,7 @@ op
 let m1 = @n.xdut.xm1.nsg13_lv_nmos[ids] * 1e6
 echo "m1_current_ua = $&m1"
 
+* 60 MHz steps, so point 9 is 1 GHz and point 29 is 2.2 GHz
 ac lin 30 0.46g 2.2g
 let gain = db(v(rfout) / v(rfin))
 let gain_1g = gain[9]
