@@ -1,4 +1,4 @@
-LNA gain steps at 1 GHz between the three modes
+LNA gain steps between the three modes, at 1 GHz and over 0.46 to 2.2 GHz
 
 .param mode = 0
 .param vsel1 = {mode > 0.5 ? 0 : vdd}
@@ -20,22 +20,29 @@ cblock coupled rfin 1
 op
 let m1 = @n.xdut.xm1.nsg13_lv_nmos[ids] * 1e6
 echo "m1_current_ua = $&m1"
-* each ac run starts a new plot, so the gains are kept as text
-ac lin 1 1g 1g
+* each ac run starts a new plot, so the 1 GHz gains are kept as text and
+* the band gains are written for bandsteps.py; point 9 is 1 GHz
+ac lin 30 0.46g 2.2g
 let gain = db(v(rfout) / v(rfin))
-set high = $&gain
+wrdata steps_high.txt gain
+let gain_1g = gain[9]
+set high = $&gain_1g
 
 alterparam mode = 1
 reset
-ac lin 1 1g 1g
+ac lin 30 0.46g 2.2g
 let gain = db(v(rfout) / v(rfin))
-set medium = $&gain
+wrdata steps_medium.txt gain
+let gain_1g = gain[9]
+set medium = $&gain_1g
 
 alterparam mode = 2
 reset
-ac lin 1 1g 1g
+ac lin 30 0.46g 2.2g
 let gain = db(v(rfout) / v(rfin))
-set low = $&gain
+wrdata steps_low.txt gain
+let gain_1g = gain[9]
+set low = $&gain_1g
 
 let step_hm = $high - $medium
 let step_ml = $medium - $low
