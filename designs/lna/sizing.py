@@ -9,12 +9,20 @@ MOS = {
     "MC": ("nmos", 2.0, 0.13, 5, "RFOUT", "VDD", "D1", "VSS"),
     "MN": ("nmos", 2.0, 0.13, 60, "VA", "GN", "VSS", "VSS"),
     "MP": ("pmos", 2.0, 0.13, 150, "VA", "GP", "VDD", "VDD"),
-    "MS1": ("pmos", 2.0, 0.13, 5, "T1", "SEL1", "VDD", "VDD"),
-    "MS2": ("pmos", 2.0, 0.13, 4, "T2", "SEL2", "VDD", "VDD"),
+    "MS1": ("pmos", 2.0, 0.13, 16, "T1", "SEL1", "VDD", "VDD"),
+    "MS2": ("pmos", 2.0, 0.13, 14, "T2", "SEL2", "VDD", "VDD"),
 
     # replica biases
     "M1R": ("nmos", 2.25, 0.13, 1, "IBIAS", "IBIAS", "SR", "VSS"),
-    "MNB": ("nmos", 1.1, 0.13, 1, "ITUNE", "ITUNE", "VSS", "VSS"),
+
+    # copy of MN, seven in series for the area that its mismatch needs
+    "MNB0": ("nmos", 2.0, 0.13, 5, "ITUNE", "ITUNE", "NB1", "VSS"),
+    "MNB1": ("nmos", 2.0, 0.13, 5, "NB1", "ITUNE", "NB2", "VSS"),
+    "MNB2": ("nmos", 2.0, 0.13, 5, "NB2", "ITUNE", "NB3", "VSS"),
+    "MNB3": ("nmos", 2.0, 0.13, 5, "NB3", "ITUNE", "NB4", "VSS"),
+    "MNB4": ("nmos", 2.0, 0.13, 5, "NB4", "ITUNE", "NB5", "VSS"),
+    "MNB5": ("nmos", 2.0, 0.13, 5, "NB5", "ITUNE", "NB6", "VSS"),
+    "MNB6": ("nmos", 2.0, 0.13, 5, "NB6", "ITUNE", "VSS", "VSS"),
     "MNR": ("nmos", 2.4, 0.13, 1, "VR", "ITUNE", "VSS", "VSS"),
     "MPR": ("pmos", 4.0, 0.13, 1, "VR", "VR", "VDD", "VDD"),
 }
@@ -24,9 +32,9 @@ RESISTORS = {
     "RD": (2.0, 8.0, 1, 1, "RFIN", "VSS"),
     "RDR": (2.0, 8.0, 20, 1, "SR", "VSS"),
     "RA": (2.0, 5.0, 1, 1, "VA", "VR"),
-    "RLF": (2.0, 2.4, 5, 1, "VDD", "RFOUT"),
-    "RL1": (2.0, 2.4, 5, 2, "T1", "RFOUT"),
-    "RL2": (2.0, 2.4, 1, 1, "T2", "RFOUT"),
+    "RLF": (2.0, 2.4, 6, 1, "VDD", "RFOUT"),
+    "RL1": (2.0, 2.4, 10, 2, "T1", "RFOUT"),
+    "RL2": (2.0, 2.4, 5, 2, "T2", "RFOUT"),
     "RBN": (0.5, 40.0, 1, 1, "ITUNE", "GN"),
     "RBP": (0.5, 40.0, 1, 1, "VA", "GP"),
     "RB1": (0.5, 40.0, 1, 1, "IBIAS", "G1"),
@@ -38,6 +46,10 @@ MIMS = {
     "CP": (16.0, 4, 4, "GP", "RFIN"),
     "CG": (10.0, 2, 2, "G1", "VA"),
     "CR": (10.0, 4, 4, "VR", "VSS"),
+
+    # each switched branch has the fixed branch's R times C
+    "CL1": (9.9, 1, 1, "RFOUT", "T1"),
+    "CL2": (13.8, 1, 1, "RFOUT", "T2"),
 }
 
 
