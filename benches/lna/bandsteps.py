@@ -77,7 +77,7 @@ def main(argv):
     gains = {mode: read_gains(folder / f"steps_{mode}.txt") for mode in MODES}
     for name, value in band_steps(gains).items():
         # full precision, so that a step a hair past 5 or 7 dB is not printed as the limit itself
-        print(f"{name} = {value!r}")
+        print(f"{name} = {value:.10g}")
 
 
 if __name__ == "__main__":
