@@ -39,8 +39,8 @@ limit was changed.
      - RA runs from the inverter output to an AC-grounded node held at the
        DC level of that output. This sets A near 5, flat beyond 6 GHz, and
        ITUNE then tunes A through GM.
-     - ``s11/schematic`` holds at every corner and mode, worst -12.19 dB at
-       ff_cold in low gain (-16.28 dB at tt, -17.63 dB at ss_hot).
+     - ``s11/schematic`` holds at every corner and mode, worst -12.43 dB at
+       ff_cold in low gain (-16.75 dB at tt, -17.85 dB at ss_hot).
        ``studies/lna_boost.sh`` gives A at tt of 8.15, 7.53 and 6.04 at 0.46,
        1 and 2.2 GHz, and ITUNE from 4 to 20 uA moves A at 1 GHz from 5.69 to
        8.86. A is higher than the planned 5 and its pole lies near 3 GHz, not
@@ -55,12 +55,12 @@ limit was changed.
      - The inverter carries 1.0 to 1.3 mA with devices near gm/Id 15 and a
        GM of 25 mS or more. NF at ss_hot and power at ff_cold are sized
        together before any layout is drawn.
-     - ``nf/schematic`` holds with 3.86 dB at ss_hot, where the noise bench
-       prints MP 35 %, MN 24 %, M1 15 %, RD 5 % and RA 3 % of the output
-       noise. ``power/schematic`` holds with 2.31 mW at ff_cold. The inverter
-       carries 1.39 mA at tt and 1.19 mA at ss_hot, with a GM of 35.6 mS at
-       tt. Over mismatch both fail (``lna:spec:nf_mc``, 4.24 dB, and
-       ``lna:spec:power_mc``, 2.75 mW), see case 1 of the second review.
+     - ``nf/schematic`` holds with 3.84 dB at ss_hot, where the noise bench
+       prints MP 36 %, MN 22 %, M1 18 %, RD 4 % and RA 3 % of the output
+       noise. ``power/schematic`` holds with 2.18 mW at ff_cold. The inverter
+       carries 1.34 mA at tt and 1.16 mA at ss_hot, with a GM of 34.7 mS at
+       tt. Over mismatch both hold too (``nf_mc`` 3.89 dB, ``power_mc``
+       2.30 mW), see case 1 of the second review.
    * - 3
      - Equation (4) of the LNA paper (A wideband sub-6GHz continuously
        tunable gm-boosted CG Low Noise Amplifier in 28 nm FD-SOI CMOS
@@ -89,12 +89,12 @@ limit was changed.
        1 kohm and the output node is held below 100 fF. The binding gain row
        is taken at 1 GHz, where NF is taken, and the band-wide gain is the
        stretch row ``gain_band``.
-     - ``gain/schematic`` holds with 25.76 dB at ss_hot. The stretch row
-       ``gain_band`` is missed there with 19.30 dB and held at the other
-       corners. The cascode keeps an output resistance of 112 kohm at tt
-       (doc/hand_analysis.md), and RFOUT holds 81 fF with cload. The fixed
-       branch is 1.73 kohm, above the planned 1 kohm, for the noise of the
-       load (doc/lna.md). The row stays pending as ``lna:spec:gain`` until
+     - ``gain/schematic`` holds with 24.78 dB at ss_hot. The stretch row
+       ``gain_band`` is missed at every corner but ff_cold, 16.96 dB at
+       ss_hot. The cascode keeps an output resistance of 98 kohm at tt
+       (doc/hand_analysis.md), and RFOUT holds 116 fF with cload in high
+       gain. The fixed branch is 2.07 kohm, above the planned 1 kohm, for the
+       noise of the load (doc/lna.md). The row stays pending as ``lna:spec:gain`` until
        the layout exists, and RFOUT must be held again after extraction.
    * - 5
      - With branches of exactly R1 and R1/2, ``step_hm`` at 1 GHz is 4.6 to
@@ -106,12 +106,13 @@ limit was changed.
        at 1 GHz halves from mode to mode. The on-resistance at ss_hot, the
        off capacitance, the output resistance and the output pole are all
        included.
-     - ``step_hm/schematic`` holds from 6.00 to 6.24 dB and
-       ``step_ml/schematic`` from 5.60 to 6.66 dB over the five corners. The
-       30-sample rows at tt hold from 6.06 to 6.16 dB and from 6.04 to
-       6.23 dB. The branches were set by simulation: the fixed branch of five
-       segments, branch 1 of two strings of five behind a 10 um switch, and
-       branch 2 of one segment behind an 8 um switch (doc/lna.md).
+     - ``step_hm/schematic`` holds from 5.75 to 6.43 dB and
+       ``step_ml/schematic`` from 5.87 to 6.41 dB over the five corners. The
+       30-sample rows at tt hold from 6.12 to 6.16 dB and from 6.12 to
+       6.17 dB. The branches were set by simulation for the whole band: the
+       fixed branch of six segments, branch 1 of two strings of ten behind a
+       32 um switch, branch 2 of two strings of five behind a 28 um switch,
+       and a MIM across each switched string (doc/lna.md).
    * - 6
      - An ngspice port or a 50 ohm source on RFIN is a DC path to ground.
        RFIN falls from 0.14 to 0.04 V, the M1 current triples (1.04 mA at
@@ -137,9 +138,9 @@ limit was changed.
      - The ``[[fault]]`` entry ``m1_half_width`` with
        ``fails = "spec:s11"``, pending as ``lna:faults:m1_half_width`` until
        the layout exists. Run once on the schematic with ``signoff sim
-       signoff/lna.toml sp --schematic`` on a patched copy: S11 passes
-       -10 dB at every corner and mode, worst -13.22 dB at ff_cold in high
-       gain (-15.24 dB at tt). The fault escapes. The design point has Rin
+       signoff/lna.toml sp --schematic`` on a patched copy at commit
+       2223248: S11 passes -10 dB at every corner and mode, worst -13.80 dB
+       at ff_cold in high gain (-15.56 dB at tt). The fault escapes. The design point has Rin
        near 40 ohm at tt and 30 ohm at ff_cold, below the planned 50 to
        70 ohm, because NF at ss_hot needs the higher input transconductance.
        It stays a listed miss.
@@ -224,11 +225,19 @@ the mode control states a polarity.
        power, NF, S11 and gain at ss_hot and ff_cold, with 30 samples and
        fixed seeds. The bias copy of the inverter is fed through an
        intermediate mirror whose devices are sized to meet these rows.
-     - The four rows are in ``signoff/lna.toml`` and run on the schematic.
-       power_mc reaches 2.75 mW at ff_cold and nf_mc 4.24 dB at ss_hot, so
-       both are pending as ``lna:spec:power_mc/schematic`` and
-       ``lna:spec:nf_mc/schematic``. s11_mc (-11.37 dB) and gain_mc
-       (24.83 dB) hold. The bias copy is not mended yet.
+     - The four rows are in ``signoff/lna.toml`` and hold on the schematic
+       at ss_hot and ff_cold: power_mc 2.30 mW (ff_cold), nf_mc 3.89 dB
+       (ss_hot), s11_mc -12.02 dB (ff_cold) and gain_mc 24.50 dB (ss_hot).
+       With the former copy (one diode of 1.1 um, 1/109 of MN) power_mc
+       reached 2.75 mW and nf_mc 4.24 dB. ``studies/lna_mismatch.py``
+       measures a sigma of inverter current of 13.0 % over 30 samples at tt
+       for that copy, against 13.1 % from the kit's mismatch model
+       (threshold, mobility and length terms). The mend is at the copy
+       rather than through an intermediate mirror: seven devices of MN's
+       finger in series (9.1 um2 of gate) carry ITUNE with no added current,
+       and give 3.2 % measured against 3.5 % estimated, of which 2.6 % is
+       the length term of MN itself. Each row stays pending until the layout
+       exists.
    * - 2
      - The mode steps are held only at 1 GHz and can leave 6 ± 1 dB at the
        top of the band. With R1 of 1 kohm and an output pole at 2 GHz
@@ -242,9 +251,15 @@ the mode control states a polarity.
        pair of modes from 0.46 to 2.2 GHz. Rows of the project hold both to
        5 to 7 dB, so the output pole and the branch values must be chosen
        for the whole band.
-     - The rows are in ``signoff/lna.toml``, but the steps bench does not
-       print their figures yet. Pending as ``lna:spec:step_hm_band`` and
-       ``lna:spec:step_ml_band``, with their schematic items.
+     - The steps bench prints both rows' figures through
+       ``benches/lna/bandsteps.py``. With the former branches the high to
+       medium step ran from 7.59 dB at 0.46 GHz to 3.12 dB at 2.2 GHz at tt.
+       Each switched branch now carries a MIM across its string, so that the
+       three modes have the same R times C. step_hm_band holds from 5.58 to
+       6.61 dB and step_ml_band from 5.71 to 6.45 dB over the five corners,
+       and from 5.57 to 6.52 dB and 5.81 to 6.36 dB at the eight corner
+       crossings of ``studies/lna_crossings.sh`` (doc/lna.md). Both rows stay
+       pending until the layout exists.
    * - 3
      - The polarity from the 3.3 V controls to SEL1 and SEL2 is neither
        stated nor tested. The branch switches are on when SEL is 0, so low

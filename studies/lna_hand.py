@@ -39,9 +39,9 @@ TERMS = [
 UNCOVERED = [
     ("cascode", ["xmc"]),
     ("bias resistors", ["xrbn", "xrbp", "xrb1"]),
-    ("switched load branches, off", ["xms1", "xms2", "xrl1_*", "xrl2"]),
-    ("bias replicas", ["xm1r", "xmnb", "xmnr", "xmpr", "xrdr_*"]),
-    ("MIM series resistance", ["xcn_*", "xcp_*", "xcg_*", "xcr_*"]),
+    ("switched load branches, off", ["xms1", "xms2", "xrl1_*", "xrl2_*"]),
+    ("bias replicas", ["xm1r", "xmnb*", "xmnr", "xmpr", "xrdr_*"]),
+    ("MIM series resistance", ["xcn_*", "xcp_*", "xcg_*", "xcr_*", "xcl1_*", "xcl2_*"]),
 ]
 
 FIXTURE = """\

@@ -2,7 +2,7 @@
 
 olotiler draws analog layout on open PDKs from a few unit primitives, tiles them into arrays, and writes the SPICE netlist of exactly what it placed. That netlist is the LVS source and the schematic that the testbenches simulate, so a layout edit cannot drift away from its schematic. Layout is drawn with klayout.db. Layer numbers come from the PDK's KLayout layer properties and rule values from its DRC rule table, both read under `PDK_ROOT` at run time, and nothing of the PDK is copied into this repository.
 
-The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the thin- and thick-oxide MOS finger, the rppd poly-resistor segment, the cap_cmim MIM unit, substrate and NWell taps and guard rings, and five arrays (interdigitated pair, mirror, segmented RL bank, MIM array, ringed array). They are checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md, together with the project's own layout rule scripts in `rules/`. The LNA is sized and signed off on its schematic at the five locked corners (doc/lna.md), with the paper's equations coded and compared with ngspice (doc/hand_analysis.md). Its layout is not drawn yet.
+The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the thin- and thick-oxide MOS finger, the rppd poly-resistor segment, the cap_cmim MIM unit, substrate and NWell taps and guard rings, and five arrays (interdigitated pair, mirror, segmented RL bank, MIM array, ringed array). They are checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md, together with the project's own layout rule scripts in `rules/`. The LNA is sized and signed off on its schematic at the five locked corners, over mismatch at the extreme corners and with its mode steps held across the band (doc/lna.md), with the paper's equations coded and compared with ngspice (doc/hand_analysis.md). Its layout is not drawn yet.
 
 ## Setting up a fresh machine
 
@@ -29,7 +29,7 @@ The project needs the `signoff` command, which runs the PDK's DRC and LVS, extra
 | benches/ | ngspice decks of each design and the scripts that read their output |
 | rules/ | the project's own layout rule scripts in KLayout Python |
 | signoff/ | the sign-off configuration of each design, the locked limits and the pending list |
-| studies/ | runs outside CI, such as the corner crossings of the tiles, the hand analysis of the LNA and its boost against ITUNE |
+| studies/ | runs outside CI, such as the corner crossings of the tiles and of the LNA, the hand analysis of the LNA, its boost against ITUNE and the mismatch of its inverter bias |
 | doc/ | the regression array report (doc/tiles.md), the LNA (doc/lna.md), its hand analysis (doc/hand_analysis.md) and the design review table |
 | tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files taken from elsewhere, tests/faults/ planted-fault patches |
 | .ci/run | the CI job |
@@ -78,7 +78,7 @@ Every dimension that the drawing code uses comes from the kit's `Drawing` table 
 
 ## LNA
 
-`make lna` writes `build/lna/lna.spice` and its CDL form from the device list in `designs/lna/sizing.py`. The benches in `benches/lna/` (sp, ac, noise, steps and op) are plain ngspice decks that signoff runs at every locked corner. `benches/lna/sparam.py` reads the two-port that the sp bench writes with `wrs2p` and prints the least Rollett K and the largest |Δ| from 10 MHz to 6 GHz, with scikit-rf. Until the layout exists, every row of `signoff/lna.toml` is held on the schematic by its item `ROW/schematic`, and the row itself is listed in `signoff/pending`. The sizing, the results by corner and the testbenches are described in doc/lna.md.
+`make lna` writes `build/lna/lna.spice` and its CDL form from the device list in `designs/lna/sizing.py`. The benches in `benches/lna/` (sp, ac, noise, steps and op) are plain ngspice decks that signoff runs at every locked corner. `benches/lna/sparam.py` reads the two-port that the sp bench writes with `wrs2p` and prints the least Rollett K and the largest |Δ| from 10 MHz to 6 GHz, with scikit-rf. `benches/lna/bandsteps.py` reads the three gain sweeps that the steps bench writes and prints the steps over 0.46 to 2.2 GHz. Until the layout exists, every row of `signoff/lna.toml` is held on the schematic by its item `ROW/schematic`, and the row itself is listed in `signoff/pending`. The sizing, the results by corner and the testbenches are described in doc/lna.md.
 
 ## Layout rules of the project
 
