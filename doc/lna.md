@@ -54,7 +54,7 @@ The design departs from the plan in three places, each for the NF at ss_hot and 
 
 ## Results on the schematic
 
-Each figure is the worst over the modes of its row, from `signoff run signoff/lna.toml` on the schematic at commit 2223248.
+Each figure is the worst over the modes of its row, from `signoff run signoff/lna.toml` on the schematic at commit 63b04a4.
 
 | row | limit | tt | ss_hot | ff_cold | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -116,11 +116,11 @@ Note that the cascode keeps only 0.19 V of VDS at ff_cold in high gain, which le
 | former, one diode | 0.143 | 12.06 | 1393 | 10.36 | 1.33 | 12.6 | 3.7 | 13.1 | 13.0 |
 | present, 7 in series | 9.1 | 12.19 | 1341 | 1.63 | 0.21 | 2.0 | 2.8 | 3.5 | 3.2 |
 
-The figures are from `python3 studies/lna_mismatch.py` at commit 2223248, with the sigma of the 30 samples as the sample standard deviation over the mean. The estimate holds within 10 % of the samples for both copies. With the stack, the largest term left is the length of MN itself (2.6 % of current for 2 nm), which no copy can remove. The stack treats seven devices in series as one device of their summed area, an assumption that the samples bear out.
+The figures are from `python3 studies/lna_mismatch.py` at commit 63b04a4, with the sigma of the 30 samples as the sample standard deviation over the mean. The estimate holds within 10 % of the samples for both copies. With the stack, the largest term left is the length of MN itself (2.6 % of current for 2 nm), which no copy can remove. The stack treats seven devices in series as one device of their summed area, an assumption that the samples bear out.
 
 ## Corner crossings
 
-`studies/lna_crossings.sh` runs every bench of a binding row once on the schematic at the crossings that the specification's ranges allow and the locked corners leave out, through `studies/lna_crossings.toml`, which adds these corners to `signoff/lna.toml`. Each crossing is run with IBIAS and ITUNE both at 9 uA and both at 11 uA, since the low references harm gain, NF and S11 at the slow end and the high ones harm power. Every row holds at every crossing. The figures are from the run at commit 2223248, the worst over the modes of each row.
+`studies/lna_crossings.sh` runs every bench of a binding row once on the schematic at the crossings that the specification's ranges allow and the locked corners leave out, through `studies/lna_crossings.toml`, which adds these corners to `signoff/lna.toml`. Each crossing is run with IBIAS and ITUNE both at 9 uA and both at 11 uA, since the low references harm gain, NF and S11 at the slow end and the high ones harm power. Every row holds at every crossing. The figures are from the run at commit f59efa7, the worst over the modes of each row.
 
 | crossing | devices, VDD, temperature, passives | IBIAS, ITUNE | s11, dB | gain, dB | nf, dB | step_hm, dB | step_ml, dB | step_hm_band, dB | step_ml_band, dB | k | delta | power, mW |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
