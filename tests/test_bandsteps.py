@@ -99,8 +99,9 @@ def test_unequal_steps_at_the_band_ends(tmp_path, monkeypatch, capsys, first, la
     ({"low": b"\xff\xfe 1.0e9 10\n"}, "not text"),
     ({"medium": flat("medium", [frequency + 1e6 for frequency in GRID])}, "other frequencies"),
     ({mode: flat(mode, GRID[:-1]) for mode in MODES}, "not over 0.46 to 2.2 GHz"),
+    ({mode: flat(mode, GRID[1:]) for mode in MODES}, "not over 0.46 to 2.2 GHz"),
     ({mode: flat(mode, GRID[:9] + GRID[10:]) for mode in MODES}, "no point at 1e"),
-], ids=["missing", "text", "one_column", "three_columns", "nan", "inf", "empty", "binary", "other_frequencies", "short", "no_1g"])
+], ids=["missing", "text", "one_column", "three_columns", "nan", "inf", "empty", "binary", "other_frequencies", "short", "late", "no_1g"])
 def test_bad_sweep_fails(tmp_path, monkeypatch, files, message):
     for mode in MODES:
         text = files.get(mode, flat(mode))

@@ -76,7 +76,7 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     gains = {mode: read_gains(folder / f"steps_{mode}.txt") for mode in MODES}
     for name, value in band_steps(gains).items():
-        # full precision, so that a step a hair past 5 or 7 dB is not printed as the limit itself
+        # ten digits, so that a step a hair past 5 or 7 dB is not printed as the limit itself
         print(f"{name} = {value:.10g}")
 
 
