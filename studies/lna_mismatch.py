@@ -105,7 +105,7 @@ def length_spread(mos, terms, folder, nominal):
         kind, finger, length, *rest = mos[name]
         moved = dict(mos)
         moved[name] = (kind, finger, round(length + terms["dl"] * 1e6, 6), *rest)
-        config = variant(f"length_{name.lower()}", moved, folder)
+        config = variant(f"{folder.name}_length_{name.lower()}", moved, folder)
         current = read_figures((simulate(config, "gmid", 0) / "tt" / "run.log").read_text(), ["inverter_current_ua"])
         shares.append(current["inverter_current_ua"] / nominal - 1)
     return 100 * math.sqrt(sum(share * share for share in shares)), 100 * shares[0]
@@ -126,11 +126,12 @@ def study(folder):
         operating = read_figures((simulate(config, "gmid", 0) / "tt" / "run.log").read_text(),
                                  ["mn_gm_over_id", "inverter_current_ua"])
         currents = sampled_currents(simulate(config, "op", SAMPLES))
-        estimate = pelgrom(terms, operating["mn_gm_over_id"], gate_area(copy_devices(mos).values()), gate_area([mos["MN"]]))
+        copy_area = gate_area(copy_devices(mos).values())
+        estimate = pelgrom(terms, operating["mn_gm_over_id"], copy_area, gate_area([mos["MN"]]))
         estimate["length_pct"], estimate["mn_length_pct"] = length_spread(mos, terms, folder / name, operating["inverter_current_ua"])
         estimate["total_pct"] = math.hypot(estimate["current_pct"], estimate["length_pct"])
         measured = 100 * statistics.stdev(currents) / statistics.mean(currents)
-        rows.append((name, gate_area(copy_devices(mos).values()), operating, estimate, measured, currents))
+        rows.append((name, copy_area, operating, estimate, measured))
     return terms, rows
 
 
@@ -140,7 +141,7 @@ def main():
     print("| copy | gate area, um2 | MN gm/Id | inverter current, uA | sigma Vth, mV | sigma beta, % "
           "| Pelgrom sigma, % | length sigma, % | of it MN, % | both, % | 30 samples sigma, % |")
     print("| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")
-    for name, area, operating, estimate, measured, _ in rows:
+    for name, area, operating, estimate, measured in rows:
         print(f"| {name} | {area:.3g} | {operating['mn_gm_over_id']:.2f} | {operating['inverter_current_ua']:.0f} "
               f"| {estimate['threshold_mv']:.2f} | {estimate['mobility_pct']:.2f} | {estimate['current_pct']:.1f} "
               f"| {estimate['length_pct']:.1f} | {estimate['mn_length_pct']:+.1f} | {estimate['total_pct']:.1f} | {measured:.1f} |")
