@@ -109,3 +109,94 @@ def gate_pin(cell, net, x, y):
     via1(cell, x, y)
     width, height = draw.gate_pin_width / 2, draw.gate_pin_height / 2
     cell.pin("Metal2", net, snap(x - width), snap(y - height), snap(x + width), snap(y + height))
+
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
+
+
+def metal_level(kit, metal, argument="metal"):
+    if metal not in METALS:
+        raise LayoutError(f"{argument} = {metal!r} is not a metal of {kit.name} (expected one of {', '.join(METALS)})")
+    if f"{metal}.drawing" not in kit.layers:
+        raise LayoutError(f"{argument} = {metal!r}: {kit.name} has no {metal}.drawing layer")
+    return METALS.index(metal)
+
+
+def metal_rules(kit, metal):
+    """least width and least area of a metal, from the kit's rule table"""
+    if metal == "Metal1":
+        return kit.rule("M1_a"), kit.rule("M1_d")
+    if metal == "TopMetal1":
+        return kit.rule("TM1_a"), 0.0
+    return kit.rule("Mn_a"), kit.rule("Mn_d")
+
+
+def cut_rules(kit, level):
+    """size, space, and the enclosures by the metal below and above, of the cut above metal level"""
+    if level == 0:
+        enclosure = max(kit.rule("V1_c"), kit.rule("V1_c1"))
+        return kit.rule("V1_a"), kit.rule("V1_b1"), enclosure, enclosure
+    if level < 4:
+        enclosure = max(kit.rule("Vn_c"), kit.rule("Vn_c1"))
+        return kit.rule("Vn_a"), kit.rule("Vn_b1"), enclosure, enclosure
+    return kit.rule("TV1_a"), kit.rule("TV1_b"), kit.rule("TV1_c"), kit.rule("TV1_d")
+
+
+def cut_count(length, size, space, enclosure):
+    return max(1, math.floor((length - 2 * enclosure + space) / (size + space) + 1e-9))
+
+
+def grow_pad(kit, metal, left, bottom, right, top):
+    """widen a landing pad to the metal's least width and area, about its centre"""
+    least, area = metal_rules(kit, metal)
+    grid = kit.grid_um
+    width, height = right - left, top - bottom
+    if width < least:
+        grow = math.ceil((least - width) / 2 / grid - 1e-6) * grid
+        left, right, width = left - grow, right + grow, width + 2 * grow
+    if height < least:
+        grow = math.ceil((least - height) / 2 / grid - 1e-6) * grid
+        bottom, top, height = bottom - grow, top + grow, height + 2 * grow
+    if width * height < area - 1e-9:
+        if width >= height:
+            grow = math.ceil((area / width - height) / 2 / grid - 1e-6) * grid
+            bottom, top = bottom - grow, top + grow
+        else:
+            grow = math.ceil((area / height - width) / 2 / grid - 1e-6) * grid
+            left, right = left - grow, right + grow
+    return snap(left), snap(bottom), snap(right), snap(top)
+
+
+def via_stack(cell, x, y, low, high, width=0.0, height=0.0):
+    """cuts from metal low up to metal high about (x, y), as many a level as fit in width x height, with a pad on every metal"""
+    kit = cell.kit
+    first, last = metal_level(kit, low, "low"), metal_level(kit, high, "high")
+    if last <= first:
+        raise LayoutError(f"{cell.name}: a via stack from {low} to {high} must go up")
+    pads = {}
+    for level in range(first, last):
+        size, space, below, above = cut_rules(kit, level)
+        enclosure = max(below, above)
+        columns = cut_count(width, size, space, enclosure)
+        rows = cut_count(height, size, space, enclosure)
+        pitch = size + space
+        span_x = columns * size + (columns - 1) * space
+        span_y = rows * size + (rows - 1) * space
+        left = snap(x - span_x / 2)
+        bottom = snap(y - span_y / 2)
+        for row in range(rows):
+            for column in range(columns):
+                cut_left = snap(left + column * pitch)
+                cut_bottom = snap(bottom + row * pitch)
+                cell.box(f"{CUTS[level]}.drawing", cut_left, cut_bottom, snap(cut_left + size), snap(cut_bottom + size))
+        right, top = snap(left + span_x), snap(bottom + span_y)
+        for metal, margin in ((METALS[level], below), (METALS[level + 1], above)):
+            box = grow_pad(kit, metal, left - margin, bottom - margin, right + margin, top + margin)
+            if metal in pads:
+                old = pads[metal]
+                box = (min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3]))
+            pads[metal] = box
+    for metal, box in pads.items():
+        cell.box(f"{metal}.drawing", *box)
+    return pads
