@@ -62,9 +62,11 @@ def strap_gates(cell, row, net, head):
     low, high = row.pad_y(head)
     left = min(columns) - draw.pad / 2
     right = max(columns) + draw.pad / 2
-    if right - left < draw.head:
+    least = max(draw.head, cell.kit.rule("M1_d") / (high - low))
+    if right - left < least:
         middle = (left + right) / 2
-        left, right = middle - draw.head / 2, middle + draw.head / 2
+        half = math.ceil(least / 2 / draw.grid - 1e-6) * draw.grid
+        left, right = middle - half, middle + half
     cell.box("Metal1.drawing", snap(left), low, snap(right), high)
     return snap(left), snap((low + high) / 2), snap(right)
 
@@ -200,3 +202,9 @@ def via_stack(cell, x, y, low, high, width=0.0, height=0.0):
     for metal, box in pads.items():
         cell.box(f"{metal}.drawing", *box)
     return pads
+
+
+def cut(cell, level, x, y):
+    """one cut above metal level, on shapes that already enclose it"""
+    size = cut_rules(cell.kit, level)[0]
+    cell.box(f"{CUTS[level]}.drawing", snap(x - size / 2), snap(y - size / 2), snap(x + size / 2), snap(y + size / 2))
