@@ -265,8 +265,14 @@ def ringed(kit, layout, name, arrays, clearance=0.6, width=0.5, bulk=None):
     kind = kinds.pop()
     tap_kind, default_bulk = RING_TAPS[kind]
     bulk = bulk or default_bulk
-    for array, nets, ties in arrays:
+    owners = {}
+    for index, (array, nets, ties) in enumerate(arrays):
         check_ring_nets(name, array, nets, list(ties), bulk)
+        for port in array.ports:
+            net = nets[port]
+            if net != bulk and net in owners:
+                raise LayoutError(f"{name}: net {net} is mapped to ports of arrays {owners[net]} and {index}, which the ring does not join; join them in the cell that places the ring")
+            owners.setdefault(net, index)
     key = ("ringed", kit.name, tuple((array.name, tuple(sorted(nets.items())), tuple(ties)) for array, nets, ties in arrays), clearance, width, bulk)
     found = drawn(layout, name, key)
     if found:

@@ -255,3 +255,14 @@ def test_same_parameters_give_the_same_cell(kit, layout):
     other = db.Layout()
     other.dbu = 0.001
     assert pair(kit, other, "nmos", 2.0, 0.5, 4) is not first
+
+
+def test_ring_refuses_a_net_shared_by_two_arrays(kit, layout):
+    lower = mirror(kit, layout, "nmos", 4.0, 4.0, [1])
+    upper = mirror(kit, layout, "nmos", 4.0, 4.0, [2])
+    shared = {"IN": "IN1", "OUT1": "OUT", "S": "VSS", "B": "VSS"}
+    other = {"IN": "IN2", "OUT1": "OUT", "S": "VSS", "B": "VSS"}
+    with pytest.raises(LayoutError, match="net OUT is mapped to ports of arrays 0 and 1"):
+        ringed(kit, layout, "shared", [(lower, shared, ["S"]), (upper, other, ["S"])])
+    other["OUT1"] = "OUT2"
+    ringed(kit, layout, "apart", [(lower, shared, ["S"]), (upper, other, ["S"])])
