@@ -7,9 +7,11 @@ import pytest
 
 import build
 from olotiler import LayoutError
+from olotiler.arrays import rings_record
+from olotiler.kits import sg13g2
 from olotiler.netlist import spice
-from olotiler.resistors import rl_bank
-from support import schematic_run
+from olotiler.resistors import gap_limits, resistor_string, rl_bank, strap_length
+from support import edit_rules, schematic_run
 from worst import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -119,10 +121,64 @@ def test_bad_arguments(kit, layout, arguments, words):
     assert not list(layout.each_cell())
 
 
-def test_salicide_gap(kit, layout):
-    with pytest.raises(LayoutError, match="gap = 0.45"):
-        rl_bank(kit, layout, 1.0, 2.0, [(2, 1), (2, 1)], gap=0.45)
-    assert rl_bank(kit, layout, 1.0, 2.0, [(2, 1), (2, 1)], gap=0.4)
+def test_gap_limits(kit):
+    assert gap_limits(kit) == [(0.18, 0.36), (0.82, None)]
+
+
+def test_gap_limits_follow_the_implant_margin(kit, tmp_path):
+    # implant margin wider than the salicide margin, the other order from the kit's
+    edit_rules(kit, tmp_path, lambda rules: rules.update(Rppd_b=0.25, Rppd_d=0.22))
+    assert gap_limits(sg13g2.load(tmp_path)) == [(0.18, 0.4), (0.82, None)]
+
+
+# 0.4 was accepted before, and fails pSD.b and EXTB.b in the kit's deck
+@pytest.mark.parametrize("gap, rule", [(0.175, "Gat.b"), (0.365, "pSD.b"), (0.4, "EXTB.b"), (0.45, "Sal.b"), (0.815, "Sal.b")])
+def test_gap_refused(kit, layout, gap, rule):
+    for draw in (lambda: rl_bank(kit, layout, 1.0, 2.0, [(2, 1), (2, 1)], gap=gap),
+                 lambda: resistor_string(kit, layout, 1.0, 2.0, 2, gap=gap)):
+        with pytest.raises(LayoutError, match=re.escape(f"gap = {gap} um") + ".*" + re.escape(rule)):
+            draw()
+    assert not list(layout.each_cell())
+
+
+@pytest.mark.parametrize("gap", [0.18, 0.36, 0.82])
+def test_gap_accepted(kit, layout, gap):
+    bank = rl_bank(kit, layout, 1.0, 2.0, [(2, 1), (2, 1)], gap=gap)
+    string = resistor_string(kit, layout, 1.0, 2.0, 2, gap=gap)
+    for cell in (bank, string):
+        bodies = sorted(box.bbox().left for box in region(layout, cell, kit, "PolyRes.drawing").each())
+        assert bodies[1] - bodies[0] == round((1.0 + gap) * 1000)
+
+
+def test_least_width(kit, layout):
+    with pytest.raises(LayoutError, match="w = 0.495"):
+        rl_bank(kit, layout, 0.495, 4.0, [(4, 1), (4, 1), (2, 1)])
+    with pytest.raises(LayoutError, match="w = 0.495"):
+        resistor_string(kit, layout, 0.495, 4.0, 1)
+    assert not list(layout.each_cell())
+    assert rl_bank(kit, layout, 0.5, 4.0, [(4, 1), (4, 1), (2, 1)])
+    assert resistor_string(kit, layout, 0.5, 4.0, 1)
+
+
+def test_strap_length(kit):
+    assert strap_length(kit, 0.3) == 0.48
+    assert strap_length(kit, 1.0) == 0.29
+
+
+@pytest.mark.parametrize("w, branches", [(0.5, [(3, 1), (1, 1), (1, 1)]), (0.5, [(2, 1), (2, 1)]), (2.0, [(4, 1), (4, 1), (2, 1)])])
+def test_end_straps_keep_metal2_rules(kit, layout, w, branches):
+    cell = rl_bank(kit, layout, w, 4.0, branches)
+    metal2 = region(layout, cell, kit, "Metal2.drawing")
+    assert metal2.space_check(round(kit.rule("Mn_b") * 1000)).is_empty()
+    assert all(strap.area() >= round(kit.rule("Mn_d") * 1e6) for strap in metal2.each())
+
+
+def test_end_straps_too_close(kit, layout):
+    # ends of different branches in neighbouring columns, 0.85 um apart
+    with pytest.raises(LayoutError, match=r"track = 0.22 um.*M2.b"):
+        rl_bank(kit, layout, 0.5, 4.0, [(3, 1), (1, 1), (1, 1)], track=0.22)
+    assert not list(layout.each_cell())
+    assert rl_bank(kit, layout, 0.5, 4.0, [(3, 1), (1, 1), (1, 1)], track=0.225)
 
 
 def test_repeated_call(kit, layout):
@@ -150,3 +206,109 @@ def test_schematic_banks_match_hand_values(kit, tiles, tmp_path):
         assert figures[f"{name}_r1_ohm"] == pytest.approx(hand_segment(w, l) * series / parallel, rel=0.01)
         assert abs(figures[f"{name}_hm_err_pct"]) < 0.05
         assert abs(figures[f"{name}_ml_err_pct"]) < 0.05
+
+
+def string_lines(cell):
+    return [line for line in spice(cell).splitlines() if line.startswith("X")]
+
+
+def test_string_netlist(kit, layout):
+    cell = resistor_string(kit, layout, 2.0, 8.0, 3, parallel=2, name="rs")
+    assert cell.ports == ["PLUS", "MINUS", "B"]
+    assert ".subckt rs PLUS MINUS B" in spice(cell)
+    assert string_lines(cell) == [
+        "XR0_0 PLUS n0_1 B rppd w=2u l=8u b=0",
+        "XR0_1 n0_1 n0_2 B rppd w=2u l=8u b=0",
+        "XR0_2 n0_2 MINUS B rppd w=2u l=8u b=0",
+        "XR1_0 PLUS n1_1 B rppd w=2u l=8u b=0",
+        "XR1_1 n1_1 n1_2 B rppd w=2u l=8u b=0",
+        "XR1_2 n1_2 MINUS B rppd w=2u l=8u b=0",
+        "XRDL B B B rppd w=2u l=8u b=0",
+        "XRDR B B B rppd w=2u l=8u b=0",
+    ]
+    assert [device.dummy for device in cell.devices] == [False] * 6 + [True] * 2
+
+
+def test_single_segment_string(kit, layout):
+    cell = resistor_string(kit, layout, 0.5, 40.0, 1)
+    assert string_lines(cell)[0] == "XR0_0 PLUS MINUS B rppd w=0.5u l=40u b=0"
+    assert region(layout, cell, kit, "PolyRes.drawing").count() == 3
+
+
+@pytest.mark.parametrize("series, below", [(1, True), (2, False), (3, True), (20, False)])
+def test_minus_side(kit, layout, series, below):
+    cell = resistor_string(kit, layout, 2.0, 8.0, series)
+    (_, plus), = cell.pins["PLUS"]
+    (_, minus), = cell.pins["MINUS"]
+    assert plus[1] > 8.0
+    assert (minus[3] < 0) == below and (minus[1] > plus[3]) != below
+
+
+def test_fold(kit, layout):
+    cell = resistor_string(kit, layout, 0.5, 40.0, 1, fold=10.0, name="string_rb")
+    assert string_lines(cell) == [
+        "XR0_0 PLUS n0_1 B rppd w=0.5u l=10u b=0",
+        "XR0_1 n0_1 n0_2 B rppd w=0.5u l=10u b=0",
+        "XR0_2 n0_2 n0_3 B rppd w=0.5u l=10u b=0",
+        "XR0_3 n0_3 MINUS B rppd w=0.5u l=10u b=0",
+        "XRDL B B B rppd w=0.5u l=10u b=0",
+        "XRDR B B B rppd w=0.5u l=10u b=0",
+    ]
+    bodies = [body.bbox() for body in region(layout, cell, kit, "PolyRes.drawing").each()]
+    assert len(bodies) == 6 and all(body.height() == 10000 for body in bodies)
+    assert sum(device.params["l"] for device in cell.devices if not device.dummy) == 40.0
+    assert cell.marks["columns"] == 4
+
+
+@pytest.mark.parametrize("l, fold, columns", [(10.0, 10.0, 1), (10.0, 9.995, 2), (10.0, 20.0, 1), (7.5, 2.5, 3), (1.0, 0.5, 2)])
+def test_fold_columns(kit, layout, l, fold, columns):
+    cell = resistor_string(kit, layout, 1.0, l, 2, fold=fold)
+    assert cell.marks["columns"] == columns
+    assert len([device for device in cell.devices if not device.dummy]) == 2 * columns
+    assert {device.params["l"] for device in cell.devices} == {round(l / columns, 3)}
+
+
+@pytest.mark.parametrize("arguments, options, words", [
+    ((0.5, 20.005, 1), {"fold": 10.0}, "l = 20.005"),
+    ((0.5, 0.6, 1), {"fold": 0.5}, "fold = 0.5"),
+    ((0.5, 40.0, 1), {"fold": 0.495}, "fold = 0.495"),
+    ((0.5, 40.0, 1), {"fold": 10.002}, "fold = 10.002"),
+    ((0.5, 40.0, 1), {"fold": "10"}, "fold must be a number"),
+    ((0.5, 40.0, 0), {}, "series must be at least 1"),
+    ((0.5, 40.0, 1.5), {}, "series must be a whole number"),
+    ((0.5, 40.0, None), {}, "series must be a whole number"),
+    ((0.5, 40.0, 1), {"parallel": 0}, "parallel must be at least 1"),
+    ((0.5, 40.0, 1), {"parallel": 2.5}, "parallel must be a whole number"),
+    ((0.5, 0.495, 1), {}, "l = 0.495"),
+    (("0.5", 40.0, 1), {}, "w must be a number"),
+    ((0.5, 40.0, 1), {"gap": "0.35"}, "gap must be a number"),
+    ((0.5, 40.0, 1), {"track": 0.205}, "track = 0.205"),
+])
+def test_string_bad_arguments(kit, layout, arguments, options, words):
+    with pytest.raises(LayoutError, match=re.escape(words)):
+        resistor_string(kit, layout, *arguments, **options)
+    assert not list(layout.each_cell())
+
+
+def test_string_needs_layout_and_series(kit):
+    with pytest.raises(LayoutError, match="layout must be"):
+        resistor_string(kit, None, 0.5, 40.0, 1)
+    with pytest.raises(TypeError, match="series"):
+        resistor_string(kit, db.Layout(), 0.5, 40.0)
+
+
+def test_string_ring_record(kit, layout):
+    cell = resistor_string(kit, layout, 2.0, 8.0, 20, name="string_rdr")
+    tap, inner, width = cell.marks["ring"]
+    record = rings_record(cell)
+    assert record == {"cell": "string_rdr", "rings": [{"tap": "ptap", "box": list(inner), "width": width}], "tap_rows": []}
+    box = region(layout, cell, kit, "Activ.drawing").bbox()
+    assert (box.left, box.bottom, box.right, box.top) == tuple(round(value * 1000) for value in
+                                                                (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width))
+
+
+def test_string_repeated_call(kit, layout):
+    first = resistor_string(kit, layout, 0.5, 40.0, 1, fold=10.0, name="rb")
+    assert resistor_string(kit, layout, 0.5, 40.0, 1, fold=10.0, name="rb") is first
+    with pytest.raises(LayoutError, match="other parameters"):
+        resistor_string(kit, layout, 0.5, 40.0, 1, fold=20.0, name="rb")
