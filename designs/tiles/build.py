@@ -8,7 +8,8 @@ from olotiler import load_kit
 from olotiler.arrays import mirror, pair, pair_least_width, ringed, rings_record
 from olotiler.capacitors import mim_array
 from olotiler.netlist import write_spice
-from olotiler.resistors import rl_bank
+from olotiler.resistors import resistor_string, rl_bank
+from olotiler.transistors import stack, transistor
 
 MIRROR_LENGTH = {"nmos": 4.0, "pmos": 2.0}
 RAIL = {"nmos": "VSS", "pmos": "VDD", "nmos_hv": "VSS", "pmos_hv": "VDD"}
@@ -29,6 +30,23 @@ def ringed_mirror(kit, layout, name, kind, ratios):
     nets = {port: port for port in array.ports}
     nets.update(S=rail, B=rail)
     return ringed(kit, layout, name, [(array, nets, ["S"])])
+
+
+def ringed_source_pair(kit, layout, name):
+    nets = {"DA": "DA", "DB": "DB", "GA": "GA", "GB": "GB", "S": "VSS", "B": "VSS"}
+    return ringed(kit, layout, name, [(pair(kit, layout, "nmos", 2.0, 0.5, 4), nets, ["S"])])
+
+
+def ringed_transistor(kit, layout, name, kind, w, l, fingers, rows, dummy):
+    device = transistor(kit, layout, kind, w, l, fingers, rows, dummy)
+    nets = {"D": "D", "G": "G", "S": "S", "B": RAIL[kind]}
+    return ringed(kit, layout, name, [(device, nets, ["B"] if dummy == "B" else [])])
+
+
+def ringed_stack(kit, layout, name):
+    device = stack(kit, layout, "nmos", (2.25, 0.13, 20), (2.0, 0.13, 5))
+    nets = {"D": "D", "GU": "GU", "GL": "GL", "S": "S", "B": "VSS"}
+    return ringed(kit, layout, name, [(device, nets, [])])
 
 
 def stacked_mirrors(kit, layout, name):
@@ -52,10 +70,17 @@ TILES = {
     "mirror_p4": lambda kit, layout: ringed_mirror(kit, layout, "mirror_p4", "pmos", [4]),
     "mirror_p8": lambda kit, layout: ringed_mirror(kit, layout, "mirror_p8", "pmos", [8]),
     "stack_n": lambda kit, layout: stacked_mirrors(kit, layout, "stack_n"),
+    "pair_n4s": lambda kit, layout: ringed_source_pair(kit, layout, "pair_n4s"),
+    "mos_n15r3": lambda kit, layout: ringed_transistor(kit, layout, "mos_n15r3", "nmos", 2.0, 0.13, 15, 3, "S"),
+    "mos_p16r2": lambda kit, layout: ringed_transistor(kit, layout, "mos_p16r2", "pmos", 2.0, 0.13, 16, 2, "B"),
+    "stack_m1mc": lambda kit, layout: ringed_stack(kit, layout, "stack_m1mc"),
     "pair_hvn4": lambda kit, layout: ringed_pair(kit, layout, "pair_hvn4", 4, 2.0, 0.45, "nmos_hv"),
     "pair_hvp4": lambda kit, layout: ringed_pair(kit, layout, "pair_hvp4", 4, 2.0, 0.4, "pmos_hv"),
     "rlbank_s4": lambda kit, layout: rl_bank(kit, layout, 2.0, 10.0, [(4, 1), (4, 1), (2, 1)], name="rlbank_s4"),
     "rlbank_p3": lambda kit, layout: rl_bank(kit, layout, 3.0, 6.0, [(3, 1), (3, 1), (3, 2)], name="rlbank_p3"),
+    "rlbank_min": lambda kit, layout: rl_bank(kit, layout, 0.5, 4.0, [(4, 1), (4, 1), (2, 1)], name="rlbank_min"),
+    "string_rb": lambda kit, layout: resistor_string(kit, layout, 0.5, 40.0, 1, fold=10.0, name="string_rb"),
+    "string_rdr": lambda kit, layout: resistor_string(kit, layout, 2.0, 8.0, 20, name="string_rdr"),
     "mim_2x2": lambda kit, layout: mim_array(kit, layout, 10.0, 10.0, 2, 2, name="mim_2x2"),
     "mim_3x4": lambda kit, layout: mim_array(kit, layout, 10.0, 10.0, 3, 4, name="mim_3x4"),
 }
