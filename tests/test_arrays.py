@@ -98,11 +98,13 @@ def pmos_arrays(kit, layout):
     yield mirror(kit, layout, "pmos", 4.0, 2.0, [1])
     yield mirror(kit, layout, "pmos", 4.0, 2.0, [2, 3])
     yield mirror(kit, layout, "pmos", mirror_least_width(kit), 0.13, [4], unit_fingers=4)
-    for make in build.TILES.values():
-        top = make(kit, layout)
-        for instance in top.instances:
-            if instance.cell.marks["row"].kind == "pmos":
-                yield instance.cell
+    cells = [make(kit, layout) for make in build.TILES.values()]
+    while cells:
+        cell = cells.pop()
+        row = cell.marks.get("row")
+        if row and row.kind == "pmos":
+            yield cell
+        cells += [instance.cell for instance in cell.instances]
 
 
 def test_every_pmos_array_holds_its_own_well(kit, layout):

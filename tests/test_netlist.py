@@ -34,6 +34,7 @@ PORTS = {
     "string_rdr": "PLUS MINUS B",
     "mim_2x2": "PLUS MINUS",
     "mim_3x4": "PLUS MINUS",
+    "top_join": "INN INP OUT VSS VDD",
 }
 
 

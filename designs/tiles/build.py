@@ -5,10 +5,12 @@ from pathlib import Path
 import klayout.db as db
 
 from olotiler import load_kit
-from olotiler.arrays import mirror, pair, pair_least_width, ringed, rings_record
+from olotiler.arrays import mirror, pair, pair_least_width, ringed
 from olotiler.capacitors import mim_array
+from olotiler.cell import Cell
 from olotiler.netlist import write_spice
 from olotiler.resistors import resistor_string, rl_bank
+from olotiler.top import label, path, place, placed_rings
 from olotiler.transistors import stack, transistor
 
 MIRROR_LENGTH = {"nmos": 4.0, "pmos": 2.0}
@@ -58,6 +60,26 @@ def stacked_mirrors(kit, layout, name):
     ])
 
 
+def joined_arrays(kit, layout, name):
+    top = Cell(name, kit, layout)
+    sink = ringed_mirror(kit, layout, f"{name}_n", "nmos", [4])
+    source = ringed_mirror(kit, layout, f"{name}_p", "pmos", [4])
+    capacitor = mim_array(kit, layout, 10.0, 10.0, 2, 2)
+    place(top, "N", sink, 0.0, 0.0, {"IN": "INN", "OUT1": "OUT", "VSS": "VSS"})
+    place(top, "P", source, 60.0, 0.0, {"IN": "INP", "OUT1": "OUT", "VDD": "VDD"})
+    place(top, "C", capacitor, 0.0, -30.0, {"PLUS": "OUT", "MINUS": "VSS"})
+
+    # outputs joined on Metal3, then up to the top plate, and the bottom plate down to the ring
+    path(top, "N.OUT1", "P.OUT1", "Metal3", 0.3, name="out")
+    path(top, "N.OUT1", "C.PLUS", "TopMetal1", 1.64, name="plus")
+    path(top, "C.MINUS", "N.VSS", "Metal5", 1.0, name="minus")
+
+    for net, metal, x, y in (("INN", "Metal2", 40.0, 4.2), ("INP", "Metal2", 80.0, 4.38), ("OUT", "Metal2", 30.0, 3.75),
+                             ("VSS", "Metal1", 30.0, -0.85), ("VDD", "Metal1", 70.0, -0.85)):
+        label(top, net, metal, x, y)
+    return top
+
+
 TILES = {
     "pair_n4": lambda kit, layout: ringed_pair(kit, layout, "pair_n4", 4),
     "pair_n8": lambda kit, layout: ringed_pair(kit, layout, "pair_n8", 8),
@@ -83,6 +105,7 @@ TILES = {
     "string_rdr": lambda kit, layout: resistor_string(kit, layout, 2.0, 8.0, 20, name="string_rdr"),
     "mim_2x2": lambda kit, layout: mim_array(kit, layout, 10.0, 10.0, 2, 2, name="mim_2x2"),
     "mim_3x4": lambda kit, layout: mim_array(kit, layout, 10.0, 10.0, 3, 4, name="mim_3x4"),
+    "top_join": lambda kit, layout: joined_arrays(kit, layout, "top_join"),
 }
 
 
@@ -96,7 +119,7 @@ def build(out):
         cell.write(out / f"{name}.gds")
         write_spice(cell, out / f"{name}.spice")
         write_spice(cell, out / f"{name}.cdl", form="cdl")
-        (out / f"{name}.rings.json").write_text(json.dumps(rings_record(cell), indent=1) + "\n")
+        (out / f"{name}.rings.json").write_text(json.dumps(placed_rings(cell), indent=1) + "\n")
 
 
 if __name__ == "__main__":
