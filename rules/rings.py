@@ -57,10 +57,9 @@ def check(path, kit):
     def flag(box, detail):
         report.violations.append(Violation(RULE, top.name, box, detail))
 
-    # every gate of a ringed cell inside a closed ring of its own type
+    # every gate inside a closed ring of its own type, the rings of placed cells included
     closed = {kind: taps[kind].holes() for kind in TAP_KINDS}
-    gates = (poly & activ).merged().each() if record["rings"] else []
-    for gate in gates:
+    for gate in (poly & activ).merged().each():
         tap = "ntap" if not (db.Region(gate) & nwell).is_empty() else "ptap"
         if not (db.Region(gate) - closed[tap]).is_empty():
             flag(gate.bbox(), f"gate {place(gate.bbox(), dbu)} lies in no closed {tap} ring")

@@ -545,13 +545,11 @@ def test_placed_rings_are_moved_by_their_placement(joined):
 
 
 def test_placed_rings_find_a_gate_outside_every_ring(kit, layout, top, tmp_path):
-    # rules/rings.py checks gates only when the record holds a ring, so the top cell's own record passes a bare mirror
     bare = mirror(kit, layout, "nmos", 4.0, 4.0, [1])
     place(top, "A", ringed(kit, layout), 0.0, 0.0, PAIR)
     place(top, "M", bare, 0.0, 20.0, {"IN": "IN", "OUT1": "OUT", "S": "VSS", "B": "VSS"})
     top.write(tmp_path / "top.gds")
-    (tmp_path / "top.rings.json").write_text(json.dumps(rings_record(top)))
-    assert not rings.check(tmp_path / "top.gds", kit).violations
-    (tmp_path / "top.rings.json").write_text(json.dumps(placed_rings(top)))
-    found = [violation.line() for violation in rings.check(tmp_path / "top.gds", kit).violations]
-    assert found and all("lies in no closed ptap ring" in line for line in found)
+    for record in (rings_record(top), placed_rings(top)):
+        (tmp_path / "top.rings.json").write_text(json.dumps(record))
+        found = [violation.line() for violation in rings.check(tmp_path / "top.gds", kit).violations]
+        assert found and all("lies in no closed ptap ring" in line for line in found)

@@ -18,7 +18,7 @@ CASES = {
     "tap_row": (["nmos", "ptap_ring", "ptap_row"], "ring_row", []),
     "tap_row_missing": (["nmos", "ptap_ring"], "ring_row", ["row missing"]),
     "tap_row_short": (["nmos", "ptap_ring", "ptap_row_short"], "ring_row", ["row missing"]),
-    "unringed": (["nmos"], "none", []),
+    "unringed": (["nmos"], "none", ["gate outside"]),
 }
 
 INNER = (0.0, 0.0, 6.0, 6.0)

@@ -88,7 +88,7 @@ Three rule scripts in KLayout Python check every GDS that `make tiles` builds, r
 | --- | --- | --- |
 | rules/latchup.py | LU.b: every part of N+ diffusion outside NWell within 20 um of a contacted p+ substrate tie | the largest distance from N+ to a tie, for each cell |
 | rules/wide_metal.py | M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR: the space beside a wide line over a parallel run | the least such space found up to twice the rule |
-| rules/rings.py | every MOS gate of a ringed cell inside a closed ring of its own type (p+ for NMOS, n+ in NWell for PMOS), and every ring and tap row that the generator recorded present and contacted | |
+| rules/rings.py | every MOS gate inside a closed ring of its own type (p+ for NMOS, n+ in NWell for PMOS), and every ring and tap row that the generator recorded present and contacted | |
 
 The kit's deck flags an N+ shape only when no part of it lies within 20 um of a tie, so rules/latchup.py also fails the part of a long shape that lies beyond. It also checks a space between two wide lines and TM2.bR, which the kit's deck leaves out or runs only as a recommendation. rules/rings.py reads the record `CELL.rings.json` that the tiles build writes beside each GDS from the generator's placement, so a ring or tap row that the generator meant to draw but left out is found.
 
