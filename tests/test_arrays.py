@@ -242,7 +242,8 @@ def test_tap_row_between_stacked_arrays(kit, layout):
 
 def test_library_calls_import_from_the_package():
     assert olotiler.pair is pair and olotiler.mirror is mirror and olotiler.ringed is ringed
-    assert callable(olotiler.write_spice)
+    for name in ("transistor", "stack", "resistor_string", "rl_bank", "mim_array", "place", "path", "rail", "label", "write_spice"):
+        assert callable(getattr(olotiler, name)), name
 
 
 def test_same_parameters_give_the_same_cell(kit, layout):

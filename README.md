@@ -41,40 +41,80 @@ A cell is a function of its parameters and is named from them. A second call wit
 | call | module | draws |
 | --- | --- | --- |
 | `load_kit("ihp-sg13g2")` | olotiler.kits | the kit table, or `KitError` naming the kit or file that is missing or unreadable |
+| `transistor(kit, layout, kind, w, l, fingers, rows=1, dummy="S")` | olotiler.transistors | one device of `fingers` fingers folded into `rows` equal rows, a dummy at each row end, every row's gates, drains and sources joined; ports `D G S B` |
+| `stack(kit, layout, kind, lower, upper, dummy="S")` | olotiler.transistors | two devices in series in one row sharing the diffusion strip N, the lower from S to N with gate GL and the upper from N to D with gate GU, each of its own (w, l, fingers); ports `D GU GL S B` |
 | `pair(kit, layout, kind, w, l, fingers)` | olotiler.arrays | two devices of `fingers` fingers each in the group order ABBA (fingers AABBBBAA), a dummy at each end with all its terminals on S |
 | `mirror(kit, layout, kind, w, l, ratios, unit_fingers=2)` | olotiler.arrays | a diode-connected reference of `unit_fingers` fingers and one output for each ratio, fingers placed about the row's centre, with dummies |
+| `resistor_string(kit, layout, w, l, series, parallel=1, fold=None)` | olotiler.resistors | `parallel` strings of `series` rppd segments of w x l from PLUS to MINUS in one row, a shorted dummy segment at each end, in a p+ ring; ports `PLUS MINUS B` |
 | `rl_bank(kit, layout, w, l, branches)` | olotiler.resistors | rppd segments of w x l in one row, one branch for each (series, parallel) pair, every branch from OUT to its own port, a shorted dummy segment at each end, in a p+ ring |
 | `mim_array(kit, layout, w, l, rows, columns)` | olotiler.capacitors | cap_cmim units of w x l in rows and columns on one Metal5 bottom plate, the top plates joined on TopMetal1 |
-| `ringed(kit, layout, name, arrays)` | olotiler.arrays | arrays stacked with a tap row between each two, closed in a p+ ring (NMOS) or an n+ ring in NWell (PMOS) |
-| `write_spice(cell, path, form="spice")` | olotiler.netlist | a `.subckt` for every placed array and an `X` line where it is placed, with every device as an `X` line (`form="spice"`, read by signoff) or as an `M`, `R` or `C` line (`form="cdl"`, for the kit's own KLayout LVS deck, which matches only cells without wholly shorted dummies, see doc/tiles.md) |
+| `ringed(kit, layout, name, arrays)` | olotiler.arrays | transistor cells and arrays stacked with a tap row between each two, closed in a p+ ring (NMOS) or an n+ ring in NWell (PMOS) |
+| `write_spice(cell, path, form="spice")` | olotiler.netlist | a `.subckt` for every placed cell and an `X` line where it is placed, with every device as an `X` line (`form="spice"`, read by signoff) or as an `M`, `R` or `C` line (`form="cdl"`, for the kit's own KLayout LVS deck, which fails cells with wholly shorted dummies, see doc/tiles.md) |
 
 `write_spice` also takes a `Schematic` (olotiler.netlist), a name, a port list and a device list with no layout, which is how the LNA's netlist is written before its layout is drawn.
 
-`ringed()`, `rl_bank()` and `mim_array()` give cells with pin labels, which can be signed off on their own. Pair and mirror cells hold no labels and no taps, and their bulk must be tied by the cell that places them. The RL bank carries its own ring, which ties the resistors' bulk terminal B. The MIM array has no tap, because neither plate needs one. A PMOS array holds its own NWell, so its subcircuit is true of the cell wherever it is placed.
+`ringed()`, `resistor_string()`, `rl_bank()` and `mim_array()` give cells with pin labels, which can be signed off on their own. Transistor, stack, pair and mirror cells hold no labels and no taps, and their bulk must be tied by the cell that places them. The resistor string and the RL bank carry their own ring, which ties the resistors' bulk terminal B. The MIM array has no tap, because neither plate needs one. A PMOS cell holds its own NWell, one over all its rows, so its subcircuit is true of the cell wherever it is placed.
+
+A folded transistor is written as one line for the device, `XM D G S B` with `w` the total width of all its fingers and `ng` their count, whatever the number of rows, and one line for each end's dummies (`XMDL`, `XMDR`) with `ng` the number of rows. signoff's LVS merges the parallel fingers of the layout and compares the sums, so the sizes are exact. The rows are stacked bottom up, each with its gate heads above and its dummies' heads below, and are joined by Metal3 trunks beyond the row ends (D, and B when the dummies are on B, on the left; S and then G on the right), which are also pins of the cell. With an even number of fingers a row, every dummy terminal is on S (or on B with `dummy="B"`, which gives the dummies a Metal2 track of their own for `ringed()` to tie). With an odd number, the right end of each row is a drain strip, and the right dummy has its drain there and its gate and outer strip on S or B. A stack writes its two devices as `XML` and `XMU` and its dummies as `XMDL` and `XMDR`. Where the two widths differ, the narrower device takes its gate heads below the row, the wider diffusion ends 0.23 um (Act.c) beyond its own last gate, just past the shared strip, and the shared strip's contacts keep to the narrower width.
+
+A resistor string starts every string at the top head of its first segment, so PLUS is a Metal2 strap above the row and MINUS is below the row for an odd number of segments a string and above it for an even number. Its devices are `R{string}_{segment}` and its dummies `RDL` and `RDR`. With `fold`, a segment longer than `fold` um is drawn as the fewest equal columns of at most `fold` um, joined head to head on Metal1, and each column is a segment of its own in the netlist. Every column adds two contacted heads, so a 0.5 x 40 um resistor folded at 10 um is about 2 % above a single 40 um segment (21.1 against 20.7 kohm by hand from the rppd model at tt, as in doc/tiles.md).
 
 | argument | unit | accepted on SG13G2 |
 | --- | --- | --- |
 | `layout` | | a `klayout.db.Layout` with a database unit of 0.001 um |
 | `kind` | | `nmos`, `pmos` (sg13_lv_nmos, sg13_lv_pmos), `nmos_hv` or `pmos_hv` (sg13_hv_nmos, sg13_hv_pmos, drawn in ThickGateOx) |
-| `w` | um, one finger | on the 0.005 um grid, and at least 1.32 for a pair and 0.865 + 0.45 n for a mirror of n outputs (`pair_least_width(kit)`, `mirror_least_width(kit, n)`), so that the Metal2 tracks fit over the strips |
+| `w` of a transistor | um, one finger | on the 0.005 um grid, and at least 0.865 for a transistor, 1.315 with `dummy="B"`, 1.32 for a pair and a stack, 1.77 for a stack with `dummy="B"`, and 0.865 + 0.45 n for a mirror of n outputs (`least_width(kit.draw, tracks, pin_below)` in olotiler.route, `pair_least_width(kit)`, `mirror_least_width(kit, n)`), so that the Metal2 tracks fit over the strips |
 | `l` of a transistor | um | a multiple of 0.01, at least 0.13, or 0.45 for `nmos_hv` and 0.4 for `pmos_hv` |
-| `fingers` | fingers a side | a multiple of 4, because two-finger groups share each drain and an odd number of groups a side cannot put both centroids on the centre with the dummies on S |
+| `fingers` of a transistor | fingers | a whole number of 1 or more that `rows` divides |
+| `rows` | | a whole number of 1 or more |
+| `dummy` | | `S` or `B`, the net of the dummies' gates and outer strips |
+| `lower`, `upper` of a stack | (w, l, fingers) | each as for a transistor; the LayoutError names `lower` or `upper` |
+| `fingers` of a pair | fingers a side | a multiple of 4, because two-finger groups share each drain and an odd number of groups a side cannot put both centroids on the centre with the dummies on S |
 | `ratios` | | whole numbers of 1 or more |
 | `unit_fingers` | fingers | an even whole number of 2 or more |
-| `arrays` | | (cell, nets, ties) tuples; every port mapped, B on the ring's bulk, no two other ports on one net, and a port on the bulk listed in `ties` |
-| `w`, `l` of an RL bank segment | um | on the 0.005 um grid, at least 0.5 (Rppd.a, Rppd.e) |
+| `arrays` | | (cell, nets, ties) tuples; every port mapped, B on the ring's bulk, no two other ports on one net, no net other than the bulk shared by two arrays, and a port on the bulk listed in `ties` |
+| `w`, `l` of an rppd segment | um | on the 0.005 um grid, at least 0.5 (Rppd.a, Rppd.e) |
+| `series`, `parallel` | segments | whole numbers of 1 or more |
+| `fold` | um | on the grid and at least 0.5, giving columns of l / k that lie on the grid and are at least 0.5 um |
 | `branches` | (series, parallel) | at least two pairs of whole numbers of 1 or more, the fixed branch first |
-| `gap` of an RL bank | um | at most 0.4, so that the salicide blocks of neighbouring segments merge (Sal.b), or at least 0.82 |
+| `gap` of a resistor row | um | 0.18 to 0.36, or 0.82 and more. Gat.b sets the least gap. Up to 0.36 the pSD and EXTBlock boxes of neighbouring segments merge (pSD.b, EXTB.b), and from 0.82 their salicide blocks keep Sal.b apart |
 | `w`, `l` of a MIM unit | um | on the 0.005 um grid, at least 2.36 so that the top plate, drawn 0.36 inside the MIM, keeps the 1.64 um of TM1.a, and at most 5625 um2 a unit (MIM.g) |
-| `rows`, `columns` | | whole numbers of 1 or more, with at most 174800 um2 of MIM in all (MIM.gR) |
+| `rows`, `columns` of a MIM array | | whole numbers of 1 or more, with at most 174800 um2 of MIM in all (MIM.gR) |
 
 A count may be given as a float with a whole value (`4.0`). Any other argument outside these limits raises `LayoutError` naming it before anything is drawn, and a failed `write_spice` leaves no file.
 
 In a mirror, the centroid of every device lies on the row's centre when at most one device has an odd number of two-finger groups and the group count is odd, or at most two when it is even. Otherwise the offsets cannot all be zero and `cell.marks["centred"]` is false. The offset can then exceed half a finger pitch, for example two pitches for the outputs 2 and 3 of a 1:1:1 mirror. The offset of each device in um is kept in `cell.marks["centroid_offset"]` in every case, and `unit_fingers=4` always centres.
 
-An RL bank's ports are `OUT`, then `FIX` for the fixed branch and `SW1`, `SW2` and so on for the switched branches, then `B`. Each branch is `parallel` strings of `series` segments, so its value is series / parallel segment values, and the branch ends are Metal2 straps where a switch is joined. A MIM array's ports are `PLUS` (top plate, TopMetal1) and `MINUS` (bottom plate, Metal5), and its netlist has one cap_cmim line a unit with the top plate first.
+An RL bank's ports are `OUT`, then `FIX` for the fixed branch and `SW1`, `SW2` and so on for the switched branches, then `B`. Each branch is `parallel` strings of `series` segments, so its value is series / parallel segment values, and the branch ends are Metal2 straps where a switch is joined. A branch-end strap is at least 0.29 um long, the larger of the via's enclosure and the Metal2 area rule (M2.d) over the strap's height. A MIM array's ports are `PLUS` (top plate, TopMetal1) and `MINUS` (bottom plate, Metal5), and its netlist has one cap_cmim line a unit with the top plate first.
 
-Every dimension that the drawing code uses comes from the kit's `Drawing` table (`kit.draw`). Its entries are taken from the kit's rule table by rule name where the kit has a rule (contact, enclosure, endcap, via, implant and well margins) and are the project's own choice elsewhere (track pitch, head gap, pin size). Ports are written in the order that each generator states, for example `DA DB GA GB S B` for a pair and `IN OUT1 ... S B` for a mirror. No subcircuit of the project is placed with `m=`, because ngspice can drop it, so parallel copies are repeated lines.
+### Top cells
+
+A top cell is a `Cell(name, kit, layout)` whose cells are placed with `place()` and joined with `path()`. Its netlist is the placed cells' netlists joined at the nets of their placement, which `write_spice` writes as one `X` line a placement, and its ports are the nets that `rail()` and `label()` pin, in the order drawn. signoff flattens the layout and keeps only the top cell's own labels, so every port must be labelled in the top cell.
+
+| call | module | draws |
+| --- | --- | --- |
+| `place(top, name, cell, x, y, nets)` | olotiler.top | `cell` at (x, y) um with every port mapped to a net |
+| `path(top, start, end, metal, width, name=None, bend="hv")` | olotiler.top | a wire on `metal` between two pins, straight where they allow it and otherwise with one bend (`hv` horizontal first, `vh` vertical first), with the via stack at each end from the pin's metal up or down to `metal`; recorded in `top.marks["paths"][name]` |
+| `rail(top, net, metal, left, bottom, right, top_edge)` | olotiler.top | a supply rail, pinned and labelled as `net` |
+| `label(top, net, metal, x, y)` | olotiler.top | a pin label of `net` over metal already drawn at (x, y) |
+| `via_stack(cell, x, y, low, high, width=0.0, height=0.0)` | olotiler.route | as many cuts a level as fit in width x height, from metal `low` up to `high`, with a pad on every metal |
+| `placed_rings(top)` | olotiler.top | the ring record of the top cell and of its placed cells, for rules/rings.py |
+
+A pin is named `INSTANCE.PORT` (the placed cell's pin shapes, moved by the placement) or by a net of the top cell's own rails and labels. `path()` takes the two pin shapes nearest each other, lands its first cut inside the pin shape and gives every level as many cuts as the wire's width and the pin allow.
+
+| argument | unit | accepted on SG13G2 |
+| --- | --- | --- |
+| `name` of a placement | | a name without spaces or dots, placed once |
+| `nets` of a placement | | every port of the cell mapped, and nothing else |
+| `x`, `y`, rail edges | um | on the 0.005 um grid |
+| `start`, `end` | | pins that exist and sit on one net |
+| `metal` | | Metal1 to Metal5 or TopMetal1 |
+| `width` of a path | um | on the grid and at least the metal's least width (M1.a 0.16, Mn.a 0.2, TM1.a 1.64) |
+| rail | um | at least the metal's least width and area, touching no pin of another net |
+
+`path()` also refuses a wire or pad that would touch another net's pin or path on its metal, a via stack pad on an intermediate metal that would touch metal of another net (a stack from below into a MIM's PLUS, which would land in its Metal5 bottom plate), and a cut within its via space of a cut already drawn. Each refusal is a `LayoutError` naming the argument, and nothing is drawn before every check has passed.
+
+Every dimension that the drawing code uses comes from the kit's `Drawing` table (`kit.draw`) or from its rule table by rule name, where the kit has a rule (contact, enclosure, endcap, via, implant and well margins, cut sizes and spaces), and is the project's own choice elsewhere (track pitch, head gap, pin size, trunk width). Ports are written in the order that each generator states, for example `DA DB GA GB S B` for a pair and `IN OUT1 ... S B` for a mirror. No subcircuit of the project is placed with `m=`, because ngspice can drop it, so parallel copies are repeated lines.
 
 ## LNA
 
