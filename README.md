@@ -2,7 +2,7 @@
 
 olotiler draws analog layout on open PDKs from a few unit primitives, tiles them into arrays, and writes the SPICE netlist of exactly what it placed. That netlist is the LVS source and the schematic that the testbenches simulate, so a layout edit cannot drift away from its schematic. Layout is drawn with klayout.db. Layer numbers come from the PDK's KLayout layer properties and rule values from its DRC rule table, both read under `PDK_ROOT` at run time, and nothing of the PDK is copied into this repository.
 
-The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the thin- and thick-oxide MOS finger, the rppd poly-resistor segment, the cap_cmim MIM unit, substrate and NWell taps and guard rings, and five arrays (interdigitated pair, mirror, segmented RL bank, MIM array, ringed array). They are checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md, together with the project's own layout rule scripts in `rules/`. The LNA is sized and signed off on its schematic at the five locked corners, over mismatch at the extreme corners and with its mode steps held across the band (doc/lna.md), with the paper's equations coded and compared with ngspice (doc/hand_analysis.md). Its layout is not drawn yet.
+The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the thin- and thick-oxide MOS finger, the rppd poly-resistor segment, the cap_cmim MIM unit, substrate and NWell taps and guard rings, a multi-finger transistor folded into rows, a stack of two transistors sharing a strip, a resistor string, five arrays (interdigitated pair, mirror, segmented RL bank, MIM array, ringed array), and helpers that place cells in a top cell and join their pins through vias up to TopMetal1. They are checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md, together with the project's own layout rule scripts in `rules/`. The LNA is sized and signed off on its schematic at the five locked corners, over mismatch at the extreme corners and with its mode steps held across the band (doc/lna.md), with the paper's equations coded and compared with ngspice (doc/hand_analysis.md). Its layout is not drawn yet.
 
 ## Setting up a fresh machine
 
@@ -23,8 +23,8 @@ The project needs the `signoff` command, which runs the PDK's DRC and LVS, extra
 
 | folder | contents |
 | --- | --- |
-| olotiler/ | the library: kit tables (olotiler/kits/), primitives, array compiler, routing helpers, netlister |
-| designs/tiles/ | the regression arrays, one generator for every cell |
+| olotiler/ | the library: kit tables (olotiler/kits/), primitives, transistors, resistor strings, array compiler, routing and top-cell helpers, netlister |
+| designs/tiles/ | the regression cells, one generator for every cell |
 | designs/lna/ | the LNA: its device list and sizes (sizing.py), the netlist build, and the paper's equations as code (hand.py) |
 | benches/ | ngspice decks of each design and the scripts that read their output |
 | rules/ | the project's own layout rule scripts in KLayout Python |
