@@ -312,3 +312,161 @@ is 0 V. A SEL output at VDD turns its branch switch off.
      - 0
      - 0
      - R1/4
+
+Review of the first arrays
+--------------------------
+
+The tiles of the first landing were probed outside ``designs/tiles/``: a
+random draw of array parameters through the kit's DRC and signoff's LVS, the
+kit's own KLayout LVS deck on every tiles cell, and the library called as a
+new user would call it. Each case was repaired in the array compiler before
+the LNA's layout was begun. The figures of the tiles come from the run named
+in doc/tiles.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 11
+     - The PMOS mirror cells (mirror_pmos_w4_l2_4 and _8) held no NWell,
+       which only the ringed top cell drew. Extracted alone, the array gave
+       12 devices on floating bulks against the 3 of its subcircuit, and the
+       kit's deck failed mirror_p4 and mirror_p8.
+     - high
+     - Every PMOS cell draws its own NWell, 0.31 um (NW.c) beyond its
+       diffusion, or 0.62 um (NW.c1) for thick oxide. A folded PMOS
+       transistor draws one NWell over all its rows.
+     - ``test_every_pmos_array_holds_its_own_well`` in
+       ``tests/test_arrays.py`` on every PMOS cell that the tiles place, down
+       to top_join's mirror, and ``test_pmos_rows_share_one_well`` in
+       ``tests/test_transistors.py``. signoff's LVS matches mirror_p4,
+       mirror_p8, pair_pmin, pair_hvp4 and mos_p16r2 (doc/tiles.md). The
+       kit's deck now fails mirror_p4 and mirror_p8 only on their source
+       dummies (case 27).
+   * - 12
+     - A pair at w = 1.315 um failed M2.b (Metal2 space 0.21 um), because the
+       lowest track sat 0.205 um above the bottom gate pin. 1.32 um passed.
+     - medium
+     - The track floor keeps the Metal2 space above a bottom gate pin
+       (``least_width`` takes the larger of the via's need and the pin's),
+       and 1.315 um is refused with the least width in the message.
+     - pair_nmin and pair_pmin (1.32 um) are clean in the tiles DRC, and
+       ``test_narrowest_pair_keeps_metal2_space`` and
+       ``test_least_width_takes_the_larger_need`` checks each need as the
+       larger in turn. The
+       stack, which also has a bottom gate pin, uses the same floor
+       (``test_stack_least_width_one_grid_step_below``).
+   * - 13
+     - Odd ratios were off centre. Ratio [3] gave MOUT1 MREF MOUT1 MOUT1, and
+       [2, 3] put the reference one pitch left of the centre.
+     - medium
+     - Placement by finger, with each device's centroid offset kept in the
+       cell's marks.
+     - mirror_n3 and mirror_n23 in the mirror bench, whose outputs are within
+       0.05 % at tt, ss_hot and ff_cold (mirror_ratio -0.076 % at worst over
+       all outputs, at ff_cold), and ``test_mirror_centroids_on_the_row_centre``
+       and ``test_mirror_that_cannot_be_centred_says_so``.
+   * - 14
+     - Both pair dummies sat on DA, so DA carried two more drain junctions
+       than DB.
+     - low
+     - The pair uses the group order ABBA with its end fingers on S, so both
+       drains see the same diffusion and the dummies touch only S.
+     - ``test_pair_drains_see_the_same_junctions`` for NMOS and PMOS at 4 and
+       8 fingers.
+   * - 15
+     - The kit's KLayout LVS deck reads MOS only from M lines, so the X form
+       of ``write_spice`` gave it empty circuits.
+     - low
+     - A CDL form (``form="cdl"``) beside the X form, with M, R and C lines
+       and the total width of each device.
+     - ``test_both_forms_list_the_same_devices`` and
+       ``test_cdl_sizes_are_total_width`` in ``tests/test_cdl.py``, and
+       ``studies/kit_lvs.sh`` on every tile (doc/tiles.md).
+
+Review of the layout plan and the sized schematic
+-------------------------------------------------
+
+The layout part of the plan was reviewed against the sized schematic, and the
+library was called for every device of the LNA as a new user would, with a
+random draw of array parameters through DRC, LVS and the kit's own LVS deck.
+Cases 16 to 23 concern the LNA's layout and its extracted benches, and stay
+open until that layout exists (``unbuilt:lna:layout`` and the ``lna:spec``
+rows of ``signoff/pending``). Cases 24 to 27 concern the library and are
+answered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 24
+     - The library drew no single multi-finger transistor, no single
+       resistor or string outside an RL bank, no stack of two devices sharing
+       a node, no top-cell placement or paths, and no vias above Via1, so
+       only the RL bank and the four MIM arrays of the LNA could be drawn.
+     - high
+     - ``transistor()`` folds one device into equal rows joined on Metal3,
+       ``stack()`` draws two devices in series sharing a strip,
+       ``resistor_string()`` draws strings of rppd segments with folding
+       into columns, and ``olotiler.top`` places cells and runs paths between
+       named pins through Via1 to TopVia1 (README, Library).
+     - The tiles mos_n15r3 (3 rows), mos_p16r2 (2 rows), stack_m1mc (M1 and
+       MC at their LNA sizes), string_rb (a bias resistor folded into 4
+       columns), string_rdr (RDR's 20 in series) and top_join (every via
+       level) are clean in DRC, LVS and extraction in ``signoff run
+       signoff/tiles.toml`` and in ``make check-rules``.
+       ``tests/test_transistors.py`` and ``tests/test_top.py`` hold the
+       limits and the device-by-device netlist of a top cell. The LNA's
+       blocks signed off alone are the next step.
+   * - 25
+     - ``ringed()`` given two arrays with ports on one net wrote that net
+       into the netlist and drew no strap between them, so LVS would report
+       the port open and a bench would simulate a wire that is not there.
+     - high
+     - ``ringed()`` raises a LayoutError naming the net and both arrays.
+       Arrays that share a net are joined in the cell that places them, with
+       ``path()``.
+     - ``test_ring_refuses_a_net_shared_by_two_arrays`` in
+       ``tests/test_arrays.py``. In top_join the outputs of two ringed
+       mirrors share OUT and are joined by a Metal3 path, and signoff's LVS
+       matches it. A copy with that path left out failed signoff's LVS with
+       OUT open, in one run outside CI.
+   * - 26
+     - ``rl_bank`` at the least width of 0.5 um failed M2.b (end pins 0.15 um
+       apart), gaps from 0.365 to 0.4 um failed pSD.b and EXTB.b, and gap =
+       0.82 was refused by a rounding error although the README accepted it.
+     - medium
+     - The gap limits are worked out in nanometres from Gat.b, M1.b, pSD.b,
+       EXTB.b, EXTB.c, Sal.b and Sal.d, which give 0.18 to 0.36 um or 0.82 um
+       and more. Branch-end straps are at least the via's enclosure and the
+       Metal2 area rule (0.29 um), not 0.7 um. The same limits hold for
+       ``resistor_string()``.
+     - rlbank_min (0.5 um) is clean in the tiles DRC. ``tests/test_resistors.py``
+       refuses 0.175 and accepts 0.18, accepts 0.36 and refuses 0.365,
+       refuses 0.4 and 0.815, accepts 0.82, refuses w = 0.495, and checks
+       the limits with the implant margin wider than Sal.c as well. Banks at
+       15 gaps from 0.175 to 0.82 um, drawn with the check turned off, were
+       run once through the kit's deck outside CI, and its failing rules
+       agreed with the limits at every gap. The straps of rlbank_s4 and
+       rlbank_p3 became shorter, and their extracted R1 and ratios were
+       unchanged to four digits.
+   * - 27
+     - doc/tiles.md said that pairs match the kit's own LVS deck, which fails
+       every pair whose S is tied to the ring, and named two unmatched
+       dummies in stack_n where four are.
+     - low
+     - doc/tiles.md states the condition exactly: the deck fails a cell
+       whose dummies have every terminal on one net, which a pair's dummies
+       do when S is the ring's net.
+     - ``studies/kit_lvs.sh`` on every tile, with pair_n4s (a pair with S on
+       the ring) added as a tile. Its run is tabled in doc/tiles.md.
