@@ -119,13 +119,13 @@ def transistor(kit, layout, kind, w, l, fingers, rows=1, dummy="S", name=None):
 
     # rows, bottom up
     gap = snap(2 * (draw.head_gap + draw.head) + max(kit.rule("Gat_b"), kit.rule("M1_b"), kit.rule("Mn_b")))
+    edge = draw.contact / 2 + draw.contact_margin
     placed = []
     all_tracks = []
     gate_pins = []
     for index in range(rows):
         y = snap(index * (w + gap))
         row = section(kind, w, l, sequence, 0.0, y, draw)
-        edge = draw.contact / 2 + draw.contact_margin
         cell.box("Activ.drawing", snap(-edge), y, snap(row.strip_x(len(row.strips) - 1) + edge), snap(y + w))
         draw_section(cell, row)
         tie_dummy(cell, row, 0, 0)
@@ -137,9 +137,8 @@ def transistor(kit, layout, kind, w, l, fingers, rows=1, dummy="S", name=None):
         tracks_pins(cell, row, tracks)
         placed.append(row)
         all_tracks.append(tracks)
-        gate_pins.append((x_gate, y_gate, right))
+        gate_pins.append((y_gate, right))
     first, last = placed[0], placed[-1]
-    edge = draw.contact / 2 + draw.contact_margin
     implants(cell, kind, snap(-edge), first.y, snap(first.strip_x(len(first.strips) - 1) + edge), snap(last.y + w))
 
     if rows > 1:
@@ -173,7 +172,7 @@ def join_rows(cell, rows, all_tracks, gate_pins, nets):
     # gate: Metal1 strap out to a Via1 and Via2 stack beyond the S trunk
     x = snap(right_edge + TRUNK_SPACE + TRUNK / 2 + pitch)
     ys = []
-    for row, (x_gate, y_gate, right) in zip(rows, gate_pins):
+    for row, (y_gate, right) in zip(rows, gate_pins):
         low, high = row.pad_y("top")
         cell.box("Metal1.drawing", right, low, snap(x + end), high)
         via_stack(cell, x, y_gate, "Metal1", "Metal3")
