@@ -48,7 +48,7 @@ An RL bank places its segments in one row at a gap of 0.35 um, so that the salic
 
 ## Results
 
-From `signoff run signoff/tiles.toml` on the extracted netlists, at tt, ss_hot and ff_cold, with 30 mismatch samples at tt (run at RUNCOMMIT).
+From `signoff run signoff/tiles.toml` on the extracted netlists, at tt, ss_hot and ff_cold, with 30 mismatch samples at tt (run at 43bb6a5).
 
 | cell | DRC | LVS | area (um2) | wiring (fF) |
 | --- | --- | --- | --- | --- |
