@@ -392,8 +392,8 @@ in doc/tiles.md.
 Review of the layout plan and the sized schematic
 -------------------------------------------------
 
-The layout part of the plan was reviewed against the sized schematic, and the
-library was called for every device of the LNA as a new user would, with a
+This review set the layout part of the plan against the sized schematic, and
+called the library for every device of the LNA as a new user would, with a
 random draw of array parameters through DRC, LVS and the kit's own LVS deck.
 Cases 16 to 23 concern the LNA's layout and its extracted benches, and stay
 open until that layout exists (``unbuilt:lna:layout`` and the ``lna:spec``
