@@ -134,4 +134,4 @@ The kit's deck flags an N+ shape only when no part of it lies within 20 um of a 
 
 ## CI
 
-`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` (the tiles and the LNA netlist), `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` (tiles and lna) and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 210 s (run of 2026-12-24 on commit 507b272, with the LNA signed off on its schematic and over mismatch, of which 138 s in `signoff run signoff/lna.toml`).
+`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` (the tiles and the LNA netlist), `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` (tiles and lna) and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 220 s (run of 2026-12-24 on commit df2558c, with 25 tiles and the LNA signed off on its schematic and over mismatch, of which 130 s in the LNA's benches).
