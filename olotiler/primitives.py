@@ -134,8 +134,7 @@ def mos_row(cell, kind, w, l, fingers, x=0.0, y=0.0):
         if left.right != right.left:
             raise LayoutError(f"{cell.name}: fingers {left.device} and {right.device} meet on {left.right} and {right.left}")
     strips = [fingers[0].left] + [finger.right for finger in fingers]
-    pitch = snap(l + 2 * draw.contact_to_gate + draw.contact)
-    row = Row(kind, w, l, x, y, pitch, list(fingers), strips, draw)
+    row = Row(kind, w, l, x, y, finger_pitch(draw, l), list(fingers), strips, draw)
     edge = draw.contact / 2 + draw.contact_margin
     left, right = snap(x - edge), snap(row.strip_x(len(fingers)) + edge)
     cell.box("Activ.drawing", left, y, right, snap(y + w))
@@ -143,15 +142,26 @@ def mos_row(cell, kind, w, l, fingers, x=0.0, y=0.0):
         mos_finger(cell, row, index)
     for index in range(len(strips)):
         sd_strip(cell, row, index)
+    implants(cell, kind, left, y, right, snap(y + w))
+    return row
+
+
+def finger_pitch(draw, l):
+    return snap(l + 2 * draw.contact_to_gate + draw.contact)
+
+
+def implants(cell, kind, left, bottom, right, top):
+    """pSD, NWell and ThickGateOx about diffusion from bottom to top, with room for the gate heads"""
+    draw = cell.kit.draw
     reach = draw.head_gap + draw.head
     if is_pmos(kind):
-        cell.box("pSD.drawing", snap(left - draw.psd_margin), snap(y - reach - draw.psd_margin), snap(right + draw.psd_margin), snap(y + w + reach + draw.psd_margin))
+        margin = draw.psd_margin
+        cell.box("pSD.drawing", snap(left - margin), snap(bottom - reach - margin), snap(right + margin), snap(top + reach + margin))
         well = draw.thick_nwell_margin if is_thick(kind) else draw.nwell_margin
-        cell.box("NWell.drawing", snap(left - well), snap(y - well), snap(right + well), snap(y + w + well))
+        cell.box("NWell.drawing", snap(left - well), snap(bottom - well), snap(right + well), snap(top + well))
     if is_thick(kind):
         oxide = draw.thick_oxide_margin
-        cell.box("ThickGateOx.drawing", snap(left - oxide), snap(y - reach - oxide), snap(right + oxide), snap(y + w + reach + oxide))
-    return row
+        cell.box("ThickGateOx.drawing", snap(left - oxide), snap(bottom - reach - oxide), snap(right + oxide), snap(top + reach + oxide))
 
 
 def tap(cell, kind, left, bottom, right, top):

@@ -1,6 +1,6 @@
 from olotiler.arrays import check_kind, size_name
 from olotiler.cell import Cell, Device, LayoutError, check_layout, drawn, remember, snap, whole
-from olotiler.primitives import Finger, Row, check_length, check_width, is_pmos, is_thick, mos_finger, sd_strip
+from olotiler.primitives import Finger, Row, check_length, check_width, finger_pitch, implants, mos_finger, sd_strip
 from olotiler.route import cut, gate_pin, least_width, strap_gates, strap_strips, tie_dummy, via_stack
 
 DUMMY_NETS = ("S", "B")
@@ -32,9 +32,8 @@ def check_dummy(dummy):
 
 
 def section(kind, w, l, fingers, x, y, draw):
-    pitch = snap(l + 2 * draw.contact_to_gate + draw.contact)
     strips = [fingers[0].left] + [finger.right for finger in fingers]
-    return Row(kind, w, l, x, y, pitch, list(fingers), strips, draw)
+    return Row(kind, w, l, x, y, finger_pitch(draw, l), list(fingers), strips, draw)
 
 
 def draw_section(cell, row):
@@ -42,20 +41,6 @@ def draw_section(cell, row):
         mos_finger(cell, row, index)
     for index in range(len(row.strips)):
         sd_strip(cell, row, index)
-
-
-def implants(cell, kind, left, bottom, right, top):
-    """one pSD, NWell and ThickGateOx box over every row, so that neighbouring rows share them"""
-    draw = cell.kit.draw
-    reach = draw.head_gap + draw.head
-    if is_pmos(kind):
-        margin = draw.psd_margin
-        cell.box("pSD.drawing", snap(left - margin), snap(bottom - reach - margin), snap(right + margin), snap(top + reach + margin))
-        well = draw.thick_nwell_margin if is_thick(kind) else draw.nwell_margin
-        cell.box("NWell.drawing", snap(left - well), snap(bottom - well), snap(right + well), snap(top + well))
-    if is_thick(kind):
-        oxide = draw.thick_oxide_margin
-        cell.box("ThickGateOx.drawing", snap(left - oxide), snap(bottom - reach - oxide), snap(right + oxide), snap(top + reach + oxide))
 
 
 def records(cell, rows, sources, dummy, bulk="B"):
