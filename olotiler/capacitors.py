@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from olotiler.cell import Cell, Device, LayoutError, check_layout, drawn, on_grid, remember, snap, whole
+from olotiler.cell import Cell, Device, LayoutError, check_layout, device_name, drawn, on_grid, remember, snap, whole
 
 # Vmim space as the kit's own cmim draws it (twice TV1.b), because the rule table gives no Vmim pitch
 VIA_SPACE = 0.84
@@ -90,9 +90,13 @@ def mim_unit(cell, x, y, w, l, plus, minus, name):
     return MimUnit(name, x, y, w, l, bottom, plate, rows * columns)
 
 
-def mim_array(kit, layout, w, l, rows, columns, name=None):
-    """rows x columns cap_cmim units on one Metal5 bottom plate, their top plates joined on TopMetal1"""
+def mim_array(kit, layout, w, l, rows, columns, name=None, device="C"):
+    """rows x columns cap_cmim units on one Metal5 bottom plate, their top plates joined on TopMetal1
+
+    device names the units in the netlist, C{row}_{column} by default and DEVICE_{row}_{column} otherwise.
+    """
     check_layout(layout)
+    device = device_name("device", device)
     rows = whole("rows", rows)
     columns = whole("columns", columns)
     w, l = check_mim(kit, w, l)
@@ -101,8 +105,8 @@ def mim_array(kit, layout, w, l, rows, columns, name=None):
     total = round(units * w * l, 6)
     if total > rules["largest_total"] + 1e-9:
         raise LayoutError(f"rows x columns = {rows} x {columns} units hold {total:g} um2 of MIM, above the {rules['largest_total']:g} um2 that a chip may hold (MIM.gR)")
-    name = name or f"mim_{rows}x{columns}_w{w:g}_l{l:g}".replace(".", "p")
-    key = ("mim_array", kit.name, w, l, rows, columns)
+    name = name or f"mim_{rows}x{columns}_w{w:g}_l{l:g}".replace(".", "p") + (f"_{device}" if device != "C" else "")
+    key = ("mim_array", kit.name, w, l, rows, columns, device)
     found = drawn(layout, name, key)
     if found:
         return found
@@ -114,7 +118,7 @@ def mim_array(kit, layout, w, l, rows, columns, name=None):
     for row in range(rows):
         for column in range(columns):
             x, y = snap(column * pitch_x), snap(row * pitch_y)
-            placed.append(mim_unit(cell, x, y, w, l, "PLUS", "MINUS", f"C{row}_{column}"))
+            placed.append(mim_unit(cell, x, y, w, l, "PLUS", "MINUS", f"C{row}_{column}" if device == "C" else f"{device}_{row}_{column}"))
 
     # plates
     margin = rules["bottom_margin"]

@@ -118,6 +118,13 @@ def whole(name, value, least=1):
     return int(value)
 
 
+def device_name(argument, value):
+    """a device name for the netlist: letters, digits and underscores, starting with a letter"""
+    if not isinstance(value, str) or not value or not value[0].isalpha() or not all(character.isalnum() or character == "_" for character in value):
+        raise LayoutError(f"{argument} = {value!r} must be a device name of letters, digits and underscores, starting with a letter")
+    return value
+
+
 def on_grid(name, value, grid, least=None):
     """a size in um on the kit's grid"""
     if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:

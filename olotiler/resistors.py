@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from olotiler.cell import Cell, Device, LayoutError, check_layout, drawn, on_grid, remember, snap, whole
+from olotiler.cell import Cell, Device, LayoutError, check_layout, device_name, drawn, on_grid, remember, snap, whole
 from olotiler.primitives import contact_column, contacts, guard_ring
 from olotiler.route import via1
 
@@ -181,6 +181,10 @@ class String:
     columns: int
     device: str
     node: str
+    names: list = None
+
+    def name(self, step):
+        return self.names[step] if self.names else f"{self.device}{step}"
 
 
 @dataclass
@@ -238,7 +242,7 @@ def plan_row(kit, w, strings, gap, track, dummies):
     return RowPlan(pitch, slots, ends, straps)
 
 
-def draw_row(cell, plan, strings, w, l, track, clearance, ring, rows):
+def draw_row(cell, plan, strings, w, l, track, clearance, ring, rows, dummies=("RDL", "RDR")):
     """segments, jumpers, straps, ring and dummies of a planned row; rows names the strap rows the ring must hold"""
     kit = cell.kit
     draw = kit.draw
@@ -259,7 +263,7 @@ def draw_row(cell, plan, strings, w, l, track, clearance, ring, rows):
             cell.box("Metal1.drawing", left[0], left[1], right[2], right[3])
         plus = string.first if step == 0 else f"{string.node}{step}"
         minus = string.last if step + 1 == string.columns else f"{string.node}{step + 1}"
-        cell.devices.append(Device(f"{string.device}{step}", "poly_resistor", model, {"plus": plus, "minus": minus, "b": "B"},
+        cell.devices.append(Device(string.name(step), "poly_resistor", model, {"plus": plus, "minus": minus, "b": "B"},
                                    {"w": w, "l": l, "b": 0}))
 
     # metal2 straps
@@ -286,13 +290,13 @@ def draw_row(cell, plan, strings, w, l, track, clearance, ring, rows):
              snap(right_edge + rules["salicide_margin"] + clearance), snap(high + clearance))
     guard_ring(cell, "ptap", inner, ring, "B")
     if plan.slots[0] is None:
-        for side, segment, outward in (("L", segments[0], inner[0]), ("R", segments[-1], inner[2])):
+        for dummy, segment, outward in ((dummies[0], segments[0], inner[0]), (dummies[1], segments[-1], inner[2])):
             for metal in (segment.top, segment.bottom):
                 if outward < metal[0]:
                     cell.box("Metal1.drawing", snap(outward - draw.tap_metal_inset), metal[1], metal[2], metal[3])
                 else:
                     cell.box("Metal1.drawing", metal[0], metal[1], snap(outward + draw.tap_metal_inset), metal[3])
-            cell.devices.append(Device(f"RD{side}", "poly_resistor", model, {"plus": "B", "minus": "B", "b": "B"},
+            cell.devices.append(Device(dummy, "poly_resistor", model, {"plus": "B", "minus": "B", "b": "B"},
                                        {"w": w, "l": l, "b": 0}, dummy=True))
     return inner
 
@@ -323,11 +327,29 @@ def branch_ports(count):
     return ["FIX"] + [f"SW{index}" for index in range(1, count)]
 
 
-def rl_bank(kit, layout, w, l, branches, name=None, gap=0.35, clearance=1.0, ring=0.5, track=0.5, dummies=True):
-    """branches: (series, parallel) unit counts, the fixed branch first; every branch runs from OUT to its own port"""
+def branch_names(devices, branches):
+    if devices is None:
+        return None
+    if isinstance(devices, (str, bytes)) or not hasattr(devices, "__len__") or len(devices) != len(branches):
+        raise LayoutError(f"devices must name each of the {len(branches)} branches, not {devices!r}")
+    devices = [device_name(f"devices[{index}]", value) for index, value in enumerate(devices)]
+    for value in devices:
+        if devices.count(value) > 1:
+            raise LayoutError(f"devices names two branches {value}")
+    return devices
+
+
+def rl_bank(kit, layout, w, l, branches, name=None, gap=0.35, clearance=1.0, ring=0.5, track=0.5, dummies=True, devices=None):
+    """branches: (series, parallel) unit counts, the fixed branch first; every branch runs from OUT to its own port
+
+    devices names each branch in the netlist. Its segments are then NAME_STRING_STEP, STEP counted from
+    the branch's port, as a schematic writes a string from its supply end, and the dummies RL_DL and RL_DR.
+    Unnamed segments are R{branch}_{string}_{step} from OUT, and the dummies RDL and RDR.
+    """
     check_layout(layout)
     w, l = check_segment(kit, w, l)
     branches = check_branches(branches)
+    devices = branch_names(devices, branches)
     gap = check_gap(kit, gap)
     clearance, ring, track = check_row(kit, clearance, ring, track)
     ports = branch_ports(len(branches))
@@ -335,18 +357,19 @@ def rl_bank(kit, layout, w, l, branches, name=None, gap=0.35, clearance=1.0, rin
     order = []
     for index, (series, parallel) in enumerate(branches):
         for string in range(parallel):
-            strings.append(String("OUT", ports[index], series, f"R{index}_{string}_", f"n{index}_{string}_"))
+            names = [f"{devices[index]}_{string}_{series - 1 - step}" for step in range(series)] if devices else None
+            strings.append(String("OUT", ports[index], series, f"R{index}_{string}_", f"n{index}_{string}_", names))
             order += [(index, string, step) for step in range(series)]
     plan = plan_row(kit, w, strings, gap, track, dummies)
     shape = "_".join(f"{series}x{parallel}" for series, parallel in branches)
-    name = name or f"rlbank_w{w:g}_l{l:g}_{shape}".replace(".", "p")
-    key = ("rl_bank", kit.name, w, l, tuple(branches), gap, clearance, ring, track, dummies)
+    name = name or f"rlbank_w{w:g}_l{l:g}_{shape}".replace(".", "p") + ("_" + "_".join(devices) if devices else "")
+    key = ("rl_bank", kit.name, w, l, tuple(branches), gap, clearance, ring, track, dummies, tuple(devices or ()))
     found = drawn(layout, name, key)
     if found:
         return found
 
     cell = Cell(name, kit, layout)
-    inner = draw_row(cell, plan, strings, w, l, track, clearance, ring, ("top", "bottom"))
+    inner = draw_row(cell, plan, strings, w, l, track, clearance, ring, ("top", "bottom"), ("RL_DL", "RL_DR") if devices else ("RDL", "RDR"))
     if dummies:
         order = [None] + order + [None]
     cell.ports = ["OUT"] + ports + ["B"]
@@ -354,7 +377,7 @@ def rl_bank(kit, layout, w, l, branches, name=None, gap=0.35, clearance=1.0, rin
     return remember(layout, name, key, cell)
 
 
-def resistor_string(kit, layout, w, l, series, parallel=1, fold=None, name=None, gap=0.35, clearance=1.0, ring=0.5, track=0.5):
+def resistor_string(kit, layout, w, l, series, parallel=1, fold=None, name=None, gap=0.35, clearance=1.0, ring=0.5, track=0.5, device=None):
     """parallel strings of series rppd segments of w x l um from PLUS to MINUS, in one row in a p+ ring on B
 
     Each string starts at the top head of its first segment and its segments are joined head to head on
@@ -368,8 +391,12 @@ def resistor_string(kit, layout, w, l, series, parallel=1, fold=None, name=None,
     R{string}_{column} and the dummies RDL and RDR are w x l/k too. l/k must lie on the grid and be at
     least the least segment length, otherwise LayoutError names l and fold. Note that every column adds
     two heads, so a folded segment is not worth exactly one segment of l.
+
+    device names the string in the netlist: its columns are then DEVICE_{string}_{column}, or DEVICE
+    alone where there is one, and the dummies DEVICE_DL and DEVICE_DR.
     """
     check_layout(layout)
+    device = None if device is None else device_name("device", device)
     w, l = check_segment(kit, w, l)
     series = whole("series", series)
     parallel = whole("parallel", parallel)
@@ -377,18 +404,24 @@ def resistor_string(kit, layout, w, l, series, parallel=1, fold=None, name=None,
     gap = check_gap(kit, gap)
     clearance, ring, track = check_row(kit, clearance, ring, track)
     columns = series * count
-    strings = [String("PLUS", "MINUS", columns, f"R{string}_", f"n{string}_") for string in range(parallel)]
+    strings = []
+    for string in range(parallel):
+        names = None
+        if device:
+            names = [device] if columns * parallel == 1 else [f"{device}_{string}_{step}" for step in range(columns)]
+        strings.append(String("PLUS", "MINUS", columns, f"R{string}_", f"n{string}_", names))
     plan = plan_row(kit, w, strings, gap, track, True)
     folded = f"_f{count}" if count > 1 else ""
-    name = name or f"rstring_w{w:g}_l{l:g}_{series}x{parallel}{folded}".replace(".", "p")
-    key = ("resistor_string", kit.name, w, l, series, parallel, count, gap, clearance, ring, track)
+    name = name or f"rstring_w{w:g}_l{l:g}_{series}x{parallel}{folded}".replace(".", "p") + (f"_{device}" if device else "")
+    key = ("resistor_string", kit.name, w, l, series, parallel, count, gap, clearance, ring, track, device)
     found = drawn(layout, name, key)
     if found:
         return found
 
     cell = Cell(name, kit, layout)
     minus = "bottom" if columns % 2 else "top"
-    inner = draw_row(cell, plan, strings, w, column, track, clearance, ring, (minus,))
+    dummies = (f"{device}_DL", f"{device}_DR") if device else ("RDL", "RDR")
+    inner = draw_row(cell, plan, strings, w, column, track, clearance, ring, (minus,), dummies)
     order = [None] + [(string, step) for string in range(parallel) for step in range(columns)] + [None]
     cell.ports = ["PLUS", "MINUS", "B"]
     cell.marks.update(series=series, parallel=parallel, unit=(w, l), column=(w, column), columns=count, order=order,

@@ -1,5 +1,5 @@
 from olotiler.arrays import check_kind, size_name
-from olotiler.cell import Cell, Device, LayoutError, check_layout, drawn, remember, snap, whole
+from olotiler.cell import Cell, Device, LayoutError, check_layout, device_name, drawn, remember, snap, whole
 from olotiler.primitives import Finger, Row, check_length, check_width, finger_pitch, implants, mos_finger, sd_strip
 from olotiler.route import cut, gate_pin, least_width, strap_gates, strap_strips, tie_dummy, via_stack
 
@@ -43,13 +43,17 @@ def draw_section(cell, row):
         sd_strip(cell, row, index)
 
 
-def records(cell, rows, sources, dummy, bulk="B"):
-    """one device record a device, summed over its fingers; a dummy's inner strip is its drain"""
+def records(cell, rows, sources, dummy, bulk="B", names=None):
+    """one device record a device, summed over its fingers; a dummy's inner strip is its drain
+
+    names maps the drawn fingers' device names (M, ML, MU, MDL, MDR) to the netlist's names.
+    """
     model = cell.kit.model(rows[0].kind)
+    names = names or {}
     devices = {}
     for row in rows:
         for finger in row.fingers:
-            if finger.device.startswith("MD"):
+            if finger.device in ("MDL", "MDR"):
                 inner = finger.right if finger.device == "MDL" else finger.left
                 nets = {"d": inner, "g": finger.gate, "s": dummy, "b": bulk}
             else:
@@ -58,8 +62,8 @@ def records(cell, rows, sources, dummy, bulk="B"):
                 nets = {"d": drain, "g": finger.gate, "s": source, "b": bulk}
             device = devices.get(finger.device)
             if device is None:
-                devices[finger.device] = Device(finger.device, row.kind, model, nets, {"w": row.w, "l": row.l, "ng": 1},
-                                                dummy=finger.device.startswith("MD"))
+                devices[finger.device] = Device(names.get(finger.device, finger.device), row.kind, model, nets,
+                                                {"w": row.w, "l": row.l, "ng": 1}, dummy=finger.device in ("MDL", "MDR"))
             elif device.nets != nets or device.params["l"] != row.l:
                 raise LayoutError(f"{cell.name}: fingers of {finger.device} sit on different nets")
             else:
@@ -74,9 +78,13 @@ def tracks_pins(cell, row, tracks):
         cell.pin("Metal2", net, left, snap(y - draw.track / 2), right, snap(y + draw.track / 2))
 
 
-def transistor(kit, layout, kind, w, l, fingers, rows=1, dummy="S", name=None):
-    """one device of fingers fingers in rows equal rows, each row ending in a dummy at each end"""
+def transistor(kit, layout, kind, w, l, fingers, rows=1, dummy="S", name=None, device=None):
+    """one device of fingers fingers in rows equal rows, each row ending in a dummy at each end
+
+    device names the device in the netlist (M by default), and its dummies DEVICE_DL and DEVICE_DR.
+    """
     check_layout(layout)
+    device = None if device is None else device_name("device", device)
     check_kind(kit, kind)
     draw = kit.draw
     fingers = whole("fingers", fingers)
@@ -90,8 +98,8 @@ def transistor(kit, layout, kind, w, l, fingers, rows=1, dummy="S", name=None):
     if w < least:
         raise LayoutError(f"w = {w} um holds no {len(nets)} Metal2 tracks; this transistor accepts w >= {least} um")
     shape = f"f{fingers}" + (f"_r{rows}" if rows > 1 else "") + ("_db" if dummy == "B" else "")
-    name = name or f"mos_{kind}_w{size_name(w)}_l{size_name(l)}_{shape}"
-    key = ("transistor", kit.name, kind, w, l, fingers, rows, dummy)
+    name = name or f"mos_{kind}_w{size_name(w)}_l{size_name(l)}_{shape}" + (f"_{device}" if device else "")
+    key = ("transistor", kit.name, kind, w, l, fingers, rows, dummy, device)
     found = drawn(layout, name, key)
     if found:
         return found
@@ -129,7 +137,8 @@ def transistor(kit, layout, kind, w, l, fingers, rows=1, dummy="S", name=None):
     if rows > 1:
         join_rows(cell, placed, all_tracks, gate_pins, nets)
     cell.ports = ["D", "G", "S", "B"]
-    cell.devices = records(cell, placed, {"M": "S"}, dummy)
+    names = {"M": device, "MDL": f"{device}_DL", "MDR": f"{device}_DR"} if device else {}
+    cell.devices = records(cell, placed, {"M": "S"}, dummy, names=names)
     cell.marks.update(row=first, rows=placed, tracks=all_tracks[0], row_tracks=all_tracks, order=[finger.device for finger in first.fingers])
     return remember(layout, name, key, cell)
 
@@ -179,14 +188,22 @@ def check_size(kit, kind, argument, size):
         raise LayoutError(f"{argument}: {error}") from None
 
 
-def stack(kit, layout, kind, lower, upper, dummy="S", name=None):
+def stack(kit, layout, kind, lower, upper, dummy="S", name=None, devices=None):
     """two devices in series in one row, sharing the diffusion strip N between them
 
     lower and upper are (w, l, fingers). The lower device runs from S to N with its gate GL, the upper
     one from N to D with its gate GU. Where the widths differ, the wider diffusion steps down just past
     the shared strip (Act.c beyond its last gate), and the shared strip's contacts keep to the narrower width.
+    devices names the lower and the upper device in the netlist (ML and MU by default); the dummies
+    are then LOWER_DL and UPPER_DR.
     """
     check_layout(layout)
+    if devices is not None:
+        if isinstance(devices, (str, bytes)) or not hasattr(devices, "__len__") or len(devices) != 2:
+            raise LayoutError(f"devices must name the lower and the upper device, not {devices!r}")
+        devices = tuple(device_name(f"devices[{index}]", value) for index, value in enumerate(devices))
+        if devices[0] == devices[1]:
+            raise LayoutError(f"devices names both devices {devices[0]}")
     check_kind(kit, kind)
     draw = kit.draw
     dummy = check_dummy(dummy)
@@ -198,8 +215,8 @@ def stack(kit, layout, kind, lower, upper, dummy="S", name=None):
         if w < least:
             raise LayoutError(f"{argument}: w = {w} um holds no {len(nets)} Metal2 tracks; a stack accepts w >= {least} um")
     sizes = "_".join(f"w{size_name(w)}_l{size_name(l)}_f{f}" for w, l, f in (lower, upper))
-    name = name or f"stack_{kind}_{sizes}" + ("_db" if dummy == "B" else "")
-    key = ("stack", kit.name, kind, lower, upper, dummy)
+    name = name or f"stack_{kind}_{sizes}" + ("_db" if dummy == "B" else "") + (f"_{devices[0]}_{devices[1]}" if devices else "")
+    key = ("stack", kit.name, kind, lower, upper, dummy, devices)
     found = drawn(layout, name, key)
     if found:
         return found
@@ -249,7 +266,10 @@ def stack(kit, layout, kind, lower, upper, dummy="S", name=None):
         left, y, right = strap_gates(cell, row, net, head)
         gate_pin(cell, net, snap((left + right) / 2), y)
     cell.ports = ["D", "GU", "GL", "S", "B"]
-    cell.devices = records(cell, [row_low, row_up], {"ML": "S", "MU": "N"}, dummy)
+    names = {}
+    if devices:
+        names = {"ML": devices[0], "MU": devices[1], "MDL": f"{devices[0]}_DL", "MDR": f"{devices[1]}_DR"}
+    cell.devices = records(cell, [row_low, row_up], {"ML": "S", "MU": "N"}, dummy, names=names)
     cell.marks.update(row=row_low, rows=[row_low, row_up], tracks=tracks, order=[finger.device for finger in row_low.fingers + row_up.fingers])
     return remember(layout, name, key, cell)
 
