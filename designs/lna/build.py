@@ -4,6 +4,7 @@ from pathlib import Path
 from olotiler import load_kit
 from olotiler.netlist import write_spice
 
+from blocks import build as build_blocks
 from sizing import schematic
 
 
@@ -13,6 +14,7 @@ def build(out):
     circuit = schematic(kit)
     write_spice(circuit, out / "lna.spice")
     write_spice(circuit, out / "lna.cdl", form="cdl")
+    build_blocks(out / "blocks")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,498 @@
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from olotiler import load_kit
+from olotiler.arrays import ringed
+from olotiler.capacitors import mim_array
+from olotiler.cell import Cell, LayoutError, snap
+from olotiler.netlist import write_spice
+from olotiler.resistors import resistor_string, rl_bank
+from olotiler.route import cut, cut_rules
+from olotiler.top import label, path, place, placed_rings, rail
+from olotiler.transistors import stack, transistor
+
+from sizing import MIMS, MOS, RESISTORS
+
+RING_GAP = 1.0
+
+
+def nets_of(name):
+    kind, finger, length, fingers, drain, gate, source, bulk = MOS[name]
+    return {"D": drain, "G": gate, "S": source, "B": bulk}
+
+
+def size_of(name):
+    kind, finger, length, fingers = MOS[name][:4]
+    return kind, (finger, length, fingers)
+
+
+def ringed_transistor(kit, layout, cell_name, name, rows=1, ties=("B",)):
+    """one device of the list in its own ring, its dummies on the ring's bulk"""
+    kind, (finger, length, fingers) = size_of(name)
+    device = transistor(kit, layout, kind, finger, length, fingers, rows, dummy="B", device=name)
+    return ringed(kit, layout, cell_name, [(device, nets_of(name), list(ties))])
+
+
+def string(kit, layout, name):
+    width, length, series, parallel = RESISTORS[name][:4]
+    return resistor_string(kit, layout, width, length, series, parallel, device=name)
+
+
+def string_nets(name):
+    plus, minus = RESISTORS[name][4:]
+    return {"PLUS": plus, "MINUS": minus, "B": "VSS"}
+
+
+def identity(cell):
+    return {port: port for port in cell.ports}
+
+
+def right_of(cell, x):
+    """x at which cell's left edge lies RING_GAP right of x"""
+    return snap(x + RING_GAP - cell.extent()[0])
+
+
+def below(cell, y):
+    return snap(y - RING_GAP - cell.extent()[3])
+
+
+def ring_pin(top, name, net):
+    """a point on the ring of a placed cell, for a label"""
+    instance = next(instance for instance in top.instances if instance.name == name)
+    x, y = top.marks["placements"][name]
+    for metal, box in instance.cell.pins[net]:
+        if metal == "Metal1":
+            return snap((box[0] + box[2]) / 2 + x), snap((box[1] + box[3]) / 2 + y)
+    raise LayoutError(f"{top.name}: {name} has no Metal1 pin of {net}")
+
+
+def pin_centre(top, name, port, metal="Metal2"):
+    instance = next(instance for instance in top.instances if instance.name == name)
+    x, y = top.marks["placements"][name]
+    for shape_metal, box in instance.cell.pins[port]:
+        if shape_metal == metal:
+            return snap((box[0] + box[2]) / 2 + x), snap((box[1] + box[3]) / 2 + y)
+    raise LayoutError(f"{top.name}: {name}.{port} has no {metal} pin")
+
+
+# stage
+
+def stage(kit, layout):
+    lower, upper = MOS["M1"], MOS["MC"]
+    if lower[4] != upper[6]:
+        raise LayoutError("stage: M1's drain and MC's source must be one net to share a strip")
+    kind, m1 = size_of("M1")
+    _, mc = size_of("MC")
+    pair = stack(kit, layout, kind, m1, mc, dummy="B", devices=("M1", "MC"))
+    nets = {"D": upper[4], "GU": upper[5], "GL": lower[5], "S": lower[6], "B": lower[7]}
+    core = ringed(kit, layout, "lna_stage_core", [(pair, nets, ["B"])])
+    resistor = string(kit, layout, "RD")
+
+    top = Cell("lna_stage", kit, layout)
+    place(top, "RD", resistor, 0.0, 0.0, string_nets("RD"))
+    place(top, "M", core, right_of(core, resistor.extent()[2]), 0.0, identity(core))
+
+    # rfin across, rings joined, rd to ground
+    path(top, "RD.PLUS", "M.RFIN", "Metal3", 0.5, name="rfin")
+    path(top, "RD.MINUS", "RD.B", "Metal2", 0.3, name="rd_vss")
+    bridge(top, "RD", "M")
+
+    label(top, "RFIN", "Metal3", *pin_centre(top, "RD", "PLUS", "Metal2"))
+    for net in ("RFOUT", "G1", "VDD"):
+        label(top, net, "Metal2", *pin_centre(top, "M", net))
+    label(top, "VSS", "Metal1", *ring_pin(top, "M", "VSS"))
+    return top
+
+
+# inverter
+
+STRAP_MARGIN = 0.3
+BUS = 4.0
+CUT_PITCH = 0.48
+ISLAND = (0.05, 0.29)
+
+
+def inner_offset(cell):
+    """where a ringed cell placed its first array"""
+    instance = next(cell.top.each_inst())
+    return instance.trans.disp.x / 1000, instance.trans.disp.y / 1000
+
+
+def cut_line(top, level, left, right, y, pitch=CUT_PITCH):
+    """cuts above metal level along a track from left to right, kept 0.05 um plus half a cut from its ends"""
+    size = cut_rules(top.kit, level)[0]
+    start, stop = left + 0.05 + size / 2, right - 0.05 - size / 2
+    count = max(1, int((stop - start) / pitch + 1e-9) + 1)
+    step = (stop - start) / (count - 1) if count > 1 else 0.0
+    for index in range(count):
+        cut(top, level, snap(start + index * step), y)
+
+
+def cut_field(top, level, left, bottom, right, top_edge, pitch=CUT_PITCH):
+    size, _, below, above = cut_rules(top.kit, level)
+    margin = max(below, above) + size / 2
+    columns = max(1, int((right - left - 2 * margin) / pitch + 1e-9) + 1)
+    rows = max(1, int((top_edge - bottom - 2 * margin) / pitch + 1e-9) + 1)
+    x0 = (left + right) / 2 - (columns - 1) * pitch / 2
+    y0 = (bottom + top_edge) / 2 - (rows - 1) * pitch / 2
+    for row in range(rows):
+        for column in range(columns):
+            cut(top, level, snap(x0 + column * pitch), snap(y0 + row * pitch))
+
+
+def source_straps(top, name, net):
+    """Metal3 and Metal4 over every row's source track, into a Metal4 and Metal5 bus over the source trunk
+
+    The transistor's own tracks and trunk are 0.22 and 0.3 um wide, far too narrow for the
+    inverter's milliamps, so the sources are strapped again above the rows.
+    """
+    instance = next(instance for instance in top.instances if instance.name == name)
+    x, y = top.marks["placements"][name]
+    dx, dy = inner_offset(instance.cell)
+    device = instance.cell.instances[0].cell
+    x, y = x + dx, y + dy
+    trunk_x, low, high = device.marks["trunks"]["S"]
+    trunk_right = snap(x + trunk_x + 0.15)
+    bus_left = snap(trunk_right - BUS)
+    straps = []
+    for row, tracks in zip(device.marks["rows"], device.marks["row_tracks"]):
+        left, track, right = tracks["S"]
+        cut_line(top, 1, snap(x + left), snap(x + right), snap(y + track))
+
+        # a second via on every source strip, below the tracks
+        island = snap(y + row.y + ISLAND[0] + ISLAND[1] / 2)
+        for index, strip in enumerate(row.strips):
+            if strip == "S":
+                centre = snap(x + row.strip_x(index))
+                top.box("Metal2.drawing", snap(centre - 0.25), snap(island - ISLAND[1] / 2), snap(centre + 0.25), snap(island + ISLAND[1] / 2))
+                cut(top, 0, centre, island)
+                cut(top, 1, centre, island)
+        box = (snap(x + left), snap(y + row.y - STRAP_MARGIN), trunk_right, snap(y + row.y + row.w + STRAP_MARGIN))
+        for metal in ("Metal3", "Metal4"):
+            top.box(f"{metal}.drawing", *box)
+        cut_field(top, 2, *box)
+        straps.append(box)
+    bottom, top_edge = straps[0][1], straps[-1][3]
+    for metal in ("Metal4", "Metal5"):
+        top.box(f"{metal}.drawing", bus_left, bottom, trunk_right, top_edge)
+    cut_field(top, 3, bus_left, bottom, trunk_right, top_edge)
+    top.marks.setdefault("straps", {})[net] = {"rows": straps, "bus": (bus_left, bottom, trunk_right, top_edge)}
+    return snap((bus_left + trunk_right) / 2), snap((bottom + top_edge) / 2)
+
+
+def inverter(kit, layout):
+    rows = {"MN": 4, "MP": 5}
+    lower = ringed_transistor(kit, layout, "lna_inverter_n", "MN", rows["MN"], ties=["B", "S"])
+    upper = ringed_transistor(kit, layout, "lna_inverter_p", "MP", rows["MP"], ties=["B", "S"])
+
+    top = Cell("lna_inverter", kit, layout)
+    place(top, "N", lower, 0.0, 0.0, identity(lower))
+    place(top, "P", upper, 0.0, snap(lower.extent()[3] + 2 * RING_GAP - upper.extent()[1]), identity(upper))
+
+    # output, supplies
+    path(top, "N.VA", "P.VA", "Metal3", 0.5, name="va")
+    for name, net in (("N", "VSS"), ("P", "VDD")):
+        x, y = source_straps(top, name, net)
+        label(top, net, "Metal5", x, y)
+    label(top, "VA", "Metal3", *pin_centre(top, "N", "VA", "Metal3"))
+    label(top, "GN", "Metal3", *pin_centre(top, "N", "GN", "Metal3"))
+    label(top, "GP", "Metal3", *pin_centre(top, "P", "GP", "Metal3"))
+    return top
+
+
+# load
+
+def capacitor(kit, layout, name, cell_name=None):
+    side, rows, columns = MIMS[name][:3]
+    return mim_array(kit, layout, side, side, rows, columns, name=cell_name, device=name)
+
+
+def capacitor_nets(name):
+    plus, minus = MIMS[name][3:]
+    return {"PLUS": plus, "MINUS": minus}
+
+
+def bank_nets():
+    """the fixed branch first, each branch from its supply end to the bank's OUT"""
+    branches = ("RLF", "RL1", "RL2")
+    outs = {RESISTORS[name][5] for name in branches}
+    if len(outs) != 1:
+        raise LayoutError(f"load: the branches {', '.join(branches)} must end on one net, not {', '.join(sorted(outs))}")
+    nets = {"OUT": outs.pop(), "B": "VSS"}
+    for port, name in zip(("FIX", "SW1", "SW2"), branches):
+        nets[port] = RESISTORS[name][4]
+    return branches, nets
+
+
+def load(kit, layout):
+    branches, nets = bank_nets()
+    width, length = RESISTORS[branches[0]][:2]
+    counts = [RESISTORS[name][2:4] for name in branches]
+    if any(RESISTORS[name][:2] != (width, length) for name in branches):
+        raise LayoutError("load: the bank's branches must share one segment size")
+    bank = rl_bank(kit, layout, width, length, counts, name="lna_load_bank", devices=branches)
+    first = ringed_transistor(kit, layout, "lna_load_ms1", "MS1", ties=["B", "S"])
+    second = ringed_transistor(kit, layout, "lna_load_ms2", "MS2", ties=["B", "S"])
+    small = capacitor(kit, layout, "CL1")
+    large = capacitor(kit, layout, "CL2")
+
+    # switches and capacitors beside the bank's top edge, the second switch past its end
+    top = Cell("lna_load", kit, layout)
+    place(top, "BANK", bank, 0.0, 0.0, nets)
+    edge = bank.extent()
+    above = snap(edge[3] + 2 * RING_GAP)
+    sw1 = next(box for metal, box in bank.pins["SW1"])
+    place(top, "C1", small, snap(sw1[0] - small.extent()[0]), snap(above - small.extent()[1]), capacitor_nets("CL1"))
+    x = right_of(first, snap(sw1[0] + small.extent()[2] - small.extent()[0]))
+    place(top, "S1", first, x, snap(above - first.extent()[1]), identity(first))
+    x = right_of(second, edge[2] + RING_GAP)
+    place(top, "S2", second, x, snap(edge[1] - second.extent()[1]), identity(second))
+    y = snap(edge[1] + second.extent()[3] - second.extent()[1] + 2 * RING_GAP)
+    place(top, "C2", large, snap(x + second.extent()[0] - large.extent()[0]), snap(y - large.extent()[1]), capacitor_nets("CL2"))
+
+    # switch nodes, output, supply
+    path(top, "S1.T1", "BANK.SW1", "Metal3", 0.5, name="t1")
+    path(top, "C1.MINUS", "S1.T1", "Metal5", 1.0, name="cl1_t1")
+    path(top, "S2.T2", "BANK.SW2", "Metal3", 0.5, name="t2")
+    path(top, "C2.MINUS", "S2.T2", "Metal5", 1.0, name="cl2_t2")
+    path(top, "C1.PLUS", "BANK.OUT", "TopMetal1", 1.64, name="cl1_out")
+    path(top, "C2.PLUS", "BANK.OUT", "TopMetal1", 1.64, name="cl2_out")
+    path(top, "BANK.FIX", "S1.VDD", "Metal3", 1.0, name="vdd_fix", bend="vh")
+    path(top, "S1.VDD", "S2.VDD", "Metal4", 1.0, name="vdd_switches")
+
+    out = next(box for metal, box in bank.pins["OUT"])
+    label(top, "RFOUT", "Metal2", snap(out[0] + 0.3), snap((out[1] + out[3]) / 2))
+    label(top, "SEL1", "Metal2", *pin_centre(top, "S1", "SEL1"))
+    label(top, "SEL2", "Metal2", *pin_centre(top, "S2", "SEL2"))
+    label(top, "VDD", "Metal1", *ring_pin(top, "S1", "VDD"))
+    label(top, "VSS", "Metal1", *ring_pin(top, "BANK", "B"))
+    return top
+
+
+# bias
+
+CHAIN = [f"MNB{index}" for index in range(7)]
+
+
+def chained():
+    """the diode copy of MN as drawn bottom up, with the net that each device shares with the one above"""
+    devices = list(reversed(CHAIN))
+    links = []
+    for lower, upper in zip(devices, devices[1:]):
+        if MOS[lower][4] != MOS[upper][6]:
+            raise LayoutError(f"bias: {lower}'s drain and {upper}'s source must be one net")
+        links.append((lower, upper))
+    gates = {MOS[name][5] for name in devices}
+    if len(gates) != 1 or MOS[CHAIN[0]][4] != MOS[CHAIN[0]][5]:
+        raise LayoutError("bias: the chain's gates must share one net with the first drain")
+    return devices, links
+
+
+def ring_ports(name, bulk):
+    """ports of one device inside a shared ring, named apart so that no two devices share a net there"""
+    nets = nets_of(name)
+    ports, ties = {}, ["B"]
+    for terminal in ("D", "G", "S"):
+        if nets[terminal] == bulk:
+            ports[terminal] = bulk
+            ties.append(terminal)
+        else:
+            ports[terminal] = f"{name}_{terminal}"
+    ports["B"] = bulk
+    return ports, ties
+
+
+def bias_nmos(kit, layout):
+    devices, _ = chained()
+    arrays = []
+    for name in ["MNR"] + devices + ["M1R"]:
+        kind, (finger, length, fingers) = size_of(name)
+        device = transistor(kit, layout, kind, finger, length, fingers, dummy="B", device=name)
+        ports, ties = ring_ports(name, "VSS")
+        arrays.append((device, ports, ties))
+    return ringed(kit, layout, "lna_bias_n", arrays)
+
+
+def block_nets(cell):
+    """the sizing's net for each port NAME_TERMINAL of a shared ring"""
+    nets = {}
+    for port in cell.ports:
+        name, _, terminal = port.rpartition("_")
+        nets[port] = nets_of(name)[terminal] if name in MOS else port
+    return nets
+
+
+def port_box(top, name, port, metal="Metal2"):
+    instance = next(instance for instance in top.instances if instance.name == name)
+    x, y = top.marks["placements"][name]
+    for shape_metal, box in instance.cell.pins[port]:
+        if shape_metal == metal:
+            return snap(box[0] + x), snap(box[1] + y), snap(box[2] + x), snap(box[3] + y)
+    raise LayoutError(f"{top.name}: {name}.{port} has no {metal} pin")
+
+
+def bar(top, x, low, high, width=0.3):
+    """a Metal3 bar from a Via2 at low to a Via2 at high"""
+    reach = 0.05 + cut_rules(top.kit, 1)[0] / 2
+    top.box("Metal3.drawing", snap(x - width / 2), snap(low - reach), snap(x + width / 2), snap(high + reach))
+    cut(top, 1, x, low)
+    cut(top, 1, x, high)
+
+
+def placed_extent(top, name):
+    instance = next(instance for instance in top.instances if instance.name == name)
+    x, y = top.marks["placements"][name]
+    left, bottom, right, top_edge = instance.cell.extent()
+    return snap(left + x), snap(bottom + y), snap(right + x), snap(top_edge + y)
+
+
+def placed_ring(top, name):
+    """outer edge of a placed cell's ring"""
+    instance = next(instance for instance in top.instances if instance.name == name)
+    x, y = top.marks["placements"][name]
+    _, inner, width = instance.cell.marks["ring"]
+    return snap(inner[0] - width + x), snap(inner[1] - width + y), snap(inner[2] + width + x), snap(inner[3] + width + y)
+
+
+def bridge(top, first, second, span=1.0):
+    """two neighbouring rings of one net joined on Metal1 across the gap between them"""
+    one, two = placed_ring(top, first), placed_ring(top, second)
+    inset = top.kit.draw.tap_metal_inset
+    if one[2] <= two[0] or two[2] <= one[0]:
+        left, right = (one, two) if one[2] <= two[0] else (two, one)
+        low, high = max(one[1], two[1]), min(one[3], two[3])
+        centre = snap((low + high) / 2)
+        top.box("Metal1.drawing", snap(left[2] - inset - 0.1), snap(centre - span / 2), snap(right[0] + inset + 0.1), snap(centre + span / 2))
+    else:
+        lower, upper = (one, two) if one[3] <= two[1] else (two, one)
+        low, high = max(one[0], two[0]), min(one[2], two[2])
+        centre = snap((low + high) / 2)
+        top.box("Metal1.drawing", snap(centre - span / 2), snap(lower[3] - inset - 0.1), snap(centre + span / 2), snap(upper[1] + inset + 0.1))
+
+
+def middle(box):
+    return snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
+
+
+def chain_links(top, name):
+    """drain of each chain device up to the source of the next, the gates on one spine, and MNR's gate below it"""
+    devices, links = chained()
+    for index, (lower, upper) in enumerate(reversed(links)):
+        drain = port_box(top, name, f"{lower}_D")
+        source = port_box(top, name, f"{upper}_S")
+        x = max(drain[0], source[0]) + 0.25 if index % 2 == 0 else min(drain[2], source[2]) - 0.25
+        bar(top, snap(x), middle(drain)[1], middle(source)[1])
+    gate = middle(port_box(top, name, "MNR_G"))
+    gates = [middle(port_box(top, name, f"{device}_G")) for device in devices]
+    x = gates[0][0]
+    bar(top, x, gates[0][1], gates[-1][1])
+    top.box("Metal3.drawing", snap(x - 0.15), snap(gate[1] - 0.15), snap(x + 0.15), gates[0][1])
+    for _, y in gates[1:-1]:
+        cut(top, 1, x, y)
+    first = port_box(top, name, f"{devices[-1]}_D")
+    cut(top, 1, x, middle(first)[1])
+
+    # MNR's gate pin drawn on along Metal2 to the spine
+    reach = 0.05 + cut_rules(top.kit, 1)[0] / 2
+    pin = port_box(top, name, "MNR_G")
+    top.box("Metal2.drawing", pin[0], pin[1], snap(x + reach), pin[3])
+    cut(top, 1, x, gate[1])
+    return x
+
+
+def diode(top, name, device):
+    """a device's gate pin onto its drain track, on Metal2 across the gap between them"""
+    gate = port_box(top, name, f"{device}_G")
+    drain = port_box(top, name, f"{device}_D")
+    top.box("Metal2.drawing", max(gate[0], drain[0]), drain[1], min(gate[2], drain[2]), gate[3])
+
+
+def bias(kit, layout):
+    nmos = bias_nmos(kit, layout)
+    mpr, ties = ring_ports("MPR", "VDD")
+    kind, (finger, length, fingers) = size_of("MPR")
+    pmos = ringed(kit, layout, "lna_bias_p", [(transistor(kit, layout, kind, finger, length, fingers, dummy="B", device="MPR"), mpr, ties)])
+    strings = {name: string(kit, layout, name) for name in ("RBN", "RB1", "RBP", "RA", "RDR")}
+
+    # nmos copies on the left, the long resistors beside them, the replica string over all
+    top = Cell("lna_bias", kit, layout)
+    place(top, "N", nmos, 0.0, 0.0, block_nets(nmos))
+    x = nmos.extent()[2]
+    for name in ("RB1", "RBN", "RBP"):
+        cell = strings[name]
+        place(top, name, cell, right_of(cell, x), snap(-cell.extent()[1]), string_nets(name))
+        x = snap(right_of(cell, x) + cell.extent()[2])
+    ra = strings["RA"]
+    place(top, "RA", ra, right_of(ra, x), snap(-ra.extent()[1]), string_nets("RA"))
+    x = snap(right_of(ra, x) + ra.extent()[2])
+    place(top, "P", pmos, right_of(pmos, x), snap(-pmos.extent()[1]), block_nets(pmos))
+    rdr = strings["RDR"]
+    high = max(top.extent()[3], nmos.extent()[3])
+    place(top, "RDR", rdr, 0.0, snap(high + RING_GAP - rdr.extent()[1]), string_nets("RDR"))
+
+    # devices' own joins
+    chain_links(top, "N")
+    diode(top, "N", "M1R")
+    diode(top, "P", "MPR")
+
+    # nets between cells
+    path(top, "N.M1R_S", "RDR.PLUS", "Metal4", 0.3, name="sr", bend="vh")
+    path(top, "N.M1R_D", "RB1.PLUS", "Metal4", 0.3, name="ibias")
+    path(top, "N.MNB0_D", "RBN.PLUS", "Metal5", 0.5, name="itune", bend="vh")
+    ra_box, p_box = placed_extent(top, "RA"), placed_extent(top, "P")
+    rail(top, "VR", "Metal4", ra_box[0], snap(-2 * RING_GAP), p_box[2], snap(-RING_GAP))
+    for start in ("N.MNR_D", "RA.MINUS", "P.MPR_D"):
+        path(top, start, "VR", "Metal4", 0.3, name=f"vr_{start.split('.')[0]}", bend="vh")
+    path(top, "RA.PLUS", "RBP.PLUS", "Metal5", 0.5, name="va", bend="vh")
+    path(top, "RDR.MINUS", "RDR.B", "Metal2", 0.3, name="rdr_vss")
+    for first, second in (("N", "RB1"), ("RB1", "RBN"), ("RBN", "RBP"), ("RBP", "RA"), ("N", "RDR")):
+        bridge(top, first, second)
+
+    for net, name, port in (("GN", "RBN", "MINUS"), ("G1", "RB1", "MINUS"), ("GP", "RBP", "MINUS"), ("VA", "RA", "PLUS"),
+                            ("IBIAS", "RB1", "PLUS"), ("ITUNE", "RBN", "PLUS")):
+        label(top, net, "Metal2", *pin_centre(top, name, port))
+    label(top, "VDD", "Metal1", *ring_pin(top, "P", "VDD"))
+    label(top, "VSS", "Metal1", *ring_pin(top, "N", "VSS"))
+    return top
+
+
+# the coupling and decoupling arrays, placed by the top cell
+ARRAYS = ("CN", "CP", "CG", "CR")
+
+BLOCKS = {
+    "lna_stage": stage,
+    "lna_inverter": inverter,
+    "lna_load": load,
+    "lna_bias": bias,
+}
+BLOCKS.update({f"lna_{name.lower()}": lambda kit, layout, name=name: capacitor(kit, layout, name, f"lna_{name.lower()}") for name in ARRAYS})
+
+
+def join_nets(name, cell):
+    """the LNA's net on each port of a block or array"""
+    if name.removeprefix("lna_").upper() in ARRAYS:
+        return capacitor_nets(name.removeprefix("lna_").upper())
+    return {port: port for port in cell.ports}
+
+
+def build(out):
+    kit = load_kit("ihp-sg13g2")
+    out.mkdir(parents=True, exist_ok=True)
+    ports = {}
+    for name, make in BLOCKS.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = make(kit, layout)
+        cell.write(out / f"{name}.gds")
+        write_spice(cell, out / f"{name}.spice")
+        write_spice(cell, out / f"{name}.cdl", form="cdl")
+        (out / f"{name}.rings.json").write_text(json.dumps(placed_rings(cell), indent=1) + "\n")
+        ports[name] = join_nets(name, cell)
+    (out / "join.json").write_text(json.dumps(ports, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    build(Path(sys.argv[1] if len(sys.argv) > 1 else "build/lna/blocks"))
