@@ -2,7 +2,7 @@
 
 olotiler draws analog layout on open PDKs from a few unit primitives, tiles them into arrays, and writes the SPICE netlist of exactly what it placed. That netlist is the LVS source and the schematic that the testbenches simulate, so a layout edit cannot drift away from its schematic. Layout is drawn with klayout.db. Layer numbers come from the PDK's KLayout layer properties and rule values from its DRC rule table, both read under `PDK_ROOT` at run time, and nothing of the PDK is copied into this repository.
 
-The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the thin- and thick-oxide MOS finger, the rppd poly-resistor segment, the cap_cmim MIM unit, substrate and NWell taps and guard rings, a multi-finger transistor folded into rows, a stack of two transistors sharing a strip, a resistor string, five arrays (interdigitated pair, mirror, segmented RL bank, MIM array, ringed array), and helpers that place cells in a top cell and join their pins through vias up to TopMetal1. They are checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md, together with the project's own layout rule scripts in `rules/`. The LNA is sized and signed off on its schematic at the five locked corners, over mismatch at the extreme corners and with its mode steps held across the band (doc/lna.md), with the paper's equations coded and compared with ngspice (doc/hand_analysis.md). Its layout is not drawn yet.
+The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the thin- and thick-oxide MOS finger, the rppd poly-resistor segment, the cap_cmim MIM unit, substrate and NWell taps and guard rings, a multi-finger transistor folded into rows, a stack of two transistors sharing a strip, a resistor string, five arrays (interdigitated pair, mirror, segmented RL bank, MIM array, ringed array), and helpers that place cells in a top cell and join their pins through vias up to TopMetal1. They are checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md, together with the project's own layout rule scripts in `rules/`. The LNA is sized and signed off on its schematic at the five locked corners, over mismatch at the extreme corners and with its mode steps held across the band (doc/lna.md), with the paper's equations coded and compared with ngspice (doc/hand_analysis.md). Its four blocks and its four coupling and decoupling arrays are drawn and signed off one by one, and the top cell that joins them is not drawn yet.
 
 ## Setting up a fresh machine
 
@@ -25,12 +25,12 @@ The project needs the `signoff` command, which runs the PDK's DRC and LVS, extra
 | --- | --- |
 | olotiler/ | the library: kit tables (olotiler/kits/), primitives, transistors, resistor strings, array compiler, routing and top-cell helpers, netlister |
 | designs/tiles/ | the regression cells, one generator for every cell |
-| designs/lna/ | the LNA: its device list and sizes (sizing.py), the netlist build, and the paper's equations as code (hand.py) |
+| designs/lna/ | the LNA: its device list and sizes (sizing.py), the netlist build, its layout blocks (blocks.py), the picture script (render.py), and the paper's equations as code (hand.py) |
 | benches/ | ngspice decks of each design and the scripts that read their output |
 | rules/ | the project's own layout rule scripts in KLayout Python |
 | signoff/ | the sign-off configuration of each design, the locked limits and the pending list |
 | studies/ | runs outside CI, such as the corner crossings of the tiles and of the LNA, the hand analysis of the LNA, its boost against ITUNE and the mismatch of its inverter bias |
-| doc/ | the regression array report (doc/tiles.md), the LNA (doc/lna.md), its hand analysis (doc/hand_analysis.md) and the design review table |
+| doc/ | the regression array report (doc/tiles.md), the LNA (doc/lna.md) with its block pictures (doc/pictures/), its hand analysis (doc/hand_analysis.md) and the design review table |
 | tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files taken from elsewhere, tests/faults/ planted-fault patches |
 | .ci/run | the CI job |
 
@@ -49,6 +49,7 @@ A cell is a function of its parameters and is named from them. A second call wit
 | `rl_bank(kit, layout, w, l, branches)` | olotiler.resistors | rppd segments of w x l in one row, one branch for each (series, parallel) pair, every branch from OUT to its own port, a shorted dummy segment at each end, in a p+ ring |
 | `mim_array(kit, layout, w, l, rows, columns)` | olotiler.capacitors | cap_cmim units of w x l in rows and columns on one Metal5 bottom plate, the top plates joined on TopMetal1 |
 | `ringed(kit, layout, name, arrays)` | olotiler.arrays | transistor cells and arrays stacked with a tap row between each two, closed in a p+ ring (NMOS) or an n+ ring in NWell (PMOS) |
+| `compare(placed, schematic, pins)` | olotiler.compare | the differences between two flat device lists (`flatten(read(text), top)` of a netlist, or `join(parts)` of several cells at their pin nets): names, models, sizes and nets, with internal nets mapped one to one and every extra device a named, inert dummy |
 | `write_spice(cell, path, form="spice")` | olotiler.netlist | a `.subckt` for every placed cell and an `X` line where it is placed, with every device as an `X` line (`form="spice"`, read by signoff) or as an `M`, `R` or `C` line (`form="cdl"`, for the kit's own KLayout LVS deck, which fails cells with wholly shorted dummies, see doc/tiles.md) |
 
 `write_spice` also takes a `Schematic` (olotiler.netlist), a name, a port list and a device list with no layout, which is how the LNA's netlist is written before its layout is drawn.
@@ -56,6 +57,8 @@ A cell is a function of its parameters and is named from them. A second call wit
 `ringed()`, `resistor_string()`, `rl_bank()` and `mim_array()` give cells with pin labels, which can be signed off on their own. Transistor, stack, pair and mirror cells hold no labels and no taps, and their bulk must be tied by the cell that places them. The resistor string and the RL bank carry their own ring, which ties the resistors' bulk terminal B. The MIM array has no tap, because neither plate needs one. A PMOS cell holds its own NWell, one over all its rows, so its subcircuit is true of the cell wherever it is placed.
 
 A folded transistor is written as one line for the device, `XM D G S B` with `w` the total width of all its fingers and `ng` their count, whatever the number of rows, and one line for each end's dummies (`XMDL`, `XMDR`) with `ng` the number of rows. signoff's LVS merges the parallel fingers of the layout and compares the sums, so the sizes are exact. The rows are stacked bottom up, each with its gate heads above and its dummies' heads below, and are joined by Metal3 trunks beyond the row ends (D, and B when the dummies are on B, on the left; S and then G on the right), which are also pins of the cell. With an even number of fingers a row, every dummy terminal is on S (or on B with `dummy="B"`, which gives the dummies a Metal2 track of their own for `ringed()` to tie). With an odd number, the right end of each row is a drain strip, and the right dummy has its drain there and its gate and outer strip on S or B. A stack writes its two devices as `XML` and `XMU` and its dummies as `XMDL` and `XMDR`. Where the two widths differ, the narrower device takes its gate heads below the row, the wider diffusion ends 0.23 um (Act.c) beyond its own last gate, just past the shared strip, and the shared strip's contacts keep to the narrower width.
+
+Every generator of devices takes the names that a schematic gives them. `transistor(..., device="MN")` writes `XMN` and the dummies `XMN_DL` and `XMN_DR`, and `stack(..., devices=("M1", "MC"))` writes `XM1`, `XMC`, `XM1_DL` and `XMC_DR`. `resistor_string(..., device="RDR")` writes `RDR_{string}_{segment}`, or `RD` alone for a single segment, with the dummies `RDR_DL` and `RDR_DR`. `rl_bank(..., devices=("RLF", "RL1", "RL2"))` names each branch and counts its segments from the branch's port, as a schematic writes a string from its supply end, with the dummies `RL_DL` and `RL_DR`, and `mim_array(..., device="CN")` writes `CN_{row}_{column}`. A name is letters, digits and underscores, starting with a letter, and is part of the cell's default name. `python -m olotiler.compare SCHEMATIC.spice TOP FILE:CELL:PORT=NET,...` compares a schematic with placed cells from the command line.
 
 A resistor string starts every string at the top head of its first segment, so PLUS is a Metal2 strap above the row and MINUS is below the row for an odd number of segments a string and above it for an even number. Its devices are `R{string}_{segment}` and its dummies `RDL` and `RDR`. With `fold`, a segment longer than `fold` um is drawn as the fewest equal columns of at most `fold` um, joined head to head on Metal1, and each column is a segment of its own in the netlist. Every column adds two contacted heads, so a 0.5 x 40 um resistor folded at 10 um is about 2 % above a single 40 um segment (21.1 against 20.7 kohm by hand from the rppd model at tt, as in doc/tiles.md).
 
@@ -112,17 +115,17 @@ A pin is named `INSTANCE.PORT` (the placed cell's pin shapes, moved by the place
 | `width` of a path | um | on the grid and at least the metal's least width (M1.a 0.16, Mn.a 0.2, TM1.a 1.64) |
 | rail | um | at least the metal's least width and area, touching no pin of another net |
 
-`path()` also refuses a wire or pad that would touch another net's pin or path on its metal, a via stack pad on an intermediate metal that would touch metal of another net (a stack from below into a MIM's PLUS, which would land in its Metal5 bottom plate), and a cut within its via space of a cut already drawn. Each refusal is a `LayoutError` naming the argument, and nothing is drawn before every check has passed.
+`path()` also refuses a wire or pad that would touch another net's pin or path on its metal, a via stack pad on an intermediate metal that would touch metal of another net (a stack from below into a MIM's PLUS, which would land in its Metal5 bottom plate), and a cut within its via space of a cut already drawn. Each refusal is a `LayoutError` naming the argument, and nothing is drawn before every check has passed. Note that `path()` sees only pins and paths, not the other shapes of a placed cell, so a path on Metal1 or Metal2 can run across a cell's devices, which only DRC or LVS then finds. The LNA's blocks join neighbouring rings with Metal1 bridges across the gap between the ring edges instead.
 
 Every dimension that the drawing code uses comes from the kit's `Drawing` table (`kit.draw`) or from its rule table by rule name, where the kit has a rule (contact, enclosure, endcap, via, implant and well margins, cut sizes and spaces), and is the project's own choice elsewhere (track pitch, head gap, pin size, trunk width). Ports are written in the order that each generator states, for example `DA DB GA GB S B` for a pair and `IN OUT1 ... S B` for a mirror. No subcircuit of the project is placed with `m=`, because ngspice can drop it, so parallel copies are repeated lines.
 
 ## LNA
 
-`make lna` writes `build/lna/lna.spice` and its CDL form from the device list in `designs/lna/sizing.py`. The benches in `benches/lna/` (sp, ac, noise, steps and op) are plain ngspice decks that signoff runs at every locked corner. `benches/lna/sparam.py` reads the two-port that the sp bench writes with `wrs2p` and prints the least Rollett K and the largest |Δ| from 10 MHz to 6 GHz, with scikit-rf. `benches/lna/bandsteps.py` reads the three gain sweeps that the steps bench writes and prints the steps over 0.46 to 2.2 GHz. Until the layout exists, every row of `signoff/lna.toml` is held on the schematic by its item `ROW/schematic`, and the row itself is listed in `signoff/pending`. The sizing, the results by corner and the testbenches are described in doc/lna.md.
+`make lna` writes `build/lna/lna.spice` and its CDL form from the device list in `designs/lna/sizing.py`, and the layout blocks, the arrays and their netlists into `build/lna/blocks/` with `join.json`, the LNA's net on each of their ports. `signoff run signoff/lna_blocks.toml` signs off every block and array alone (DRC, LVS and extraction with wire resistance) and holds the inverter's strap resistance to 0.5 ohm with `benches/lna_blocks/straps.py`. `make pictures` renders the blocks into doc/pictures/. The benches in `benches/lna/` (sp, ac, noise, steps and op) are plain ngspice decks that signoff runs at every locked corner. `benches/lna/sparam.py` reads the two-port that the sp bench writes with `wrs2p` and prints the least Rollett K and the largest |Δ| from 10 MHz to 6 GHz, with scikit-rf. `benches/lna/bandsteps.py` reads the three gain sweeps that the steps bench writes and prints the steps over 0.46 to 2.2 GHz. Until the layout exists, every row of `signoff/lna.toml` is held on the schematic by its item `ROW/schematic`, and the row itself is listed in `signoff/pending`. The sizing, the results by corner and the testbenches are described in doc/lna.md.
 
 ## Layout rules of the project
 
-Three rule scripts in KLayout Python check every GDS that `make tiles` builds, run by `make check-rules`. Each prints every violation with its rule, cell and place in um, ends with a summary line, and exits with 1 on a violation and 2 when a file, its record, the kit's layer table or rule table cannot be read. Limits are read from the kit's rule table.
+Three rule scripts in KLayout Python check every GDS that `make tiles` and `make lna` build, run by `make check-rules`. Each prints every violation with its rule, cell and place in um, ends with a summary line, and exits with 1 on a violation and 2 when a file, its record, the kit's layer table or rule table cannot be read. Limits are read from the kit's rule table.
 
 | script | rule | figure printed |
 | --- | --- | --- |
@@ -130,7 +133,7 @@ Three rule scripts in KLayout Python check every GDS that `make tiles` builds, r
 | rules/wide_metal.py | M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR: the space beside a wide line over a parallel run | the least such space found up to twice the rule |
 | rules/rings.py | every MOS gate inside a closed ring of its own type (p+ for NMOS, n+ in NWell for PMOS), and every ring and tap row that the generator recorded present and contacted | |
 
-The kit's deck flags an N+ shape only when no part of it lies within 20 um of a tie, so rules/latchup.py also fails the part of a long shape that lies beyond. It also checks a space between two wide lines and TM2.bR, which the kit's deck leaves out or runs only as a recommendation. rules/rings.py reads the record `CELL.rings.json` that the tiles build writes beside each GDS from the generator's placement, so a ring or tap row that the generator meant to draw but left out is found.
+The kit's deck flags an N+ shape only when no part of it lies within 20 um of a tie, so rules/latchup.py also fails the part of a long shape that lies beyond. It also checks a space between two wide lines and TM2.bR, which the kit's deck leaves out or runs only as a recommendation. rules/rings.py reads the record `CELL.rings.json` that the tiles and blocks builds write beside each GDS from the generator's placement, so a ring or tap row that the generator meant to draw but left out is found.
 
 ## CI
 

@@ -153,6 +153,57 @@ The hand analysis of the paper's equations against these benches is in doc/hand_
 
 Note that the rppd model (r3_cmc) prints a warning at the operating point that the voltage from a resistor's terminals to its bulk exceeds its vmax, for the resistors whose nodes sit highest above VSS (the load bank, RA and the gate bias resistors). The bulk of every rppd is VSS, as in the layout, and the warning is left standing.
 
+## Blocks
+
+The layout is drawn in two levels. `designs/lna/blocks.py` draws four blocks and the four coupling and decoupling arrays from the device list in `designs/lna/sizing.py`, each a cell with its own rings and pin labels, and `make lna` writes them to `build/lna/blocks/` with their netlists. The top cell that places and joins them is not drawn yet. Every device carries its name from the list, and every dummy is named after the device beside it with `_DL` or `_DR`.
+
+| cell | devices | rings | ports |
+| --- | --- | --- | --- |
+| lna_stage | M1 and MC in one row sharing D1, RD left of M1's source | p+ around each | RFIN RFOUT G1 VDD VSS |
+| lna_inverter | MN in 4 rows of 15 fingers, MP in 5 rows of 30 above it | p+ around MN, n+ in NWell around MP | VSS VDD VA GN GP |
+| lna_load | the RL bank (RLF, RL1, RL2), MS1, CL1 and CL2 along its top edge, MS2 past its end | p+ around the bank, n+ in NWell around each switch | RFOUT SEL1 SEL2 VDD VSS |
+| lna_bias | M1R, MNR and MNB0 to MNB6 in one ring, RDR over them, RB1, RBN, RBP and RA beside them, MPR | p+ around each nmos group and string, n+ in NWell around MPR | VR GN G1 GP VA IBIAS ITUNE VDD VSS |
+| lna_cn, lna_cp, lna_cg, lna_cr | the MIM arrays CN, CP, CG and CR at their sized units | none | PLUS MINUS |
+
+MC's drain is the right end of the stage, so that it can lie next to the bank's OUT strap in the top cell. The long bias resistors are drawn as single 40 um segments, as listed. Folding them into four columns would add about 2 % of heads and change the device list.
+
+The sizes below are from `signoff run signoff/lna_blocks.toml` on commit 731a32d, which ended SIGNOFF PASS (DRC, LVS and extraction with wire resistance on all eight cells). The area is signoff's LVS figure, and width and height are the bounding box of the GDS.
+
+| cell | width (um) | height (um) | area (um2) |
+| --- | --- | --- | --- |
+| lna_stage | 27.49 | 13.72 | 377.2 |
+| lna_inverter | 22.63 | 35.11 | 794.5 |
+| lna_load | 109.41 | 23.08 | 2525.2 |
+| lna_bias | 54.81 | 62.44 | 3422.3 |
+| lna_cn | 59.00 | 59.00 | 3481.0 |
+| lna_cp | 67.00 | 67.00 | 4489.0 |
+| lna_cg | 21.80 | 21.80 | 475.2 |
+| lna_cr | 43.00 | 43.00 | 1849.0 |
+
+![lna_stage](pictures/lna_stage.png)
+![lna_inverter](pictures/lna_inverter.png)
+![lna_load](pictures/lna_load.png)
+![lna_bias](pictures/lna_bias.png)
+
+The pictures are rendered by `make pictures` (designs/lna/render.py) with KLayout's own layout view and the kit's layer properties, outlines only, and are committed in doc/pictures/. The arrays' pictures are there too.
+
+### One device list
+
+`tests/test_lna_blocks.py` builds the blocks, joins their netlists at their pin nets (the arrays' PLUS and MINUS at the nets of their plates) and compares the result with the schematic written from `sizing.py`, device by device, with `olotiler/compare.py`. Names, models, sizes and nets must agree, the internal nets of a block map one to one onto the schematic's, and a device that the schematic lacks must be a named dummy with its gate on its source (or a resistor with both ends on one net). The 131 devices of the list match. The same test fails on copies of the list with one size changed (M1, MP, RD or CG), with one device dropped (MNB3, RA or CL2) and with two nets swapped (MC's drain and gate, or the gates of MN and MP). An rppd's two ends are compared as a pair, as in LVS, because the bank writes its branches from OUT and the list from the supply end.
+
+### Inverter straps
+
+The transistor's own source tracks (0.22 um of Metal2) and trunk (0.3 um of Metal3) would leave several ohms between the pin and the far sources. The inverter block therefore straps every row again on Metal3 and Metal4 (2.6 um wide, with a Via2 every 0.48 um along the source track), joins the rows in a 4 um Metal4 and Metal5 bus over the source trunk, and gives every source strip a second Via1 and Via2 below the tracks. The VDD and VSS pins are on the middle of the buses.
+
+The figure is the largest drop from the pin to the source terminal of any finger, divided by the whole current, with every finger of MN (or MP) drawing an equal share, on the wiring resistors of the extracted netlist. It counts the strip's own contacts and vias, and is the same for any current, so the limit of 0.5 ohm holds at the inverter's current at ff_cold as at every other corner. `benches/lna_blocks/straps.py` computes it as a command bench of signoff/lna_blocks.toml, in the run named above.
+
+| row | figure | limit |
+| --- | --- | --- |
+| strap_vss (MN, 60 fingers) | 0.448 ohm | 0.5 ohm |
+| strap_vdd (MP, 150 fingers) | 0.234 ohm | 0.5 ohm |
+
+The MN figure was checked once by hand with Magic's extraction values for SG13G2 (contact 17 ohm, Via1 and Via2 9 ohm, Metal3 and Metal4 88 mohm per square). An inner source strip carries two fingers' share, I/30. Its six contacts give 2.8 ohm, and its two via paths to the strap (Via1 and Via2 below the tracks, 18 ohm, and Via1 into the track with the track's Via2 cuts, about 14 ohm) give 7.9 ohm in parallel, so the strip alone drops 10.7 I/30 = 0.36 I. The row strap (about 3 squares of Metal3 and Metal4 in parallel) and the bus (1.5 squares from the pin to its end) add about 0.02 I each with the current spread along them. The sum, 0.40 ohm, is 11 % below the extracted 0.448 ohm. With one Via1 per strip, and MN in 2 rows of 30, the same bench gave 0.72 ohm, so the second via and the shorter rows were added.
+
 ## Not done yet
 
-The layout, extraction, the linearity benches (two-tone and compression) and the views are not built. Each open item is a row of `signoff/pending`.
+The top cell that places and joins the blocks, extraction of the whole LNA, the linearity benches (two-tone and compression) and the views are not built. Each open item is a row of `signoff/pending`.
