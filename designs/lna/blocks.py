@@ -12,7 +12,7 @@ from olotiler.netlist import write_spice
 from olotiler.resistors import resistor_string, rl_bank
 from olotiler.route import cut, cut_rules
 from olotiler.top import label, path, place, placed_rings, rail
-from olotiler.transistors import stack, transistor
+from olotiler.transistors import TRUNK, stack, transistor
 
 from sizing import MIMS, MOS, RESISTORS
 
@@ -53,10 +53,6 @@ def identity(cell):
 def right_of(cell, x):
     """x at which cell's left edge lies RING_GAP right of x"""
     return snap(x + RING_GAP - cell.extent()[0])
-
-
-def below(cell, y):
-    return snap(y - RING_GAP - cell.extent()[3])
 
 
 def ring_pin(top, name, net):
@@ -155,7 +151,7 @@ def source_straps(top, name, net):
     device = instance.cell.instances[0].cell
     x, y = x + dx, y + dy
     trunk_x, low, high = device.marks["trunks"]["S"]
-    trunk_right = snap(x + trunk_x + 0.15)
+    trunk_right = snap(x + trunk_x + TRUNK / 2)
     bus_left = snap(trunk_right - BUS)
     straps = []
     for row, tracks in zip(device.marks["rows"], device.marks["row_tracks"]):
@@ -274,7 +270,7 @@ def load(kit, layout):
 
 # bias
 
-CHAIN = [f"MNB{index}" for index in range(7)]
+CHAIN = sorted((name for name in MOS if name.startswith("MNB")), key=lambda name: int(name[3:]))
 
 
 def chained():
