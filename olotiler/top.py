@@ -1,7 +1,11 @@
+import json
+from pathlib import Path
+
 import klayout.db as db
 
 from olotiler.arrays import rings_record
 from olotiler.cell import Cell, LayoutError, on_grid
+from olotiler.netlist import write_spice
 from olotiler.route import CUTS, METALS, cut_rules, grow_pad, metal_level, metal_rules, via_stack
 
 BENDS = ("hv", "vh")
@@ -467,3 +471,16 @@ def placed_rings(top):
                 box = [round(left + x, 3), round(bottom + y, 3), round(right + x, 3), round(top_edge + y, 3)]
                 record[kind].append(dict(entry, box=box))
     return record
+
+
+def write_views(kit, make, folder, name):
+    """draw one cell in a layout of its own and write its GDS, SPICE, CDL and ring record"""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = make(kit, layout)
+    folder = Path(folder)
+    cell.write(folder / f"{name}.gds")
+    write_spice(cell, folder / f"{name}.spice")
+    write_spice(cell, folder / f"{name}.cdl", form="cdl")
+    (folder / f"{name}.rings.json").write_text(json.dumps(placed_rings(cell), indent=1) + "\n")
+    return cell

@@ -13,7 +13,7 @@ from olotiler.arrays import mirror, pair, rings_record
 from olotiler.capacitors import mim_array
 from olotiler.cell import Cell
 from olotiler.netlist import spice, write_spice
-from olotiler.top import label, path, place, placed_rings, rail
+from olotiler.top import label, path, place, placed_rings, rail, write_views
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "rules"))
@@ -553,3 +553,9 @@ def test_placed_rings_find_a_gate_outside_every_ring(kit, layout, top, tmp_path)
         (tmp_path / "top.rings.json").write_text(json.dumps(record))
         found = [violation.line() for violation in rings.check(tmp_path / "top.gds", kit).violations]
         assert found and all("lies in no closed ptap ring" in line for line in found)
+
+
+def test_write_views_writes_every_view(kit, tmp_path):
+    cell = write_views(kit, lambda kit, layout: ringed_pair(kit, layout, "unit", 4), tmp_path, "unit")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["unit.cdl", "unit.gds", "unit.rings.json", "unit.spice"]
+    assert json.loads((tmp_path / "unit.rings.json").read_text()) == placed_rings(cell)

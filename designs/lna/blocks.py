@@ -2,16 +2,13 @@ import json
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 from olotiler import load_kit
 from olotiler.arrays import ringed
 from olotiler.capacitors import mim_array
 from olotiler.cell import Cell, LayoutError, snap
-from olotiler.netlist import write_spice
 from olotiler.resistors import resistor_string, rl_bank
 from olotiler.route import cut, cut_rules
-from olotiler.top import label, path, place, placed_rings, rail
+from olotiler.top import label, path, place, rail, write_views
 from olotiler.transistors import TRUNK, stack, transistor
 
 from sizing import MIMS, MOS, RESISTORS
@@ -479,13 +476,7 @@ def build(out):
     out.mkdir(parents=True, exist_ok=True)
     ports = {}
     for name, make in BLOCKS.items():
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = make(kit, layout)
-        cell.write(out / f"{name}.gds")
-        write_spice(cell, out / f"{name}.spice")
-        write_spice(cell, out / f"{name}.cdl", form="cdl")
-        (out / f"{name}.rings.json").write_text(json.dumps(placed_rings(cell), indent=1) + "\n")
+        cell = write_views(kit, make, out, name)
         ports[name] = join_nets(name, cell)
     (out / "join.json").write_text(json.dumps(ports, indent=1) + "\n")
 

@@ -1,16 +1,12 @@
-import json
 import sys
 from pathlib import Path
-
-import klayout.db as db
 
 from olotiler import load_kit
 from olotiler.arrays import mirror, pair, pair_least_width, ringed
 from olotiler.capacitors import mim_array
 from olotiler.cell import Cell
-from olotiler.netlist import write_spice
 from olotiler.resistors import resistor_string, rl_bank
-from olotiler.top import label, path, place, placed_rings
+from olotiler.top import label, path, place, write_views
 from olotiler.transistors import stack, transistor
 
 MIRROR_LENGTH = {"nmos": 4.0, "pmos": 2.0}
@@ -113,13 +109,7 @@ def build(out):
     kit = load_kit("ihp-sg13g2")
     out.mkdir(parents=True, exist_ok=True)
     for name, make in TILES.items():
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = make(kit, layout)
-        cell.write(out / f"{name}.gds")
-        write_spice(cell, out / f"{name}.spice")
-        write_spice(cell, out / f"{name}.cdl", form="cdl")
-        (out / f"{name}.rings.json").write_text(json.dumps(placed_rings(cell), indent=1) + "\n")
+        write_views(kit, make, out, name)
 
 
 if __name__ == "__main__":
