@@ -102,6 +102,7 @@ A top cell is a `Cell(name, kit, layout)` whose cells are placed with `place()` 
 | `label(top, net, metal, x, y)` | olotiler.top | a pin label of `net` over metal already drawn at (x, y) |
 | `via_stack(cell, x, y, low, high, width=0.0, height=0.0)` | olotiler.route | as many cuts a level as fit in width x height, from metal `low` up to `high`, with a pad on every metal |
 | `placed_rings(top)` | olotiler.top | the ring record of the top cell and of its placed cells, for rules/rings.py |
+| `write_views(kit, make, folder, name)` | olotiler.top | the cell that `make(kit, layout)` draws in a layout of its own, written as NAME.gds, NAME.spice, NAME.cdl and NAME.rings.json |
 
 A pin is named `INSTANCE.PORT` (the placed cell's pin shapes, moved by the placement) or by a net of the top cell's own rails and labels. `path()` takes the two pin shapes nearest each other, lands its first cut inside the pin shape and gives every level as many cuts as the wire's width and the pin allow.
 
