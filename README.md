@@ -138,4 +138,4 @@ The kit's deck flags an N+ shape only when no part of it lies within 20 um of a 
 
 ## CI
 
-`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` (the tiles, the LNA netlist and the LNA's blocks), `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` (tiles, lna_blocks and lna) and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 254 s (run of 2026-12-24 on commit 9d36005, with 715 tests, 25 tiles and the eight LNA blocks and arrays signed off, and the LNA signed off on its schematic and over mismatch, of which 150 s in the LNA's benches).
+`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` (the tiles, the LNA netlist and the LNA's blocks), `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` (tiles, lna_blocks and lna) and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 225 s (run of 2026-12-24 on commit a9de4e2, with 716 tests, 25 tiles and the eight LNA blocks and arrays signed off, and the LNA signed off on its schematic and over mismatch, of which 150 s in the LNA's benches).
