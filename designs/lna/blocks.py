@@ -8,7 +8,7 @@ from olotiler.capacitors import mim_array
 from olotiler.cell import Cell, LayoutError, snap
 from olotiler.resistors import resistor_string, rl_bank
 from olotiler.route import cut, cut_rules
-from olotiler.top import label, path, place, rail, write_views
+from olotiler.top import label, path, place, placed_instance, rail, write_views
 from olotiler.transistors import TRUNK, stack, transistor
 
 from sizing import MIMS, MOS, RESISTORS
@@ -26,11 +26,15 @@ def size_of(name):
     return kind, (finger, length, fingers)
 
 
+def device_cell(kit, layout, name, rows=1):
+    """one device of the list, its dummies on B"""
+    kind, (finger, length, fingers) = size_of(name)
+    return transistor(kit, layout, kind, finger, length, fingers, rows, dummy="B", device=name)
+
+
 def ringed_transistor(kit, layout, cell_name, name, rows=1, ties=("B",)):
     """one device of the list in its own ring, its dummies on the ring's bulk"""
-    kind, (finger, length, fingers) = size_of(name)
-    device = transistor(kit, layout, kind, finger, length, fingers, rows, dummy="B", device=name)
-    return ringed(kit, layout, cell_name, [(device, nets_of(name), list(ties))])
+    return ringed(kit, layout, cell_name, [(device_cell(kit, layout, name, rows), nets_of(name), list(ties))])
 
 
 def string(kit, layout, name):
@@ -52,23 +56,30 @@ def right_of(cell, x):
     return snap(x + RING_GAP - cell.extent()[0])
 
 
-def ring_pin(top, name, net):
-    """a point on the ring of a placed cell, for a label"""
-    instance = next(instance for instance in top.instances if instance.name == name)
+def moved(top, name, box):
+    """a box of a placed cell in the top cell's coordinates"""
     x, y = top.marks["placements"][name]
-    for metal, box in instance.cell.pins[net]:
-        if metal == "Metal1":
-            return snap((box[0] + box[2]) / 2 + x), snap((box[1] + box[3]) / 2 + y)
-    raise LayoutError(f"{top.name}: {name} has no Metal1 pin of {net}")
+    return snap(box[0] + x), snap(box[1] + y), snap(box[2] + x), snap(box[3] + y)
+
+
+def port_box(top, name, port, metal="Metal2"):
+    for shape_metal, box in placed_instance(top, name).cell.pins[port]:
+        if shape_metal == metal:
+            return moved(top, name, box)
+    raise LayoutError(f"{top.name}: {name}.{port} has no {metal} pin")
+
+
+def middle(box):
+    return snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
 
 
 def pin_centre(top, name, port, metal="Metal2"):
-    instance = next(instance for instance in top.instances if instance.name == name)
-    x, y = top.marks["placements"][name]
-    for shape_metal, box in instance.cell.pins[port]:
-        if shape_metal == metal:
-            return snap((box[0] + box[2]) / 2 + x), snap((box[1] + box[3]) / 2 + y)
-    raise LayoutError(f"{top.name}: {name}.{port} has no {metal} pin")
+    return middle(port_box(top, name, port, metal))
+
+
+def ring_pin(top, name, net):
+    """a point on the ring of a placed cell, for a label"""
+    return pin_centre(top, name, net, "Metal1")
 
 
 # stage
@@ -136,18 +147,18 @@ def cut_field(top, level, left, bottom, right, top_edge, pitch=CUT_PITCH):
             cut(top, level, snap(x0 + column * pitch), snap(y0 + row * pitch))
 
 
-def source_straps(top, name, net):
+def source_straps(top, name):
     """Metal3 and Metal4 over every row's source track, into a Metal4 and Metal5 bus over the source trunk
 
     The transistor's own tracks and trunk are 0.22 and 0.3 um wide, far too narrow for the
     inverter's milliamps, so the sources are strapped again above the rows.
     """
-    instance = next(instance for instance in top.instances if instance.name == name)
+    instance = placed_instance(top, name)
     x, y = top.marks["placements"][name]
     dx, dy = inner_offset(instance.cell)
     device = instance.cell.instances[0].cell
     x, y = x + dx, y + dy
-    trunk_x, low, high = device.marks["trunks"]["S"]
+    trunk_x = device.marks["trunks"]["S"][0]
     trunk_right = snap(x + trunk_x + TRUNK / 2)
     bus_left = snap(trunk_right - BUS)
     straps = []
@@ -172,7 +183,6 @@ def source_straps(top, name, net):
     for metal in ("Metal4", "Metal5"):
         top.box(f"{metal}.drawing", bus_left, bottom, trunk_right, top_edge)
     cut_field(top, 3, bus_left, bottom, trunk_right, top_edge)
-    top.marks.setdefault("straps", {})[net] = {"rows": straps, "bus": (bus_left, bottom, trunk_right, top_edge)}
     return snap((bus_left + trunk_right) / 2), snap((bottom + top_edge) / 2)
 
 
@@ -188,7 +198,7 @@ def inverter(kit, layout):
     # output, supplies
     path(top, "N.VA", "P.VA", "Metal3", 0.5, name="va")
     for name, net in (("N", "VSS"), ("P", "VDD")):
-        x, y = source_straps(top, name, net)
+        x, y = source_straps(top, name)
         label(top, net, "Metal5", x, y)
     label(top, "VA", "Metal3", *pin_centre(top, "N", "VA", "Metal3"))
     label(top, "GN", "Metal3", *pin_centre(top, "N", "GN", "Metal3"))
@@ -302,10 +312,8 @@ def bias_nmos(kit, layout):
     devices, _ = chained()
     arrays = []
     for name in ["MNR"] + devices + ["M1R"]:
-        kind, (finger, length, fingers) = size_of(name)
-        device = transistor(kit, layout, kind, finger, length, fingers, dummy="B", device=name)
         ports, ties = ring_ports(name, "VSS")
-        arrays.append((device, ports, ties))
+        arrays.append((device_cell(kit, layout, name), ports, ties))
     return ringed(kit, layout, "lna_bias_n", arrays)
 
 
@@ -318,15 +326,6 @@ def block_nets(cell):
     return nets
 
 
-def port_box(top, name, port, metal="Metal2"):
-    instance = next(instance for instance in top.instances if instance.name == name)
-    x, y = top.marks["placements"][name]
-    for shape_metal, box in instance.cell.pins[port]:
-        if shape_metal == metal:
-            return snap(box[0] + x), snap(box[1] + y), snap(box[2] + x), snap(box[3] + y)
-    raise LayoutError(f"{top.name}: {name}.{port} has no {metal} pin")
-
-
 def bar(top, x, low, high, width=0.3):
     """a Metal3 bar from a Via2 at low to a Via2 at high"""
     reach = 0.05 + cut_rules(top.kit, 1)[0] / 2
@@ -335,19 +334,10 @@ def bar(top, x, low, high, width=0.3):
     cut(top, 1, x, high)
 
 
-def placed_extent(top, name):
-    instance = next(instance for instance in top.instances if instance.name == name)
-    x, y = top.marks["placements"][name]
-    left, bottom, right, top_edge = instance.cell.extent()
-    return snap(left + x), snap(bottom + y), snap(right + x), snap(top_edge + y)
-
-
 def placed_ring(top, name):
     """outer edge of a placed cell's ring"""
-    instance = next(instance for instance in top.instances if instance.name == name)
-    x, y = top.marks["placements"][name]
-    _, inner, width = instance.cell.marks["ring"]
-    return snap(inner[0] - width + x), snap(inner[1] - width + y), snap(inner[2] + width + x), snap(inner[3] + width + y)
+    _, inner, width = placed_instance(top, name).cell.marks["ring"]
+    return moved(top, name, (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width))
 
 
 def bridge(top, first, second, span=1.0):
@@ -364,10 +354,6 @@ def bridge(top, first, second, span=1.0):
         low, high = max(one[0], two[0]), min(one[2], two[2])
         centre = snap((low + high) / 2)
         top.box("Metal1.drawing", snap(centre - span / 2), snap(lower[3] - inset - 0.1), snap(centre + span / 2), snap(upper[1] + inset + 0.1))
-
-
-def middle(box):
-    return snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
 
 
 def chain_links(top, name):
@@ -406,8 +392,7 @@ def diode(top, name, device):
 def bias(kit, layout):
     nmos = bias_nmos(kit, layout)
     mpr, ties = ring_ports("MPR", "VDD")
-    kind, (finger, length, fingers) = size_of("MPR")
-    pmos = ringed(kit, layout, "lna_bias_p", [(transistor(kit, layout, kind, finger, length, fingers, dummy="B", device="MPR"), mpr, ties)])
+    pmos = ringed(kit, layout, "lna_bias_p", [(device_cell(kit, layout, "MPR"), mpr, ties)])
     strings = {name: string(kit, layout, name) for name in ("RBN", "RB1", "RBP", "RA", "RDR")}
 
     # nmos copies on the left, the long resistors beside them, the replica string over all
@@ -435,7 +420,7 @@ def bias(kit, layout):
     path(top, "N.M1R_S", "RDR.PLUS", "Metal4", 0.3, name="sr", bend="vh")
     path(top, "N.M1R_D", "RB1.PLUS", "Metal4", 0.3, name="ibias")
     path(top, "N.MNB0_D", "RBN.PLUS", "Metal5", 0.5, name="itune", bend="vh")
-    ra_box, p_box = placed_extent(top, "RA"), placed_extent(top, "P")
+    ra_box, p_box = moved(top, "RA", ra.extent()), moved(top, "P", pmos.extent())
     rail(top, "VR", "Metal4", ra_box[0], snap(-2 * RING_GAP), p_box[2], snap(-RING_GAP))
     for start in ("N.MNR_D", "RA.MINUS", "P.MPR_D"):
         path(top, start, "VR", "Metal4", 0.3, name=f"vr_{start.split('.')[0]}", bend="vh")
@@ -468,7 +453,7 @@ def join_nets(name, cell):
     """the LNA's net on each port of a block or array"""
     if name.removeprefix("lna_").upper() in ARRAYS:
         return capacitor_nets(name.removeprefix("lna_").upper())
-    return {port: port for port in cell.ports}
+    return identity(cell)
 
 
 def build(out):
