@@ -89,7 +89,7 @@ def pin_shapes(top, pin, argument):
     """the net of a named pin and its (metal, box) shapes in the top cell, boxes in nm"""
     if not isinstance(pin, str) or not pin:
         raise LayoutError(f"{argument} = {pin!r} must name a pin as INSTANCE.PORT or as a net of {top.name}")
-    if "." in pin:
+    if "." in pin and pin not in top.marks.get("paths", {}):
         name, _, port = pin.partition(".")
         instance = placed_instance(top, name)
         if instance is None:
@@ -104,9 +104,15 @@ def pin_shapes(top, pin, argument):
                  for metal, (left, bottom, right, top_edge) in shapes]
         return instance.nets[port], moved
     shapes = top.pins.get(pin, [])
-    if not shapes:
-        raise LayoutError(f"{argument} = {pin!r}: {top.name} has no pin of that name")
-    return pin, [(metal, tuple(units(value) for value in box)) for metal, box in shapes]
+    if shapes:
+        return pin, [(metal, tuple(units(value) for value in box)) for metal, box in shapes]
+
+    # a path already drawn, where a branch may land on its wire
+    record = top.marks.get("paths", {}).get(pin)
+    if record is None:
+        raise LayoutError(f"{argument} = {pin!r}: {top.name} has no pin or path of that name")
+    wire = f"{record['metal']}.drawing"
+    return record["net"], [(record["metal"], tuple(units(value) for value in box)) for layer, box in record["wire"] if layer == wire]
 
 
 def every_pin(top):
@@ -327,7 +333,34 @@ def end_range(kit, pin_metal, box, level, wide):
     return x, y, lambda centre: (centre[0] - half_x, centre[1] - half_y, centre[0] - half_x + width, centre[1] - half_y + height)
 
 
-def path(top, start, end, metal, width, name=None, bend="hv"):
+def clamp(value, low, high):
+    return min(max(value, low), high)
+
+
+def elbow(first, second, bend):
+    """the corner between two points that share neither coordinate, or none"""
+    if first[0] == second[0] or first[1] == second[1]:
+        return []
+    return [(second[0], first[1])] if bend == "hv" else [(first[0], second[1])]
+
+
+def corners(kit, through):
+    """the through points in nm, each leg between two of them horizontal or vertical"""
+    if not isinstance(through, (list, tuple)) or not through:
+        raise LayoutError(f"through = {through!r} must list (x, y) corners in um")
+    points = []
+    for index, point in enumerate(through):
+        if not isinstance(point, (list, tuple)) or len(point) != 2:
+            raise LayoutError(f"through[{index}] = {point!r} must be an (x, y) point in um")
+        x, y = (on_grid(f"through[{index}]", value, kit.grid_um) for value in point)
+        points.append((units(x), units(y)))
+    for index, (first, second) in enumerate(zip(points, points[1:])):
+        if first[0] != second[0] and first[1] != second[1]:
+            raise LayoutError(f"through[{index}] and through[{index + 1}] share neither x nor y, so the leg between them would not be straight")
+    return points
+
+
+def path(top, start, end, metal, width, name=None, bend="hv", through=None):
     kit = top.kit
     grid = units(kit.grid_um)
     start_net, start_shapes = pin_shapes(top, start, "start")
@@ -336,6 +369,7 @@ def path(top, start, end, metal, width, name=None, bend="hv"):
     width = on_grid("width", width, kit.grid_um, least=metal_rules(kit, metal)[0])
     if bend not in BENDS:
         raise LayoutError(f"bend = {bend!r} must be hv (horizontal first) or vh (vertical first)")
+    middle = corners(kit, through) if through is not None else None
     if start_net != end_net:
         raise LayoutError(f"start = {start!r} sits on net {start_net} and end = {end!r} on net {end_net}")
     paths = top.marks.setdefault("paths", {})
@@ -349,15 +383,25 @@ def path(top, start, end, metal, width, name=None, bend="hv"):
 
     # the two pin shapes nearest each other, then the fewest via levels
     wide = units(width)
-    pairs = [(first, second) for first in start_shapes for second in end_shapes]
     climb = lambda shape: abs(METALS.index(shape[0]) - level)
-    (start_metal, start_box), (end_metal, end_box) = min(pairs, key=lambda pair: (gap(pair[0][1], pair[1][1]), climb(pair[0]) + climb(pair[1])))
+    if middle is None:
+        pairs = [(first, second) for first in start_shapes for second in end_shapes]
+        (start_metal, start_box), (end_metal, end_box) = min(pairs, key=lambda pair: (gap(pair[0][1], pair[1][1]), climb(pair[0]) + climb(pair[1])))
+    else:
+        point = lambda corner: (corner[0], corner[1], corner[0], corner[1])
+        start_metal, start_box = min(start_shapes, key=lambda shape: (gap(shape[1], point(middle[0])), climb(shape)))
+        end_metal, end_box = min(end_shapes, key=lambda shape: (gap(shape[1], point(middle[-1])), climb(shape)))
 
     # centres of both ends, straight where the ranges overlap
     start_x, start_y, start_footprint = end_range(kit, start_metal, start_box, level, wide)
     end_x, end_y, end_footprint = end_range(kit, end_metal, end_box, level, wide)
     column, row = overlap(start_x, end_x, grid), overlap(start_y, end_y, grid)
-    if column is not None and row is not None:
+    if middle is not None:
+        first = (clamp(middle[0][0], *start_x), clamp(middle[0][1], *start_y))
+        last = (clamp(middle[-1][0], *end_x), clamp(middle[-1][1], *end_y))
+        points = [first] + elbow(first, middle[0], bend) + middle + elbow(middle[-1], last, bend) + [last]
+        points = [point for index, point in enumerate(points) if index == 0 or point != points[index - 1]]
+    elif column is not None and row is not None:
         first = last = (column, row)
         points = [first]
     elif column is not None:
@@ -382,7 +426,7 @@ def path(top, start, end, metal, width, name=None, bend="hv"):
     check_pads(top, start_net, stacks, metal)
     check_cuts(top, stacks)
 
-    paths[name] = {"start": start, "end": end, "net": start_net, "metal": metal, "width": width, "boxes": drawn}
+    paths[name] = {"start": start, "end": end, "net": start_net, "metal": metal, "width": width, "boxes": drawn, "wire": boxes}
     for layer, box in drawn:
         top.box(layer, *box)
     return paths[name]
@@ -415,7 +459,7 @@ def rail(top, net, metal, left, bottom, right, top_edge):
     return (left, bottom, right, top_edge)
 
 
-def label(top, net, metal, x, y):
+def label(top, net, metal, x, y, port=True):
     kit = top.kit
     check_name("net", net)
     routing_metal(kit, metal)
@@ -454,8 +498,9 @@ def label(top, net, metal, x, y):
     top.top.shapes(top.index(f"{metal}.pin")).insert(square)
     for layer in (f"{metal}.pin", f"{metal}.text"):
         top.top.shapes(top.index(layer)).insert(db.Text(net, db.Trans(*point)))
+    # a probe label names its net for the benches and adds no port to the subcircuit
     top.pins.setdefault(net, []).append((metal, tuple(microns(value) for value in (under.left, under.bottom, under.right, under.top))))
-    if net not in top.ports:
+    if port and net not in top.ports:
         top.ports.append(net)
     return (x, y)
 

@@ -36,6 +36,14 @@ def layer_boxes(record, layer):
     return [box for name, box in record["boxes"] if name == f"{layer}.drawing"]
 
 
+def inside(box, outer):
+    return outer[0] <= box[0] and outer[1] <= box[1] and box[2] <= outer[2] and box[3] <= outer[3]
+
+
+def touches(first, second):
+    return first[0] <= second[2] and second[0] <= first[2] and first[1] <= second[3] and second[1] <= first[3]
+
+
 @pytest.fixture
 def top(kit, layout):
     return Cell("top", kit, layout)
@@ -48,6 +56,13 @@ def two(kit, layout, top):
     place(top, "A", cell, 0.0, 0.0, PAIR)
     place(top, "B", cell, 20.0, 10.0, dict(PAIR, DB="DB2", GA="GA2", GB="GB2"))
     return top
+
+
+@pytest.fixture
+def three(kit, layout, two):
+    """the two pairs and a third above the first, its DA on net D as well"""
+    place(two, "C", ringed(kit, layout), 0.0, 10.0, PAIR)
+    return two
 
 
 def without_layer(kit, layer):
@@ -122,7 +137,7 @@ def test_place_refuses_a_cell_of_another_layout(kit, layout, top):
 @pytest.mark.parametrize("argument, pin, text", [
     ("start", "Z.DA", "places no Z"),
     ("start", "A.XX", "unit has no port XX"),
-    ("end", "NOPE", "top has no pin of that name"),
+    ("end", "NOPE", "top has no pin or path of that name"),
     ("end", "", "must name a pin"),
 ])
 def test_path_refuses_a_missing_pin(two, argument, pin, text):
@@ -152,6 +167,29 @@ def test_a_top_net_is_a_pin(kit, layout, top):
 def test_path_refuses_two_nets(two, start, end, first, second):
     with pytest.raises(LayoutError, match=rf"^start = '{start}' sits on net {first} and end = '{end}' on net {second}"):
         path(two, start, end, "Metal3", 0.2)
+
+
+def test_a_branch_lands_on_an_earlier_path(three):
+    drains = path(three, "A.DA", "B.DA", "Metal3", 0.2, name="drains")
+    branch = path(three, "C.DA", "drains", "Metal3", 0.2)
+    assert branch["net"] == "D"
+    assert any(touches(branch["wire"][-1][1], box) for _, box in drains["wire"])
+    # no cut at the drains, because the branch is drawn on their metal
+    assert all(inside(box, (1.615, 12.09, 7.185, 12.31)) for box in layer_boxes(branch, "Via2"))
+
+
+def test_a_branch_finds_a_path_by_its_default_name(three):
+    path(three, "A.DA", "B.DA", "Metal3", 0.2)
+    assert "A.DA-B.DA" in three.marks["paths"]
+    branch = path(three, "C.DA", "A.DA-B.DA", "Metal3", 0.2, name="branch")
+    assert branch["net"] == "D"
+
+
+def test_a_branch_refuses_a_path_of_another_net(two):
+    path(two, "A.S", "B.S", "Metal4", 0.3, name="sources", bend="vh")
+    with pytest.raises(LayoutError, match=r"^start = 'A.DA' sits on net D and end = 'sources' on net S"):
+        path(two, "A.DA", "sources", "Metal4", 0.3)
+    assert list(two.marks["paths"]) == ["sources"]
 
 
 # path arguments
@@ -202,6 +240,25 @@ def test_path_refuses_a_bend(two, bend):
         path(two, "A.DA", "B.DA", "Metal3", 0.2, bend=bend)
 
 
+@pytest.mark.parametrize("through, text", [
+    ([(4.4, 6.001)], r"through\[0\] = 6.001 um is off the 0.005 um grid"),
+    ([("4.4", 6.0)], r"through\[0\] must be a number in um"),
+    ([(4.4, 6.0), (24.4, 6.0, 0.0)], r"through\[1\] = \(24.4, 6.0, 0.0\) must be an \(x, y\) point in um"),
+    ([], r"through = \[\] must list \(x, y\) corners"),
+    ("4.4, 6.0", r"through = '4.4, 6.0' must list \(x, y\) corners"),
+])
+def test_path_refuses_a_garbled_through(two, through, text):
+    with pytest.raises(LayoutError, match=rf"^{text}"):
+        path(two, "A.DA", "B.DA", "Metal3", 0.2, through=through)
+    assert not two.marks.get("paths")
+
+
+def test_path_refuses_corners_on_a_slant(two):
+    with pytest.raises(LayoutError, match=r"^through\[1\] and through\[2\] share neither x nor y"):
+        path(two, "A.DA", "B.DA", "Metal3", 0.2, through=[(4.4, 6.0), (24.4, 6.0), (26.0, 8.0)])
+    assert two.top.shapes(two.index("Metal3.drawing")).size() == 0
+
+
 def test_path_refuses_a_name_used_twice(two):
     path(two, "A.DA", "B.DA", "Metal3", 0.2, name="d")
     with pytest.raises(LayoutError, match=r"^name = 'd': top already has a path"):
@@ -237,6 +294,37 @@ def test_aligned_pins_take_a_straight_wire(kit, layout, top):
         # centre of the overlap of the centre ranges 3.715 .. 7.085
         assert layer_boxes(record, "Metal3")[0] == (5.3, 2.1, 5.5, 12.3)
         assert len([box for box in layer_boxes(record, "Metal3") if box[3] - box[1] > 1.0]) == 1
+
+
+def test_path_runs_through_its_corners(two):
+    record = path(two, "A.DA", "B.DA", "Metal3", 0.2, through=[(4.4, 6.0), (24.4, 6.0)])
+    assert record["wire"] == [("Metal3.drawing", box) for box in [(4.3, 2.1, 4.5, 6.1), (4.3, 5.9, 24.5, 6.1), (24.3, 5.9, 24.5, 12.3)]]
+
+    # each end lands inside its pin, DA of A and then DA of B
+    pins = [(1.615, 2.09, 7.185, 2.31), (21.615, 12.09, 27.185, 12.31)]
+    cuts = layer_boxes(record, "Via2")
+    for pin, (_, leg) in zip(pins, (record["wire"][0], record["wire"][-1])):
+        assert touches(leg, pin)
+        assert [cut for cut in cuts if inside(cut, pin)]
+    assert all(any(inside(cut, pin) for pin in pins) for cut in cuts)
+
+
+@pytest.mark.parametrize("bend, legs", [
+    ("hv", [(6.94, 2.1, 12.1, 2.3), (11.9, 2.1, 12.1, 6.1), (11.9, 5.9, 21.86, 6.1), (21.66, 5.9, 21.86, 12.3)]),
+    ("vh", [(6.94, 2.1, 7.14, 6.1), (6.94, 5.9, 12.1, 6.1), (11.9, 5.9, 12.1, 12.3), (11.9, 12.1, 21.86, 12.3)]),
+])
+def test_through_adds_an_elbow_at_each_end(two, bend, legs):
+    # the corner lies beyond both pins, so each end sits at the pin's nearest point, 7.04 and 21.76
+    record = path(two, "A.DA", "B.DA", "Metal3", 0.2, bend=bend, through=[(12.0, 6.0)])
+    assert [box for _, box in record["wire"]] == legs
+
+
+def test_path_through_corners_refuses_a_pin_of_another_net(two):
+    # the leg up from A.DA at x = 4.4 crosses GA of A on Metal2
+    with pytest.raises(LayoutError, match=r"^name = .* would touch the pin of GA at \(4.1, 2.6, 4.7, 2.9\)"):
+        path(two, "A.DA", "B.DA", "Metal2", 0.2, through=[(4.4, 6.0), (24.4, 6.0)])
+    assert two.top.shapes(two.index("Metal2.drawing")).size() == 0
+    path(two, "A.DA", "B.DA", "Metal3", 0.2, through=[(4.4, 6.0), (24.4, 6.0)])
 
 
 def test_path_refuses_to_cross_a_pin_of_another_net(kit, layout, top):
@@ -425,6 +513,17 @@ def test_label_is_a_port(kit, layout, top):
         assert [(text.text_string, text.text_pos.x, text.text_pos.y) for text in texts] == [("VSS", 4000, -850)]
     record = path(top, "VSS", "A.VSS", "Metal1", 0.2)
     assert record["net"] == "VSS"
+
+
+def test_a_probe_label_is_no_port(kit, layout, top):
+    place(top, "A", ringed(kit, layout), 0.0, 0.0, PAIR)
+    label(top, "S", "Metal2", 4.0, 1.3, port=False)
+    assert top.ports == []
+    texts = top.top.shapes(top.index("Metal2.text")).each(db.Shapes.STexts)
+    assert [text.text_string for text in texts] == ["S"]
+    label(top, "VSS", "Metal1", 4.0, -0.85)
+    assert top.ports == ["VSS"]
+    assert ".subckt top VSS" in spice(top).splitlines()
 
 
 def test_label_needs_metal_under_it(kit, layout, top):
