@@ -91,7 +91,7 @@ def simulate(config, bench, samples):
 def sampled_currents(runs):
     currents = []
     for sample in range(1, SAMPLES + 1):
-        log = runs / f"tt_mode_0_sample_{sample}" / "run.log"
+        log = runs / f"tt_sample_{sample}" / "run.log"
         if not log.is_file():
             raise StudyError(f"no run of sample {sample} in {runs}")
         currents.append(read_figures(log.read_text(), ["inverter_current_ua"])["inverter_current_ua"])
@@ -125,7 +125,7 @@ def study(folder):
         config = variant(name, mos, folder)
         operating = read_figures((simulate(config, "gmid", 0) / "tt" / "run.log").read_text(),
                                  ["mn_gm_over_id", "inverter_current_ua"])
-        currents = sampled_currents(simulate(config, "op", SAMPLES))
+        currents = sampled_currents(simulate(config, "gmid", SAMPLES))
         copy_area = gate_area(copy_devices(mos).values())
         estimate = pelgrom(terms, operating["mn_gm_over_id"], copy_area, gate_area([mos["MN"]]))
         estimate["length_pct"], estimate["mn_length_pct"] = length_spread(mos, terms, folder / name, operating["inverter_current_ua"])

@@ -18,8 +18,8 @@ cblock coupled rfin 1
 
 .control
 op
-let m1 = @n.xdut.xm1.nsg13_lv_nmos[ids] * 1e6
-echo "m1_current_ua = $&m1"
+let rfin_v = v(rfin)
+echo "rfin_v = $&rfin_v"
 
 * 60 MHz steps, so point 9 is 1 GHz and point 29 is 2.2 GHz
 ac lin 30 0.46g 2.2g

@@ -18,26 +18,13 @@ cblock coupled rfin 1
 
 .control
 op
-let m1 = @n.xdut.xm1.nsg13_lv_nmos[ids] * 1e6
-echo "m1_current_ua = $&m1"
+let rfin_v = v(rfin)
+echo "rfin_v = $&rfin_v"
 
 noise v(rfout) vsource lin 1 1g 1g 1
 setplot noise1
 let factor = 1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50)
 let nf = 10 * log10(factor)
 echo "nf_1g_db = $&nf"
-
-* share of the output noise by device group, in percent
-let total = onoise_spectrum^2
-let m1_share = 100 * onoise_n.xdut.xm1.nsg13_lv_nmos^2 / total
-let mn_share = 100 * onoise_n.xdut.xmn.nsg13_lv_nmos^2 / total
-let mp_share = 100 * onoise_n.xdut.xmp.nsg13_lv_pmos^2 / total
-let rd_share = 100 * onoise_n.xdut.xrd.nr1^2 / total
-let ra_share = 100 * onoise_n.xdut.xra.nr1^2 / total
-echo "noise_m1_pct = $&m1_share"
-echo "noise_mn_pct = $&mn_share"
-echo "noise_mp_pct = $&mp_share"
-echo "noise_rd_pct = $&rd_share"
-echo "noise_ra_pct = $&ra_share"
 .endc
 .end

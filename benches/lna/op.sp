@@ -13,21 +13,17 @@ cload rfout 0 {cload}
 
 .control
 op
-let power = -i(vdd) * {vdd} * 1e3
-let m1 = @n.xdut.xm1.nsg13_lv_nmos[ids] * 1e6
-let inverter = @n.xdut.xmn.nsg13_lv_nmos[ids] * 1e6
+let ivdd = -i(vdd) * 1e3
+let power = ivdd * {vdd}
 echo "power_mw = $&power"
-echo "m1_current_ua = $&m1"
-echo "inverter_current_ua = $&inverter"
+echo "ivdd_ma = $&ivdd"
 
-* headroom of the signal path
-let cascode_vds = v(rfout) - v(xdut.d1)
-let m1_vds = v(xdut.d1) - v(rfin)
+* dc levels of the pins and of va
 let rfin_v = v(rfin)
+let rfout_v = v(rfout)
 let inverter_v = v(xdut.va)
-echo "cascode_vds_v = $&cascode_vds"
-echo "m1_vds_v = $&m1_vds"
 echo "rfin_v = $&rfin_v"
+echo "rfout_v = $&rfout_v"
 echo "inverter_out_v = $&inverter_v"
 .endc
 .end

@@ -27,8 +27,8 @@ cblock3 port3 rfin_s 1
 
 .control
 op
-let m1 = @n.xdut.xm1.nsg13_lv_nmos[ids] * 1e6
-echo "m1_current_ua = $&m1"
+let rfin_v = v(rfin)
+echo "rfin_v = $&rfin_v"
 
 sp lin 30 0.46g 2.2g
 let s11 = db(s_3_3)
