@@ -1,0 +1,293 @@
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+TERMINALS = {"cap_cmim": ("plus", "minus"), "rppd": ("plus", "minus", "bulk")}
+MOS = ("d", "g", "s", "b")
+
+# cload alone is 50 fF, and a node of several times that means the edge is not the output pole
+NODE_FF = (50.0, 300.0)
+BANDWIDTH_FIGURE = "ac.bw3db_ghz"
+
+
+class ParasiticError(Exception):
+    pass
+
+
+def value(text):
+    lowered = text.lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            return float(lowered[: -len(suffix)]) * SUFFIXES[suffix]
+    return float(lowered)
+
+
+def device(words):
+    nodes = []
+    for word in words[1:]:
+        if "=" in word:
+            break
+        nodes.append(word)
+    if not nodes:
+        raise ValueError
+    model = nodes.pop()
+    terminals = MOS if "mos" in model else TERMINALS.get(model)
+    if terminals is None or len(nodes) != len(terminals):
+        raise ValueError
+    return {"name": words[0], "model": model, **dict(zip(terminals, nodes))}
+
+
+def read(text, cell):
+    """ports, wiring resistors, wiring capacitors and devices of one subcircuit"""
+    resistors, capacitors, devices, ports = [], [], [], None
+    inside = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            inside = words[1] == cell
+            if inside:
+                ports = words[2:]
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        try:
+            if head.startswith("r") and len(words) >= 4:
+                resistors.append((words[1], words[2], value(words[3])))
+            elif head.startswith("c") and len(words) >= 4:
+                capacitors.append((words[1], words[2], value(words[3])))
+            elif head.startswith("x"):
+                devices.append(device(words))
+            else:
+                raise ValueError
+        except ValueError:
+            raise ParasiticError(f"line {number}: cannot read {line.strip()!r}") from None
+    if ports is None:
+        raise ParasiticError(f"no subcircuit {cell}")
+    return ports, resistors, capacitors, devices
+
+
+def on_net(node, net):
+    return node == net or node.startswith(f"{net}__")
+
+
+def cap_ff(capacitors, net, other=None):
+    """wiring capacitance from the pieces of net to every other node, or to the pieces of other"""
+    total = 0.0
+    for a, b, farad in capacitors:
+        if on_net(b, net):
+            a, b = b, a
+        if on_net(a, net) and not on_net(b, net) and (other is None or on_net(b, other)):
+            total += farad
+    return total * 1e15
+
+
+def finger_terminals(devices, net, gate):
+    """the terminal on net of every MOS finger with its gate on gate"""
+    ends = []
+    for finger in devices:
+        if "g" not in finger or not on_net(finger["g"], gate):
+            continue
+        found = [finger[terminal] for terminal in "ds" if on_net(finger[terminal], net)]
+        if len(found) != 1:
+            raise ParasiticError(f"finger {finger['name']} on {gate} has {len(found)} terminals on {net}")
+        ends.append(found[0])
+    if not ends:
+        raise ParasiticError(f"no finger has its gate on {gate} and a terminal on {net}")
+    return ends
+
+
+def device_terminals(devices, net, model, other):
+    """the terminal on net of every two-terminal device of model whose other terminal is on other"""
+    ends = []
+    for part in devices:
+        if part["model"] != model:
+            continue
+        for near, far in ((part["plus"], part["minus"]), (part["minus"], part["plus"])):
+            if on_net(near, net) and on_net(far, other):
+                ends.append(near)
+                break
+    if not ends:
+        raise ParasiticError(f"no {model} has one terminal on {net} and the other on {other}")
+    return ends
+
+
+def drop_ohm(resistors, net, terminals):
+    """largest drop from the port net to a terminal over the whole current, every terminal drawing an equal share"""
+    wires = [(a, b, ohm) for a, b, ohm in resistors if on_net(a, net) and on_net(b, net)]
+    for a, b, ohm in wires:
+        if ohm <= 0:
+            raise ParasiticError(f"resistor of {ohm} ohm between {a} and {b}")
+
+    # the wiring that reaches the port
+    neighbours = {}
+    for a, b, _ in wires:
+        neighbours.setdefault(a, []).append(b)
+        neighbours.setdefault(b, []).append(a)
+    reached, front = {net}, [net]
+    while front:
+        for node in neighbours.get(front.pop(), []):
+            if node not in reached:
+                reached.add(node)
+                front.append(node)
+    for terminal in terminals:
+        if terminal not in reached:
+            raise ParasiticError(f"{terminal} has no wiring path to the port {net}")
+
+    # node voltages with the port as the reference
+    index = {node: position for position, node in enumerate(sorted(reached - {net}))}
+    conductance = np.zeros((len(index), len(index)))
+    for a, b, ohm in wires:
+        if a not in reached:
+            continue
+        for near, far in ((a, b), (b, a)):
+            if near in index:
+                conductance[index[near], index[near]] += 1 / ohm
+                if far in index:
+                    conductance[index[near], index[far]] -= 1 / ohm
+    current = np.zeros(len(index))
+    for terminal in terminals:
+        if terminal in index:
+            current[index[terminal]] += 1 / len(terminals)
+    drops = np.linalg.solve(conductance, current) if index else current
+    if not np.all(np.isfinite(drops)):
+        raise ParasiticError(f"the wiring of {net} cannot be solved")
+    return max(float(drops[index[terminal]]) if terminal in index else 0.0 for terminal in terminals)
+
+
+def figure(spec, nodes, ports, resistors, capacitors, devices, cell):
+    """(unit, value) of one figure such as cap:RFOUT or ohm:RFIN:cap=GN"""
+    kind, _, rest = spec.partition(":")
+    nets = rest.split(":")
+    known = kind == "cap" and len(nets) in (1, 2) or kind == "ohm" and len(nets) == 2
+    if not (known and all(nets)):
+        raise ParasiticError(f"{spec!r} is not cap:NET, cap:NET:OTHER, ohm:NET:GATE, ohm:NET:cap=OTHER or ohm:NET:rppd=OTHER")
+    net, last = nets[0], nets[-1]
+    model, _, other = last.rpartition("=") if kind == "ohm" else ("", "", last)
+    model = "cap_cmim" if model == "cap" else model
+    if model and model not in TERMINALS:
+        raise ParasiticError(f"{spec!r} names {model}, which is no two-terminal device")
+    for name in (net, other):
+        if name not in ports and not any(on_net(node, name) for node in nodes):
+            raise ParasiticError(f"{name} is no port of {cell} and has no piece in it")
+
+    if kind == "cap":
+        return "ff", cap_ff(capacitors, net, other if len(nets) == 2 else None)
+    if model:
+        return "ohm", drop_ohm(resistors, net, device_terminals(devices, net, model, other))
+    return "ohm", drop_ohm(resistors, net, finger_terminals(devices, net, other))
+
+
+def node_ff(bandwidth, loaded, added_ff):
+    """capacitance of a single-pole node whose bandwidth falls from bandwidth to loaded with added_ff added"""
+    if not 0 < loaded < bandwidth:
+        raise ParasiticError(f"the run with {added_ff:g} fF added must have the lower bandwidth, not {loaded:g} against {bandwidth:g}")
+    return added_ff / (bandwidth / loaded - 1)
+
+
+def added_ff(bandwidth, loaded, loaded_ff, extracted):
+    """capacitance added at the node that gives the extracted bandwidth, interpolated in 1/bw
+
+    bandwidth is the schematic's with nothing added and loaded the schematic's with loaded_ff added.
+    """
+    node_ff(bandwidth, loaded, loaded_ff)
+    if extracted <= 0:
+        raise ParasiticError(f"an extracted bandwidth of {extracted:g} cannot be read")
+    return loaded_ff * (1 / extracted - 1 / bandwidth) / (1 / loaded - 1 / bandwidth)
+
+
+def rows_of(config, figure_name):
+    try:
+        with open(config, "rb") as file:
+            table = tomllib.load(file)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ParasiticError(f"cannot read {config}: {getattr(error, 'strerror', None) or error}") from None
+    rows = [row["name"] for row in table.get("spec", []) if row.get("figure") == figure_name]
+    include = table.get("include", [])
+    for path in [include] if isinstance(include, str) else include:
+        rows += rows_of(path, figure_name)[1]
+    return table.get("name", Path(config).stem), rows
+
+
+def extracted_bandwidth(config, build="build/signoff"):
+    """bw3db_ghz of the ac bench at tt in high-gain mode on the extracted netlist, from the last signoff run"""
+    name, rows = rows_of(config, BANDWIDTH_FIGURE)
+    values = Path(build) / name / "spec" / "values.csv"
+    if not rows:
+        raise ParasiticError(f"no row of {config} reads {BANDWIDTH_FIGURE}, so {values} cannot hold the extracted bandwidth")
+    try:
+        lines = list(csv.DictReader(values.open()))
+    except OSError as error:
+        raise ParasiticError(f"cannot read {values}: {error.strerror}") from None
+    for line in lines:
+        where = (line.get("where") or "").split()
+        settings = dict(word.partition("=")[::2] for word in where[1:])
+        try:
+            high_gain = float(settings.get("mode", "nan")) == 0
+            if line.get("row") in rows and where[:1] == ["tt"] and high_gain and line.get("netlist") == "layout":
+                return float(line["value"])
+        except ValueError:
+            raise ParasiticError(f"{values} holds a line that cannot be read: {line}") from None
+    raise ParasiticError(f"{values} holds no extracted value of {', '.join(rows)} at tt in high-gain mode")
+
+
+def bandwidth_main(argv):
+    if len(argv) != 6:
+        raise ParasiticError(f"usage: {argv[0]} rfout-from-bandwidth BW_GHZ LOADED_BW_GHZ LOADED_FF (EXTRACTED_BW_GHZ | CONFIG)")
+    try:
+        bandwidth, loaded, loaded_ff = (float(word) for word in argv[2:5])
+    except ValueError:
+        raise ParasiticError(f"{' '.join(argv[2:5])} are not three numbers") from None
+    node = node_ff(bandwidth, loaded, loaded_ff)
+    print(f"rfout_node_ff = {node:.10g}")
+    if not NODE_FF[0] <= node <= NODE_FF[1]:
+        raise ParasiticError(f"the schematic's output node comes out at {node:.0f} fF, outside {NODE_FF[0]:g} to "
+                             f"{NODE_FF[1]:g} fF, so its bandwidth is not set by a single pole at RFOUT")
+    try:
+        extracted = float(argv[5])
+    except ValueError:
+        extracted = extracted_bandwidth(argv[5])
+    print(f"rfout_extracted_bw_ghz = {extracted:.10g}")
+    print(f"rfout_added_ff = {added_ff(bandwidth, loaded, loaded_ff, extracted):.10g}")
+
+
+def main(argv):
+    try:
+        if len(argv) > 1 and argv[1] == "rfout-from-bandwidth":
+            bandwidth_main(argv)
+            return 0
+        if len(argv) < 4:
+            raise ParasiticError(f"usage: {argv[0]} NETLIST CELL NAME=cap:NET[:OTHER] NAME=ohm:NET:GATE ...")
+        try:
+            text = Path(argv[1]).read_text()
+        except OSError as error:
+            raise ParasiticError(f"cannot read {argv[1]}: {error.strerror}") from None
+        ports, resistors, capacitors, devices = read(text, argv[2])
+        nodes = {node for a, b, _ in resistors + capacitors for node in (a, b)}
+        nodes |= {node for part in devices for key, node in part.items() if key not in ("name", "model")}
+
+        figures = []
+        for pair in argv[3:]:
+            name, _, spec = pair.partition("=")
+            if not name or not spec:
+                raise ParasiticError(f"{pair!r} is not NAME=FIGURE")
+            unit, number = figure(spec, nodes, ports, resistors, capacitors, devices, argv[2])
+            figures.append(f"{name}_{unit} = {number:.10g}")
+        print("\n".join(figures))
+    except ParasiticError as error:
+        print(f"parasitics.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
