@@ -438,7 +438,7 @@ def check_edges(kit, **edges):
     return [on_grid(argument, value, kit.grid_um) for argument, value in edges.items()]
 
 
-def rail(top, net, metal, left, bottom, right, top_edge):
+def rail(top, net, metal, left, bottom, right, top_edge, port=True):
     kit = top.kit
     check_name("net", net)
     routing_metal(kit, metal)
@@ -455,7 +455,13 @@ def rail(top, net, metal, left, bottom, right, top_edge):
         raise LayoutError(f"rail {net}: {round((right - left) * (top_edge - bottom), 6):g} um2 between its edges is below the least area {area:g} um2 of {metal}")
     box = tuple(units(value) for value in (left, bottom, right, top_edge))
     check_shorts(top, net, [(f"{metal}.drawing", box)], f"net = {net!r}")
-    top.pin(metal, net, left, bottom, right, top_edge)
+    if port:
+        top.pin(metal, net, left, bottom, right, top_edge)
+        return (left, bottom, right, top_edge)
+
+    # a rail that paths land on, its net labelled once elsewhere, so the port node lies where the label says
+    top.box(f"{metal}.drawing", left, bottom, right, top_edge)
+    top.pins.setdefault(net, []).append((metal, (left, bottom, right, top_edge)))
     return (left, bottom, right, top_edge)
 
 

@@ -453,6 +453,22 @@ def test_rail_is_a_port_and_a_pin(top):
     assert [text.text_string for text in texts] == ["VDD"]
 
 
+def test_rail_without_a_port_is_a_pin_to_land_on(kit, layout, top):
+    rail(top, "VDD", "Metal3", 0.0, 0.0, 10.0, 0.6, port=False)
+    assert top.ports == []
+    assert top.pins["VDD"] == [("Metal3", (0.0, 0.0, 10.0, 0.6))]
+    assert top.top.shapes(top.index("Metal3.pin")).is_empty()
+    assert top.top.shapes(top.index("Metal3.drawing")).size() == 1
+    label(top, "VDD", "Metal3", 5.0, 0.3)
+    assert top.ports == ["VDD"]
+
+
+def test_rail_without_a_port_still_refuses_a_pin_of_another_net(kit, layout, top):
+    rail(top, "VDD", "Metal3", 0.0, 0.0, 10.0, 0.6, port=False)
+    with pytest.raises(LayoutError, match="would touch the pin of VDD"):
+        rail(top, "VSS", "Metal3", 9.0, 0.0, 12.0, 0.6, port=False)
+
+
 @pytest.mark.parametrize("metal, least", [("Metal1", "M1_a"), ("Metal5", "Mn_a"), ("TopMetal1", "TM1_a")])
 def test_rail_width_least(kit, top, metal, least):
     least = kit.rule(least)
