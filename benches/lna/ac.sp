@@ -1,5 +1,7 @@
 LNA voltage gain from a 50 ohm source
 
+.options klu
+
 .param vsel1 = {mode > 0.5 ? 0 : vdd}
 .param vsel2 = {mode > 1.5 ? 0 : vdd}
 
@@ -46,5 +48,12 @@ let gain = db(v(rfout) / v(rfin))
 meas ac upper when gain = $edge fall = last
 let bw3db_ghz = upper / 1e9
 echo "bw3db_ghz = $&bw3db_ghz"
+
+* output pole, 3 dB below the peak gain, which moves with the capacitance on rfout
+let corner = vecmax(gain) - 3
+set corner = $&corner
+meas ac pole when gain = $corner fall = last
+let pole_ghz = pole / 1e9
+echo "pole_ghz = $&pole_ghz"
 .endc
 .end

@@ -1,5 +1,7 @@
 LNA operating point and supply power
 
+.options klu
+
 .param vsel1 = {mode > 0.5 ? 0 : vdd}
 .param vsel2 = {mode > 1.5 ? 0 : vdd}
 

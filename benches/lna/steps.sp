@@ -1,5 +1,7 @@
 LNA gain steps between the three modes, at 1 GHz and over 0.46 to 2.2 GHz
 
+.options klu
+
 .param mode = 0
 .param vsel1 = {mode > 0.5 ? 0 : vdd}
 .param vsel2 = {mode > 1.5 ? 0 : vdd}
