@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from lna_blocks import straps
-from parasitics import ParasiticError, added_ff, extracted_bandwidth, main, node_ff, read
+from parasitics import ParasiticError, added_ff, main, node_ff, read
 
 CASES = Path(__file__).resolve().parent / "cases" / "parasitics"
 
@@ -128,78 +128,108 @@ def test_a_missing_netlist_is_named(capsys):
     assert "absent.spice" in err
 
 
-# bandwidth of the output pole
+# output pole
 def pole_ghz(ohm, farad):
     return 1 / (2 * math.pi * ohm * farad) / 1e9
 
 
+BARE, LOADED = pole_ghz(2.5e3, 200e-15), pole_ghz(2.5e3, 220e-15)
+
+
 def test_added_capacitance_of_an_rc_pole():
-    # 2 kohm on 100 fF, calibrated with 20 fF, extracted with 15 fF
-    bandwidth, loaded, extracted = pole_ghz(2e3, 100e-15), pole_ghz(2e3, 120e-15), pole_ghz(2e3, 115e-15)
-    assert bandwidth == pytest.approx(0.7958, rel=1e-4)
-    assert node_ff(bandwidth, loaded, 20) == pytest.approx(100)
-    assert added_ff(bandwidth, loaded, 20, extracted) == pytest.approx(15)
-    assert added_ff(bandwidth, loaded, 20, bandwidth) == pytest.approx(0, abs=1e-9)
+    # 2.5 kohm on 200 fF, calibrated with 20 fF, extracted with 24 fF
+    assert BARE == pytest.approx(0.31831, rel=1e-5)
+    assert LOADED == pytest.approx(0.28937, rel=1e-4)
+    assert node_ff(BARE, LOADED, 20) == pytest.approx(200)
+    assert added_ff(BARE, LOADED, 20, pole_ghz(2.5e3, 224e-15)) == pytest.approx(24)
+    assert added_ff(BARE, LOADED, 20, BARE) == pytest.approx(0, abs=1e-9)
 
 
-def test_bandwidths_in_the_wrong_order_fail():
-    bandwidth, loaded = pole_ghz(2e3, 100e-15), pole_ghz(2e3, 120e-15)
-    with pytest.raises(ParasiticError, match="lower bandwidth"):
-        node_ff(loaded, bandwidth, 20)
-    with pytest.raises(ParasiticError, match="lower bandwidth"):
-        added_ff(loaded, bandwidth, 20, pole_ghz(2e3, 115e-15))
+def test_poles_in_the_wrong_order_fail():
+    with pytest.raises(ParasiticError, match="lower pole"):
+        node_ff(LOADED, BARE, 20)
+    with pytest.raises(ParasiticError, match="lower pole"):
+        added_ff(LOADED, BARE, 20, pole_ghz(2.5e3, 224e-15))
+    with pytest.raises(ParasiticError, match="lower pole"):
+        node_ff(BARE, BARE, 20)
 
 
-def bandwidth_command(capsys, node_farad, extracted):
-    bandwidth, loaded = pole_ghz(2e3, node_farad), pole_ghz(2e3, node_farad + 20e-15)
-    status = main(["parasitics.py", "rfout-from-bandwidth", f"{bandwidth:.12g}", f"{loaded:.12g}", "20", extracted])
+@pytest.mark.parametrize("extracted", [0.0, -0.3, math.inf, math.nan])
+def test_an_unreadable_extracted_pole_fails(extracted):
+    with pytest.raises(ParasiticError, match="cannot be read"):
+        added_ff(BARE, LOADED, 20, extracted)
+
+
+def pole_command(capsys, bare, loaded, loaded_ff="20", extracted=None, netlist=CASES / "stage.spice", cell="stage"):
+    extracted = f"{pole_ghz(2.5e3, 215e-15):.12g}" if extracted is None else extracted
+    status = main(["parasitics.py", "rfout-from-pole", bare, loaded, loaded_ff, extracted, str(netlist), cell])
     captured = capsys.readouterr()
     return status, captured.out, captured.err
 
 
-def test_the_command_prints_the_node_and_the_added_capacitance(capsys):
-    status, out, _ = bandwidth_command(capsys, 100e-15, f"{pole_ghz(2e3, 115e-15):.12g}")
-    assert status == 0
+def poles(node_farad=200e-15):
+    return f"{pole_ghz(2.5e3, node_farad):.12g}", f"{pole_ghz(2.5e3, node_farad + 20e-15):.12g}"
+
+
+def test_the_command_prints_the_node_the_added_and_the_wiring_capacitance(capsys):
+    # 15 fF worked from the pole against the 10.0001 fF of RFOUT in the stage
+    status, out, err = pole_command(capsys, *poles())
+    assert status == 0, err
     values = {name: float(number) for name, _, number in (line.partition(" = ") for line in out.splitlines())}
-    assert values["rfout_node_ff"] == pytest.approx(100)
+    assert values["rfout_pole_ghz"] == pytest.approx(BARE)
+    assert values["rfout_extracted_pole_ghz"] == pytest.approx(pole_ghz(2.5e3, 215e-15))
+    assert values["rfout_node_ff"] == pytest.approx(200)
     assert values["rfout_added_ff"] == pytest.approx(15)
+    assert values["rfout_wiring_ff"] == pytest.approx(10.0001)
+    assert values["rfout_ratio"] == pytest.approx(15 / 10.0001, rel=1e-3)
 
 
-@pytest.mark.parametrize("node_farad, passes", [(299e-15, True), (301e-15, False), (51e-15, True), (49e-15, False)])
+def test_swapped_poles_fail_the_command(capsys):
+    bare, loaded = poles()
+    status, _, err = pole_command(capsys, loaded, bare)
+    assert status == 1
+    assert "must have the lower pole" in err
+
+
+@pytest.mark.parametrize("loaded_ff", ["10", "40"])
+def test_an_added_capacitance_off_by_2_fails(capsys, loaded_ff):
+    status, out, err = pole_command(capsys, *poles(), loaded_ff=loaded_ff)
+    assert status == 1
+    assert "rfout_added_ff" not in out
+    assert "so the added capacitance is not" in err
+
+
+@pytest.mark.parametrize("node_farad, passes", [(299e-15, True), (301e-15, False), (151e-15, True), (149e-15, False)])
 def test_a_node_outside_its_range_fails(capsys, node_farad, passes):
-    status, out, err = bandwidth_command(capsys, node_farad, "0.2")
+    status, out, err = pole_command(capsys, *poles(node_farad), extracted="0.2")
     assert status == (0 if passes else 1)
     assert "rfout_node_ff" in out
-    assert passes or "not set by a single pole at RFOUT" in err
+    assert passes or "outside 150 to 300 fF" in err
 
 
-def write_run(root, rows, values):
-    (root / "signoff").mkdir()
-    (root / "signoff" / "lna.limits.toml").write_text(rows)
-    (root / "signoff" / "lna.toml").write_text('include = "signoff/lna.limits.toml"\n')
-    if values is not None:
-        folder = root / "build" / "signoff" / "lna" / "spec"
-        folder.mkdir(parents=True)
-        (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+@pytest.mark.parametrize("position", [0, 1, 2, 3])
+@pytest.mark.parametrize("word", ["", "0.25e", "pole_ghz=0.25", "nan", "-0.25", "0"])
+def test_a_missing_or_garbled_figure_fails(capsys, position, word):
+    words = [*poles(), "20", "0.3"]
+    words[position] = word
+    status, out, err = pole_command(capsys, *words)
+    assert status == 1
+    assert out == ""
+    assert f"{word!r} is not a positive number" in err
 
 
-BANDWIDTH_ROW = '[[spec]]\nname = "bw"\nfigure = "ac.bw3db_ghz"\nmin = 1\n'
-
-
-def test_the_extracted_bandwidth_is_read_at_tt_in_high_gain(tmp_path, monkeypatch):
-    write_run(tmp_path, BANDWIDTH_ROW, "bw,tt mode=0.0,1.41,GHz,schematic\nbw,tt mode=1.0,1.52,GHz,layout\n"
-                                       "bw,ss_hot mode=0.0,1.2,GHz,layout\nbw,tt mode=0.0,1.38,GHz,layout\n")
-    monkeypatch.chdir(tmp_path)
-    assert extracted_bandwidth("signoff/lna.toml") == pytest.approx(1.38)
-
-
-@pytest.mark.parametrize("rows, values, text", [
-    (BANDWIDTH_ROW, None, "cannot read build/signoff/lna/spec/values.csv"),
-    ('[[spec]]\nname = "gain"\nfigure = "ac.gain_1g_db"\n', "gain,tt mode=0.0,27.5,dB,layout\n", "no row of signoff/lna.toml reads ac.bw3db_ghz"),
-    (BANDWIDTH_ROW, "bw,tt mode=0.0,1.41,GHz,schematic\n", "holds no extracted value of bw at tt in high-gain mode"),
+@pytest.mark.parametrize("netlist, cell, text", [
+    (CASES / "absent.spice", "stage", "cannot read"),
+    (CASES / "stage.spice", "lna", "no subcircuit lna"),
+    (CASES / "feed.spice", "feed", "holds no wiring capacitance on RFOUT"),
 ])
-def test_a_missing_extracted_bandwidth_fails(tmp_path, monkeypatch, capsys, rows, values, text):
-    write_run(tmp_path, rows, values)
-    monkeypatch.chdir(tmp_path)
-    assert main(["parasitics.py", "rfout-from-bandwidth", "1.4203", "1.3955", "2", "signoff/lna.toml"]) == 1
-    assert text in capsys.readouterr().err
+def test_a_missing_wiring_figure_fails(capsys, netlist, cell, text):
+    status, out, err = pole_command(capsys, *poles(), netlist=netlist, cell=cell)
+    assert status == 1
+    assert "rfout_wiring_ff" not in out
+    assert text in err
+
+
+def test_a_short_pole_command_fails(capsys):
+    assert main(["parasitics.py", "rfout-from-pole", *poles(), "20", "0.3"]) == 1
+    assert "usage" in capsys.readouterr().err

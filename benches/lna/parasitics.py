@@ -1,6 +1,5 @@
-import csv
+import math
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -9,9 +8,9 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 TERMINALS = {"cap_cmim": ("plus", "minus"), "rppd": ("plus", "minus", "bulk")}
 MOS = ("d", "g", "s", "b")
 
-# cload alone is 50 fF, and a node of several times that means the edge is not the output pole
-NODE_FF = (50.0, 300.0)
-BANDWIDTH_FIGURE = "ac.bw3db_ghz"
+# cload, the load resistors and the drains make about 210 fF on the schematic. The window is
+# narrower than a factor of 2 either way, so an added capacitance passed at the wrong scale fails.
+NODE_FF = (150.0, 300.0)
 
 
 class ParasiticError(Exception):
@@ -187,83 +186,67 @@ def figure(spec, nodes, ports, resistors, capacitors, devices, cell):
     return "ohm", drop_ohm(resistors, net, finger_terminals(devices, net, other))
 
 
-def node_ff(bandwidth, loaded, added_ff):
-    """capacitance of a single-pole node whose bandwidth falls from bandwidth to loaded with added_ff added"""
-    if not 0 < loaded < bandwidth:
-        raise ParasiticError(f"the run with {added_ff:g} fF added must have the lower bandwidth, not {loaded:g} against {bandwidth:g}")
-    return added_ff / (bandwidth / loaded - 1)
+def node_ff(pole, loaded, added):
+    """capacitance of a single-pole node whose pole falls from pole to loaded with added fF added"""
+    if not 0 < loaded < pole:
+        raise ParasiticError(f"the run with {added:g} fF added must have the lower pole, not {loaded:g} against {pole:g} GHz")
+    return added / (pole / loaded - 1)
 
 
-def added_ff(bandwidth, loaded, loaded_ff, extracted):
-    """capacitance added at the node that gives the extracted bandwidth, interpolated in 1/bw
+def added_ff(pole, loaded, loaded_ff, extracted):
+    """capacitance added at the node that gives the extracted pole, interpolated in 1/pole
 
-    bandwidth is the schematic's with nothing added and loaded the schematic's with loaded_ff added.
+    pole is the schematic's with nothing added and loaded the schematic's with loaded_ff added.
     """
-    node_ff(bandwidth, loaded, loaded_ff)
-    if extracted <= 0:
-        raise ParasiticError(f"an extracted bandwidth of {extracted:g} cannot be read")
-    return loaded_ff * (1 / extracted - 1 / bandwidth) / (1 / loaded - 1 / bandwidth)
+    node_ff(pole, loaded, loaded_ff)
+    if not 0 < extracted < math.inf:
+        raise ParasiticError(f"an extracted pole of {extracted:g} GHz cannot be read")
+    return loaded_ff * (1 / extracted - 1 / pole) / (1 / loaded - 1 / pole)
 
 
-def rows_of(config, figure_name):
-    try:
-        with open(config, "rb") as file:
-            table = tomllib.load(file)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ParasiticError(f"cannot read {config}: {getattr(error, 'strerror', None) or error}") from None
-    rows = [row["name"] for row in table.get("spec", []) if row.get("figure") == figure_name]
-    include = table.get("include", [])
-    for path in [include] if isinstance(include, str) else include:
-        rows += rows_of(path, figure_name)[1]
-    return table.get("name", Path(config).stem), rows
-
-
-def extracted_bandwidth(config, build="build/signoff"):
-    """bw3db_ghz of the ac bench at tt in high-gain mode on the extracted netlist, from the last signoff run"""
-    name, rows = rows_of(config, BANDWIDTH_FIGURE)
-    values = Path(build) / name / "spec" / "values.csv"
-    if not rows:
-        raise ParasiticError(f"no row of {config} reads {BANDWIDTH_FIGURE}, so {values} cannot hold the extracted bandwidth")
-    try:
-        lines = list(csv.DictReader(values.open()))
-    except OSError as error:
-        raise ParasiticError(f"cannot read {values}: {error.strerror}") from None
-    for line in lines:
-        where = (line.get("where") or "").split()
-        settings = dict(word.partition("=")[::2] for word in where[1:])
+def pole_main(argv):
+    if len(argv) != 8:
+        raise ParasiticError(f"usage: {argv[0]} rfout-from-pole POLE_GHZ LOADED_POLE_GHZ LOADED_FF EXTRACTED_POLE_GHZ NETLIST CELL")
+    names = ("schematic pole", "loaded pole", "added capacitance", "extracted pole")
+    numbers = []
+    for name, word in zip(names, argv[2:6]):
         try:
-            high_gain = float(settings.get("mode", "nan")) == 0
-            if line.get("row") in rows and where[:1] == ["tt"] and high_gain and line.get("netlist") == "layout":
-                return float(line["value"])
+            number = float(word)
         except ValueError:
-            raise ParasiticError(f"{values} holds a line that cannot be read: {line}") from None
-    raise ParasiticError(f"{values} holds no extracted value of {', '.join(rows)} at tt in high-gain mode")
+            number = math.nan
+        if not 0 < number < math.inf:
+            raise ParasiticError(f"the {name} {word!r} is not a positive number")
+        numbers.append(number)
+    pole, loaded, loaded_ff, extracted = numbers
+    print(f"rfout_pole_ghz = {pole:.10g}")
+    print(f"rfout_loaded_pole_ghz = {loaded:.10g}")
+    print(f"rfout_extracted_pole_ghz = {extracted:.10g}")
 
-
-def bandwidth_main(argv):
-    if len(argv) != 6:
-        raise ParasiticError(f"usage: {argv[0]} rfout-from-bandwidth BW_GHZ LOADED_BW_GHZ LOADED_FF (EXTRACTED_BW_GHZ | CONFIG)")
-    try:
-        bandwidth, loaded, loaded_ff = (float(word) for word in argv[2:5])
-    except ValueError:
-        raise ParasiticError(f"{' '.join(argv[2:5])} are not three numbers") from None
-    node = node_ff(bandwidth, loaded, loaded_ff)
+    node = node_ff(pole, loaded, loaded_ff)
     print(f"rfout_node_ff = {node:.10g}")
     if not NODE_FF[0] <= node <= NODE_FF[1]:
         raise ParasiticError(f"the schematic's output node comes out at {node:.0f} fF, outside {NODE_FF[0]:g} to "
-                             f"{NODE_FF[1]:g} fF, so its bandwidth is not set by a single pole at RFOUT")
+                             f"{NODE_FF[1]:g} fF, so the added capacitance is not {loaded_ff:g} fF or the pole is not at RFOUT")
+    added = added_ff(pole, loaded, loaded_ff, extracted)
+    print(f"rfout_added_ff = {added:.10g}")
+
+    netlist, cell = argv[6:8]
     try:
-        extracted = float(argv[5])
-    except ValueError:
-        extracted = extracted_bandwidth(argv[5])
-    print(f"rfout_extracted_bw_ghz = {extracted:.10g}")
-    print(f"rfout_added_ff = {added_ff(bandwidth, loaded, loaded_ff, extracted):.10g}")
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise ParasiticError(f"cannot read {netlist}: {error.strerror}") from None
+    capacitors = read(text, cell)[2]
+    wiring = cap_ff(capacitors, "RFOUT")
+    if wiring <= 0:
+        raise ParasiticError(f"{netlist} holds no wiring capacitance on RFOUT")
+    print(f"rfout_wiring_ff = {wiring:.10g}")
+    print(f"rfout_ratio = {added / wiring:.4g}")
 
 
 def main(argv):
     try:
-        if len(argv) > 1 and argv[1] == "rfout-from-bandwidth":
-            bandwidth_main(argv)
+        if len(argv) > 1 and argv[1] == "rfout-from-pole":
+            pole_main(argv)
             return 0
         if len(argv) < 4:
             raise ParasiticError(f"usage: {argv[0]} NETLIST CELL NAME=cap:NET[:OTHER] NAME=ohm:NET:GATE ...")
