@@ -1,0 +1,6 @@
+include = "tests/cases/lna_rows/lna.limits.toml"
+
+[[spec]]
+name = "power_mc"
+max = 2.4
+unit = "mW
