@@ -4,6 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TILES_GDS = $(wildcard $(BUILD)/tiles/*.gds)
 BLOCKS_GDS = $(wildcard $(BUILD)/lna/blocks/*.gds)
+LNA_GDS = $(BUILD)/lna/lna.gds
 
 # a copy of the tree imports its own olotiler, not the one the venv was installed from
 export PYTHONPATH := $(CURDIR)
@@ -28,13 +29,13 @@ test:
 check-rules:
 	@status=0; \
 	for rule in latchup wide_metal rings; do \
-		$(PYTHON) rules/$$rule.py $(TILES_GDS) $(BLOCKS_GDS) || status=1; \
+		$(PYTHON) rules/$$rule.py $(TILES_GDS) $(BLOCKS_GDS) $(LNA_GDS) || status=1; \
 	done; \
 	exit $$status
 
-# the block pictures in doc/pictures are committed
+# the pictures in doc/pictures are committed
 pictures: lna
-	$(PYTHON) designs/lna/render.py doc/pictures $(BLOCKS_GDS)
+	$(PYTHON) designs/lna/render.py doc/pictures $(BLOCKS_GDS) $(LNA_GDS)
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

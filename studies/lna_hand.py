@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "designs" / "lna"))
 
 import hand
 
-NETLIST = ROOT / "build" / "lna" / "lna.spice"
+NETLIST = ROOT / "build" / "lna" / "lna_sizing.spice"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 FOLDER = ROOT / "build" / "studies" / "lna_hand" / "tt"
 CORNER = "tt"

@@ -429,9 +429,13 @@ def bias(kit, layout):
     for first, second in (("N", "RB1"), ("RB1", "RBN"), ("RBN", "RBP"), ("RBP", "RA"), ("N", "RDR")):
         bridge(top, first, second)
 
-    for net, name, port in (("GN", "RBN", "MINUS"), ("G1", "RB1", "MINUS"), ("GP", "RBP", "MINUS"), ("VA", "RA", "PLUS"),
+    for net, name, port in (("GN", "RBN", "MINUS"), ("G1", "RB1", "MINUS"), ("GP", "RBP", "MINUS"),
                             ("IBIAS", "RB1", "PLUS"), ("ITUNE", "RBN", "PLUS")):
         label(top, net, "Metal2", *pin_centre(top, name, port))
+
+    # VA is pinned on its Metal5 wire, where the top cell can land without a via stack
+    wire = max((box for _, box in top.marks["paths"]["va"]["wire"]), key=lambda box: box[3] - box[1])
+    label(top, "VA", "Metal5", *middle(wire))
     label(top, "VDD", "Metal1", *ring_pin(top, "P", "VDD"))
     label(top, "VSS", "Metal1", *ring_pin(top, "N", "VSS"))
     return top
