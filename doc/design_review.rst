@@ -4,12 +4,13 @@ Design review
 The design under review is the inductorless, single-ended, gm-boosted
 common-gate LNA for 0.46 to 2.2 GHz on IHP SG13G2 at 1.2 V, with three load
 modes in 6 dB steps, and the mode control that drives its load switches from
-the 3.3 V domain. The LNA exists as a schematic, sized in
-``designs/lna/sizing.py`` and signed off on its schematic at the five locked
-corners (doc/lna.md). Its layout and the mode control are not built yet, so a
-case that needs them is still open and is named by its row in
-``signoff/pending``. Every LNA figure below comes from ``signoff run
-signoff/lna.toml`` on the schematic of doc/lna.md, unless the covering cell
+the 3.3 V domain. The LNA is sized in ``designs/lna/sizing.py``, laid out
+whole and signed off on its extracted netlist at the five locked corners
+(doc/lna.md). The mode control is not built yet, so a case that needs it is
+still open and is named by its row in ``signoff/pending``. Every LNA figure of
+the first three tables comes from ``signoff run signoff/lna.toml`` on the
+schematic of doc/lna.md, and every figure of cases 16 to 22 from the same
+command on the extracted netlist at commit 9b92464, unless the covering cell
 names another run.
 
 Review of the architecture
@@ -395,10 +396,11 @@ Review of the layout plan and the sized schematic
 This review set the layout part of the plan against the sized schematic, and
 called the library for every device of the LNA as a new user would, with a
 random draw of array parameters through DRC, LVS and the kit's own LVS deck.
-Cases 16 to 23 concern the LNA's layout and its extracted benches, and stay
-open until that layout exists (``unbuilt:lna:layout`` and the ``lna:spec``
-rows of ``signoff/pending``). Cases 24 to 27 concern the library and are
-answered below.
+Cases 16 to 23 concern the LNA's layout and its extracted benches. Cases 16
+to 20 and 22 are answered in the table after the library's cases, by the
+sign-off of the whole layout. Cases 21 and 23 concern the transient benches,
+which are not built yet (``unbuilt:lna:linearity``). Cases 24 to 27 concern
+the library and are answered below.
 
 .. list-table::
    :header-rows: 1
@@ -470,3 +472,83 @@ answered below.
        do when S is the ring's net.
      - ``studies/kit_lvs.sh`` on every tile, with pair_n4s (a pair with S on
        the ring) added as a tile. Its run is tabled in doc/tiles.md.
+
+The LNA's layout answers cases 16 to 20 and 22. A case whose row is still
+missed after extraction keeps that row in ``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 16
+     - Every LNA bench read ``@n.xdut.xm1...[ids]`` or
+       ``onoise_n.xdut.xm1...``. On an extracted netlist the devices are
+       renumbered, ngspice stops with "no such device", and signoff voids the
+       run, so every row and the gain fault would fail after extraction.
+     - high
+     - The sign-off decks print only figures of the pins and of VA, which the
+       top cell labels as a probe that adds no port. The device figures moved
+       to ``studies/lna_devices.sh`` on the flat schematic
+       (``build/lna/lna_sizing.spice``).
+     - Every bench of the extracted sign-off ran at every corner and sample
+       without a voided run. ``test_signoff_benches_probe_only_pins_and_va``
+       and ``test_op_and_sp_benches_agree_on_rfin`` in ``tests/test_lna.py``.
+   * - 17
+     - 50 fF added at RFOUT took step_hm at 1 GHz to 4.42 to 4.60 dB at every
+       corner, while the schematic's node already held 81 fF.
+     - high
+     - RFOUT's budget is 15 fF, held by the row ``rfout_cap``. MC's drain
+       lies 8.6 um from the bank's OUT, joined by one Metal3 strap, and the
+       load keeps equal R times C in every mode.
+     - ``rfout_cap`` is 23.6 fF, 20.3 fF of it from the load and 2.6 fF from
+       the stage, and step_hm is 4.76 dB at ss_hot (5.14 dB at tt). Both are
+       listed. The output pole gives 18.0 fF (doc/lna.md, Parasitic budget).
+   * - 18
+     - 2 ohm between the RFIN pin and the CN and CP taps took NF at ss_hot
+       from 3.863 to 3.996 dB, 2.4 ohm in each inverter rail reached 4 dB,
+       and the sign-off extracted capacitance alone.
+     - high
+     - Budgets of 0.5 ohm for the RFIN feed and each inverter rail, held by
+       the rows ``rfin_feed_cn``, ``rfin_feed_cp``, ``rail_vdd`` and
+       ``rail_vss``, and extraction with wire resistance. Each supply is
+       labelled once, on the inverter's bus.
+     - The four rows are met with 0.134, 0.041, 0.234 and 0.448 ohm.
+       ``nf`` is 4.555 dB at ss_hot and listed, because VA's capacitance and
+       M1's source path (``va_cap`` 124.0 fF, ``m1_source`` 17.4 ohm, both
+       listed) are not yet within budget.
+   * - 19
+     - A five-segment string rejoined one segment shorter moved the steps by
+       0.2 to 0.5 dB and stayed inside 5 to 7 dB at every corner.
+     - medium
+     - ``rl_segment_missing`` leaves RL1_0_4 undrawn so that its string is
+       open, and ``rl_segment_rejoined`` straps it across so that the string
+       is one segment shorter and joined. Both name ``spec:step_hm_mc``,
+       because step_hm is missed at ss_hot without a fault.
+     - ``rl_segment_missing`` is caught with step_hm_mc at 4.745 dB at worst,
+       against 5.114 dB without it. ``rl_segment_rejoined`` escapes with
+       5.150 dB and is listed as ``lna:faults:rl_segment_rejoined``
+       (doc/lna.md, Faults).
+   * - 20
+     - With the high-gain pole near 1.2 GHz, step_hm was 7.6 to 7.8 dB at
+       0.46 GHz and 3.0 to 3.2 dB at 2.2 GHz at every corner.
+     - medium
+     - Equal R times C in every mode, each switched branch with a MIM from
+       RFOUT to its switch node (doc/lna.md, Circuit).
+     - On the placed schematic step_hm_band and step_ml_band hold from 5.52 to
+       6.54 dB. After extraction they are 4.31 and 4.08 dB at ss_hot, at
+       2.2 GHz, and are listed with ``rfout_cap``.
+   * - 22
+     - The switch MS2 was 250 ohm at tt, 42 % of branch 2, and step_ml spread
+       from 5.60 to 6.66 dB over the corners while step_hm spread 0.15 dB.
+     - medium
+     - The switches and their branches are sized together at ss_hot and
+       ff_cold, with the off switches' drain capacitance on RFOUT counted.
+     - On the placed schematic step_ml spreads from 5.85 to 6.39 dB over the
+       corners. After extraction it spreads from 4.86 dB (ss_hot) to 5.39 dB
+       (ff_cold) and is listed with step_hm.
+

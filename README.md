@@ -2,7 +2,7 @@
 
 olotiler draws analog layout on open PDKs from a few unit primitives, tiles them into arrays, and writes the SPICE netlist of exactly what it placed. That netlist is the LVS source and the schematic that the testbenches simulate, so a layout edit cannot drift away from its schematic. Layout is drawn with klayout.db. Layer numbers come from the PDK's KLayout layer properties and rule values from its DRC rule table, both read under `PDK_ROOT` at run time, and nothing of the PDK is copied into this repository.
 
-The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the thin- and thick-oxide MOS finger, the rppd poly-resistor segment, the cap_cmim MIM unit, substrate and NWell taps and guard rings, a multi-finger transistor folded into rows, a stack of two transistors sharing a strip, a resistor string, five arrays (interdigitated pair, mirror, segmented RL bank, MIM array, ringed array), and helpers that place cells in a top cell and join their pins through vias up to TopMetal1. They are checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md, together with the project's own layout rule scripts in `rules/`. The LNA is sized and signed off on its schematic at the five locked corners, over mismatch at the extreme corners and with its mode steps held across the band (doc/lna.md), with the paper's equations coded and compared with ngspice (doc/hand_analysis.md). Its four blocks and its four coupling and decoupling arrays are drawn and signed off one by one, and the top cell that joins them is not drawn yet.
+The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the thin- and thick-oxide MOS finger, the rppd poly-resistor segment, the cap_cmim MIM unit, substrate and NWell taps and guard rings, a multi-finger transistor folded into rows, a stack of two transistors sharing a strip, a resistor string, five arrays (interdigitated pair, mirror, segmented RL bank, MIM array, ringed array), and helpers that place cells in a top cell and join their pins through vias up to TopMetal1. They are checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md, together with the project's own layout rule scripts in `rules/`. The LNA is sized and signed off on its schematic at the five locked corners, over mismatch at the extreme corners and with its mode steps held across the band (doc/lna.md), with the paper's equations coded and compared with ngspice (doc/hand_analysis.md). Its four blocks and its four coupling and decoupling arrays are drawn and signed off one by one, and the LNA is laid out whole from them and signed off on its extracted netlist, where NF and the gain steps at ss_hot and four rows of its parasitic budget are still listed as missed.
 
 ## Setting up a fresh machine
 
@@ -25,11 +25,11 @@ The project needs the `signoff` command, which runs the PDK's DRC and LVS, extra
 | --- | --- |
 | olotiler/ | the library: kit tables (olotiler/kits/), primitives, transistors, resistor strings, array compiler, routing and top-cell helpers, netlister |
 | designs/tiles/ | the regression cells, one generator for every cell |
-| designs/lna/ | the LNA: its device list and sizes (sizing.py), the netlist build, its layout blocks (blocks.py), the picture script (render.py), and the paper's equations as code (hand.py) |
+| designs/lna/ | the LNA: its device list and sizes (sizing.py), its layout blocks (blocks.py), the top cell that places and joins them (build.py), the picture script (render.py), and the paper's equations as code (hand.py) |
 | benches/ | ngspice decks of each design and the scripts that read their output |
 | rules/ | the project's own layout rule scripts in KLayout Python |
 | signoff/ | the sign-off configuration of each design, the locked limits and the pending list |
-| studies/ | runs outside CI, such as the corner crossings of the tiles and of the LNA, the hand analysis of the LNA, its boost against ITUNE and the mismatch of its inverter bias |
+| studies/ | runs outside CI, such as the corner crossings of the tiles and of the LNA, the hand analysis of the LNA, its device figures on the schematic, its boost against ITUNE and the mismatch of its inverter bias |
 | doc/ | the regression array report (doc/tiles.md), the LNA (doc/lna.md) with its block pictures (doc/pictures/), its hand analysis (doc/hand_analysis.md) and the design review table |
 | tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files taken from elsewhere, tests/faults/ planted-fault patches |
 | .ci/run | the CI job |
@@ -97,9 +97,9 @@ A top cell is a `Cell(name, kit, layout)` whose cells are placed with `place()` 
 | call | module | draws |
 | --- | --- | --- |
 | `place(top, name, cell, x, y, nets)` | olotiler.top | `cell` at (x, y) um with every port mapped to a net |
-| `path(top, start, end, metal, width, name=None, bend="hv")` | olotiler.top | a wire on `metal` between two pins, straight where they allow it and otherwise with one bend (`hv` horizontal first, `vh` vertical first), with the via stack at each end from the pin's metal up or down to `metal`; recorded in `top.marks["paths"][name]` |
-| `rail(top, net, metal, left, bottom, right, top_edge)` | olotiler.top | a supply rail, pinned and labelled as `net` |
-| `label(top, net, metal, x, y)` | olotiler.top | a pin label of `net` over metal already drawn at (x, y) |
+| `path(top, start, end, metal, width, name=None, bend="hv", through=None)` | olotiler.top | a wire on `metal` between two pins, straight where they allow it and otherwise with one bend (`hv` horizontal first, `vh` vertical first), or from pin to pin through the corners `through` with an elbow in `bend` order where an end is not in line with its corner, with the via stack at each end from the pin's metal up or down to `metal`; recorded in `top.marks["paths"][name]` |
+| `rail(top, net, metal, left, bottom, right, top_edge, port=True)` | olotiler.top | a supply rail, pinned and labelled as `net`, or with `port=False` a pin that paths land on while the net is labelled once elsewhere, so that the port node of the extracted netlist lies at that label |
+| `label(top, net, metal, x, y, port=True)` | olotiler.top | a pin label of `net` over metal already drawn at (x, y), and a port unless `port=False` (a probe of an inner net that a testbench reads after extraction) |
 | `via_stack(cell, x, y, low, high, width=0.0, height=0.0)` | olotiler.route | as many cuts a level as fit in width x height, from metal `low` up to `high`, with a pad on every metal |
 | `placed_rings(top)` | olotiler.top | the ring record of the top cell and of its placed cells, for rules/rings.py |
 | `write_views(kit, make, folder, name)` | olotiler.top | the cell that `make(kit, layout)` draws in a layout of its own, written as NAME.gds, NAME.spice, NAME.cdl and NAME.rings.json |
@@ -111,7 +111,8 @@ A pin is named `INSTANCE.PORT` (the placed cell's pin shapes, moved by the place
 | `name` of a placement | | a name without spaces or dots, placed once |
 | `nets` of a placement | | every port of the cell mapped, and nothing else |
 | `x`, `y`, rail edges | um | on the 0.005 um grid |
-| `start`, `end` | | pins that exist and sit on one net |
+| `start`, `end` | | pins that exist and sit on one net, or the name of a path of that net already drawn, which the new path joins as a branch on its wire |
+| `through` | um | a list of (x, y) corners on the grid, each sharing x or y with the one before |
 | `metal` | | Metal1 to Metal5 or TopMetal1 |
 | `width` of a path | um | on the grid and at least the metal's least width (M1.a 0.16, Mn.a 0.2, TM1.a 1.64) |
 | rail | um | at least the metal's least width and area, touching no pin of another net |
@@ -122,7 +123,7 @@ Every dimension that the drawing code uses comes from the kit's `Drawing` table 
 
 ## LNA
 
-`make lna` writes `build/lna/lna.spice` and its CDL form from the device list in `designs/lna/sizing.py`, and the layout blocks, the arrays and their netlists into `build/lna/blocks/` with `join.json`, the LNA's net on each of their ports. `signoff run signoff/lna_blocks.toml` signs off every block and array alone (DRC, LVS and extraction with wire resistance) and holds the inverter's strap resistance to 0.5 ohm with `benches/lna_blocks/straps.py`. `make pictures` renders the blocks into doc/pictures/. The benches in `benches/lna/` (sp, ac, noise, steps and op) are plain ngspice decks that signoff runs at every locked corner. `benches/lna/sparam.py` reads the two-port that the sp bench writes with `wrs2p` and prints the least Rollett K and the largest |Δ| from 10 MHz to 6 GHz, with scikit-rf. `benches/lna/bandsteps.py` reads the three gain sweeps that the steps bench writes and prints the steps over 0.46 to 2.2 GHz. Until the layout exists, every row of `signoff/lna.toml` is held on the schematic by its item `ROW/schematic`, and the row itself is listed in `signoff/pending`. The sizing, the results by corner and the testbenches are described in doc/lna.md.
+`make lna` draws the LNA's layout blocks and arrays into `build/lna/blocks/`, each with its netlists and with `join.json`, the LNA's net on each of their ports, and the top cell that places and joins them (designs/lna/build.py) as `build/lna/lna.gds` with `lna.spice` and `lna.cdl`, the netlists of what was placed. It also writes `lna_sizing.spice`, the flat netlist of the device list in `designs/lna/sizing.py`, for the studies that probe devices. `signoff run signoff/lna_blocks.toml` signs off every block and array alone (DRC, LVS and extraction with wire resistance) and holds the inverter's strap resistance to 0.5 ohm with `benches/lna_blocks/straps.py`. `signoff run signoff/lna.toml` signs off the whole LNA on its netlist extracted with wire resistance, with the locked rows, the rows of the project's own over mismatch and across the band, and the parasitic budget of the layout read by `benches/lna/parasitics.py`, and runs its five faults. `make pictures` renders the blocks and the whole LNA into doc/pictures/. The benches in `benches/lna/` (sp, s11, ac, noise, steps and op) are plain ngspice decks that signoff runs at every locked corner. `benches/lna/sparam.py` reads the two-port that the sp bench writes with `wrs2p` and prints the least Rollett K and the largest |Δ| from 10 MHz to 6 GHz, with scikit-rf. `benches/lna/bandsteps.py` reads the three gain sweeps that the steps bench writes and prints the steps over 0.46 to 2.2 GHz. `studies/lna_schematic.sh` holds every row on the placed schematic, and `studies/lna_rows.py` tables the worst schematic and extracted figure of each row. The sizing, the results by corner and the testbenches are described in doc/lna.md.
 
 ## Layout rules of the project
 
@@ -138,4 +139,4 @@ The kit's deck flags an N+ shape only when no part of it lies within 20 um of a 
 
 ## CI
 
-`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` (the tiles, the LNA netlist and the LNA's blocks), `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` (tiles, lna_blocks and lna) and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 225 s (run of 2026-12-24 on commit a9de4e2, with 716 tests, 25 tiles and the eight LNA blocks and arrays signed off, and the LNA signed off on its schematic and over mismatch, of which 150 s in the LNA's benches).
+`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` (the tiles, the LNA's blocks and arrays, and the LNA's top cell), `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` (lna, lna_blocks and tiles) and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 1585 s (run of 2026-12-24 on commit 9b92464, with 829 tests, 25 tiles and the eight LNA blocks and arrays signed off, and the LNA signed off on its extracted netlist with its five faults). The LNA's sign-off took 1408 s of it, 1037 s in its benches at the five corners and over mismatch and 370 s in its faults.

@@ -1,8 +1,8 @@
 # LNA on SG13G2
 
-The LNA is an inductorless, single-ended, gm-boosted common-gate amplifier for 0.46 to 2.2 GHz at 1.2 V. M1 takes the input at its source on RFIN and drives RFOUT through a cascode. An inverter (MN over MP) amplifies RFIN through two MIM coupling arrays and drives M1's gate through a third, so the input sees gm1(1 + A). RD carries M1's current from RFIN to VSS. The load is an RL bank with a fixed branch and two branches switched at the VDD end by PMOS switches, which sets three gain modes 6 dB apart. Each switched branch carries a MIM across its string, so that the load halves in every mode over the whole band and not at 1 GHz alone. The schematic exists and is signed off on its own at every locked corner. The layout is not drawn yet.
+The LNA is an inductorless, single-ended, gm-boosted common-gate amplifier for 0.46 to 2.2 GHz at 1.2 V. M1 takes the input at its source on RFIN and drives RFOUT through a cascode. An inverter (MN over MP) amplifies RFIN through two MIM coupling arrays and drives M1's gate through a third, so the input sees gm1(1 + A). RD carries M1's current from RFIN to VSS. The load is an RL bank with a fixed branch and two branches switched at the VDD end by PMOS switches, which sets three gain modes 6 dB apart. Each switched branch carries a MIM across its string, so that the load halves in every mode over the whole band and not at 1 GHz alone. The LNA is laid out whole and signed off on the netlist extracted from its layout, where the noise figure and the gain steps at ss_hot, and four rows of the parasitic budget, are still missed (Layout below).
 
-The devices and their sizes are listed once, in `designs/lna/sizing.py`, and `make lna` writes `build/lna/lna.spice` (and the CDL form `lna.cdl`) from that list with the olotiler netlister. The layout generator will place the same list.
+The devices and their sizes are listed once, in `designs/lna/sizing.py`. `make lna` draws the layout from that list and writes `build/lna/lna.gds` with `build/lna/lna.spice` (and the CDL form `lna.cdl`), the netlist of what was placed, which is the LVS source and the schematic that the benches simulate. It also writes the list alone as the flat netlist `build/lna/lna_sizing.spice`, which the studies that probe devices use.
 
 ## Pins
 
@@ -54,7 +54,7 @@ The design departs from the plan in three places, each for the NF at ss_hot and 
 
 ## Results on the schematic
 
-Each figure is the worst over the modes of its row, from `signoff run signoff/lna.toml` on the schematic at commit 63b04a4.
+Each figure is the worst over the modes of its row, from `signoff run signoff/lna.toml` on the flat schematic at commit 63b04a4, before the layout existed. The placed schematic, which adds the dummies of every array, and the extracted netlist are compared under Layout.
 
 | row | limit | tt | ss_hot | ff_cold | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -137,17 +137,30 @@ The crossings run without mismatch, and the stretch rows are not listed. gain_ba
 
 ## Testbenches
 
-Every deck feeds IBIAS and ITUNE from `{ibias}` and `{itune}`, loads RFOUT with `{cload}` and sets SEL1 and SEL2 from `{mode}`. Each RF bench reaches RFIN, and RFOUT where a port sits, through an ideal 1 F DC block, because RFIN carries M1's source DC. Every bench prints `m1_current_ua`.
+Every deck feeds IBIAS and ITUNE from `{ibias}` and `{itune}`, loads RFOUT with `{cload}` and sets SEL1 and SEL2 from `{mode}`. Each RF bench reaches RFIN, and RFOUT where a port sits, through an ideal 1 F DC block, because RFIN carries M1's source DC. Every bench prints `rfin_v`, the DC voltage of RFIN at the operating point, and the op and sp benches must agree on it within 1 % (tests/test_lna.py), which shows that the DC blocks keep the ports off M1's bias.
 
 | bench | deck | analysis | figures |
 | --- | --- | --- | --- |
-| sp | benches/lna/sp.sp | .sp, 30 points from 0.46 to 2.2 GHz on a copy whose output sees cload alone, then 600 points from 10 MHz to 6 GHz on the two-port written by `wrs2p`, read by benches/lna/sparam.py | s11_max_db, k_min, delta_max |
-| ac | benches/lna/ac.sp | .ac from a 50 ohm source | gain_1g_db, gain_min_db (0.46 to 2.2 GHz), bw3db_ghz (the highest frequency 3 dB below the gain at 1 GHz), boost_0g46, boost_1g, boost_2g2 (\|v(VA)/v(RFIN)\|) |
-| noise | benches/lna/noise.sp | .noise at 1 GHz with a noiseless 50 ohm source resistor, F = 1 + inoise²/(4 k 290 K 50 ohm) | nf_1g_db, and the share of the output noise of M1, MN, MP, RD and RA in percent |
+| sp | benches/lna/sp.sp | .sp, 30 points from 0.46 to 2.2 GHz with port 2 held open through 1 Tohm, so that the output sees cload alone, then 600 points from 10 MHz to 6 GHz with port 2 closed onto RFOUT, the two-port written by `wrs2p` and read by benches/lna/sparam.py | s11_max_db, k_min, delta_max |
+| s11 | benches/lna/s11.sp | the S11 sweep of the sp bench alone, for s11_mc, whose 180 runs would otherwise each repeat the two-port sweep | s11_max_db |
+| ac | benches/lna/ac.sp | .ac from a 50 ohm source | gain_1g_db, gain_min_db (0.46 to 2.2 GHz), bw3db_ghz (the highest frequency 3 dB below the gain at 1 GHz), pole_ghz (3 dB below the peak gain, the output pole), boost_0g46, boost_1g, boost_2g2 (\|v(VA)/v(RFIN)\|) |
+| noise | benches/lna/noise.sp | .noise at 1 GHz with a noiseless 50 ohm source resistor, F = 1 + inoise²/(4 k 290 K 50 ohm) | nf_1g_db |
 | steps | benches/lna/steps.sp | .ac, 30 points from 0.46 to 2.2 GHz in modes 0, 1 and 2 by `alterparam`, the gains written by `wrdata` and read by benches/lna/bandsteps.py | step_hm_db, step_ml_db and the three gains at 1 GHz, and from the post script step_hm_band_db and step_ml_band_db (the step farthest from 6 dB), their least and greatest, and the steps at 0.46, 1 and 2.2 GHz |
-| op | benches/lna/op.sp | .op | power_mw, inverter_current_ua, and the headroom figures of the table above |
+| op | benches/lna/op.sp | .op | power_mw, ivdd_ma (the current from VDD, references included), rfout_v, inverter_out_v (v(VA)) |
 
-At ss_hot the output noise comes from MP (36 %), MN (22 %), M1 (18 %), RD (4 %), RA (3 %) and the load, which is the rest with the cascode and the bias resistors. The boost against ITUNE is run by `studies/lna_boost.sh`.
+The benches run on the netlist extracted from the layout, in which the devices are renumbered and the inner nets named afresh. A probe of a device or of an unlabelled net would then stop ngspice with "no such device" or "no such vector" and void the run. The benches therefore print figures of the pins and of VA alone (the supply current, v(RFIN), v(RFOUT) and v(VA)), and VA is labelled in the top cell as a probe that adds no port. The extracted netlist holds some 6000 nodes, most of them from the wire resistance, so every deck but the noise deck sets `.options klu`. KLU gave the same figures as the default solver to the last printed digit and ran an sp deck four times faster, and ngspice does not run a noise analysis with it. The five benches were run with `signoff sim signoff/lna.toml BENCH --schematic --corner tt --samples 0` on the netlist of commit a677f35 and on a copy of it with every device and every inner net but VA renamed, and gave the same figures on both.
+
+Device figures are taken on the schematic only, by `studies/lna_devices.sh`. It runs studies/lna_devices.sp in high gain at the five locked corners with `signoff sim --schematic --samples 0`, through studies/lna_devices.toml, which adds the deck to signoff/lna.toml as the bench `devices`. The deck prints the currents of M1 and of the inverter (MN's drain current), the VDS of M1 and of the cascode, RFIN and the inverter output, and the shares of the output noise at 1 GHz. Its run on the netlist of commit a677f35 gives the operating-point table under Results on the schematic at every corner, and these noise shares.
+
+| share of the output noise, % | tt | ss_hot | ff_cold | sf | fs |
+| --- | --- | --- | --- | --- | --- |
+| MP | 39.6 | 36.3 | 42.9 | 39.5 | 39.9 |
+| MN | 23.1 | 21.7 | 23.6 | 23.5 | 22.9 |
+| M1 | 16.0 | 17.7 | 14.5 | 15.7 | 16.0 |
+| RD | 5.0 | 4.5 | 5.4 | 5.0 | 5.0 |
+| RA | 2.4 | 2.9 | 2.0 | 2.4 | 2.4 |
+
+The rest comes from the load, the cascode and the bias resistors. studies/lna_mismatch.py reads the inverter current of its samples from its own deck, studies/lna_gmid.sp, on the schematic. The boost against ITUNE is run by `studies/lna_boost.sh`.
 
 The hand analysis of the paper's equations against these benches is in doc/hand_analysis.md.
 
@@ -204,6 +217,103 @@ The figure is the largest drop from the pin to the source terminal of any finger
 
 The MN figure was checked once by hand with Magic's extraction values for SG13G2 (contact 17 ohm, Via1 and Via2 9 ohm, Metal3 and Metal4 88 mohm per square). An inner source strip carries two fingers' share, I/30. Its six contacts give 2.8 ohm, and its two via paths to the strap (Via1 and Via2 below the tracks, 18 ohm, and Via1 into the track with the track's Via2 cuts, about 14 ohm) give 7.9 ohm in parallel, so the strip alone drops 10.7 I/30 = 0.36 I. The row strap (about 3 squares of Metal3 and Metal4 in parallel) and the bus (1.5 squares from the pin to its end) add about 0.02 I each with the current spread along them. The sum, 0.40 ohm, is 11 % below the extracted 0.448 ohm. With one Via1 per strip, and MN in 2 rows of 30, the same bench gave 0.72 ohm, so the second via and the shorter rows were added.
 
+## Layout
+
+`designs/lna/build.py` places the four blocks and the four coupling and decoupling arrays in the top cell `lna` and joins them with the library's paths, rails and labels. The blocks keep their own rings, so VSS is the one substrate net and every p+ ring is on it. The rf row runs left to right as CG, the inverter, the stage and the load. The inverter sits under the bias block's GP pin, the stage is raised so that MC's drain lies level with the bank's OUT strap, and the load's left edge is 1 um from the stage. The bias block and CR sit above a channel for the supply rails, with their pins facing down, and CN and CP sit below the rf row, each under the inverter gate it drives, with RFIN on a Metal5 rail along their top edges. The RFIN pin is labelled at the middle of that rail, 5.5 um past the gap between CN and CP. The plan put the bias block below the rf row and RFIN at the left edge. The bias block sits above instead, because its gate, VR and supply pins lie along its bottom edge, so each reaches its load by a short path down, and RFIN is pinned where the feed to both coupling arrays is shortest.
+
+| cell | left | bottom | right | top (um) |
+| --- | --- | --- | --- | --- |
+| CN | -40.92 | -65.70 | 18.08 | -6.70 |
+| CP | 21.08 | -73.70 | 88.08 | -6.70 |
+| CG | -22.14 | 0.00 | -0.34 | 21.80 |
+| inverter | 2.66 | 0.00 | 25.29 | 35.11 |
+| stage | 28.29 | 2.18 | 55.78 | 15.90 |
+| load | 56.78 | 0.00 | 166.19 | 23.08 |
+| bias | 0.00 | 44.11 | 54.81 | 106.55 |
+| CR | 57.81 | 44.11 | 100.81 | 87.11 |
+
+![lna](pictures/lna.png)
+
+The cell is 210.1 um wide and 180.3 um high (37 872 um2, against the stretch row area of 5900 um2). Most of it is the MIM arrays and the space that their placement leaves beside the bias block and CR.
+
+| net | path | metal | width (um) | route |
+| --- | --- | --- | --- | --- |
+| RFOUT | rfout | Metal3 | 0.5 | MC's drain strap to the bank's OUT, 8.6 um |
+| RFIN | rfin | Metal5 | 3.0 | the stage's RFIN pin down to the RFIN rail, 22.6 um, the rail 129 um by 3 um |
+| G1 | g1 | TopMetal1 | 1.64 | the bias block's G1 down over the inverter and across to M1's gates, 80.7 um |
+| G1 | gate | TopMetal1 | 1.64 | CG's top plate onto g1, the segment that the open-gate fault leaves out |
+| GN, GP | gn, gp | Metal5 | 0.5 | the bias block's gate pins down to the inverter's gate trunks |
+| GN, GP | gn_coupling, gp_coupling | TopMetal1 | 1.64 | CN's and CP's top plates up to the other ends of those trunks |
+| VA | va | Metal5 | 1.0 | the inverter's output trunk to CG's bottom plate |
+| VA | va_bias | Metal5 | 0.5 | RA's end in the bias block, round the block's left edge to the output trunk, 117.6 um |
+| VR | vr | TopMetal1 | 1.64 | the bias block's VR rail to CR's top plate |
+| VDD | rail and four paths | TopMetal1 | 1.64 to 3.0 | a rail in the channel, joined to the inverter's bus, the stage's cascode gate, the load's switch ring and MPR's ring |
+| VSS | three rails and five paths | Metal3, Metal5 | 1.0 to 3.0 | a rail in the channel and one under the rf row, joined beyond the load, to the inverter's bus and every ring |
+
+Each supply is labelled once, on the inverter's own bus, and its rails are pins for paths that carry no label (`rail(..., port=False)`). The extracted netlist puts the port node where the label is, so the inverter's 1.3 mA reaches its pin without crossing the rails. The inverter's VSS bus rises to the channel rail 10 um from the bias block's ring, so MN's sources and those of its copy in the bias block are joined by a short length of rail that carries only the copy's current. In a first drawing every rail carried a label and the inverter's VSS bus went down to the rail under the rf row, which reached the bias block only through the rail beyond the load. After extraction the inverter then carried about 20 % less current, and power at tt fell from 1.90 to 1.54 mW.
+
+`make check-rules` runs the project's own rules on lna.gds: LU.b is met with 6.26 um at most from N+ to a tie, the least wide-metal spaces are 0.40 um on Metal3 and 0.34 um on Metal5, and every gate lies in a closed ring of its type. signoff's DRC finds no violation, and its LVS matches 175 devices and 8 ports (the list of `sizing.py` and the dummies of every array). `tests/test_lna.py` compares the placed netlist with the list device by device, as tests/test_lna_blocks.py does for the blocks, and fails on a copy of the list without CG.
+
+### Parasitic budget
+
+Each figure is read from signoff's extracted netlist by `benches/lna/parasitics.py`, a command bench of signoff/lna.toml, and held by a row of the project's own. A capacitance is the sum of the wiring capacitors on every piece of the net, device capacitance excluded. A resistance is the largest drop from the pin to a device terminal of the net over the whole current, every finger or unit drawing an equal share. The whole cell holds 640.8 fF of wiring capacitance. The figures are from the run named under Results after extraction.
+
+| row | figure | budget | of it in the blocks alone | status |
+| --- | --- | --- | --- | --- |
+| rfout_cap | 23.6 fF | 15 fF | load 20.3 fF, stage 2.6 fF | listed |
+| rfin_cap | 116.8 fF | 100 fF | stage 10.8 fF, CN and CP bottom plates | listed |
+| va_cap | 124.0 fF | 30 fF | inverter 103.8 fF | listed |
+| rfin_feed_cn | 0.134 ohm | 0.5 ohm | | met |
+| rfin_feed_cp | 0.041 ohm | 0.5 ohm | | met |
+| rail_vdd | 0.234 ohm | 0.5 ohm | inverter 0.234 ohm | met |
+| rail_vss | 0.448 ohm | 0.5 ohm | inverter 0.448 ohm | met |
+| m1_source | 17.4 ohm | 5 ohm | stage 14.7 ohm | listed |
+
+The top cell adds little of its own. The VA route round the bias block and CG's bottom plate give most of the 20 fF that VA carries beyond the inverter, and the rfin path and rail 2.7 ohm of M1's source path. The blocks are brought within their shares in a later step, and each listed row stays in signoff/pending with its figure until then.
+
+The RFOUT figure was also worked from the output pole by `studies/lna_rfout_cap.sh` at tt in high gain. On the placed schematic the pole (ac.pole_ghz) is 0.2730 GHz, and 0.2495 GHz with 20 fF added at RFOUT, which gives a node of 212.5 fF with cload and 1/pole linear in the added capacitance (40 fF added works back to 39.05 fF). The extracted pole of 0.2517 GHz then stands for 18.0 fF added, against the 23.6 fF summed, a ratio of 0.76. The two do not agree within the 20 % that the check asks. The study traced the difference on scratch copies of the extracted netlist. Of the 23.6 fF, 8.1 fF couples RFOUT to the load's own nodes (T1 4.1 fF, T2 1.1 fF and the string taps 2.9 fF), which follow RFOUT in high gain, where the switches are off and CL1 and CL2 tie T1 and T2 to RFOUT. Removing them moved the pole by the equivalent of 0.9 fF, while removing the 13.9 fF to VSS and VDD moved it by 14.2 fF. The rest is the net of two large effects of opposite sign, the extracted devices' own models (pre_layout=0, rppd postsim=1) and the wire resistance, which lowers the peak gain from which the pole is measured. So the summed figure overstates the load on the pole, and rfout_cap is kept on the sum, which is the stricter of the two.
+
+### Results after extraction
+
+The table gives the worst figure of every row on the placed schematic and on the extracted netlist, with where each lies, from `python3 studies/lna_rows.py`. The schematic figures are from `studies/lna_schematic.sh` (signoff/lna.toml with the layout left out, so that every row is held by its item ROW/schematic) and the extracted figures from `signoff run signoff/lna.toml` in the CI run, both at commit 9b92464.
+
+| row | limit | placed schematic | where | extracted | where |
+| --- | --- | --- | --- | --- | --- |
+| s11, dB | at most -10 | -12.45 | ff_cold, low gain | -14.39 | ss_hot, low gain |
+| gain, dB | at least 20 | 24.65 | ss_hot | 21.41 | ss_hot |
+| nf, dB | at most 4 | 3.852 | ss_hot | 4.555 | ss_hot |
+| step_hm, dB | 5 to 7 | 6.373 | ff_cold | 4.760 | ss_hot |
+| step_ml, dB | 5 to 7 | 6.392 | ff_cold | 4.863 | ss_hot |
+| step_hm_mc, dB | 5 to 7 | 6.115 | tt, sample 17 | 5.114 | tt, sample 25 |
+| step_ml_mc, dB | 5 to 7 | 6.151 | tt, sample 14 | 5.120 | tt, sample 12 |
+| k | above 1 | 15.98 | ff_cold | 17.37 | ff_cold |
+| delta | at most 1 | 0.553 | ss_hot | 0.537 | ss_hot |
+| power, mW | at most 2.4 | 2.176 | ff_cold, low gain | 2.212 | ff_cold, low gain |
+| power_mc, mW | at most 2.4 | 2.303 | ff_cold, low gain, sample 18 | 2.288 | ff_cold, low gain, sample 24 |
+| nf_mc, dB | at most 4 | 3.978 | ss_hot, sample 22 | 4.657 | ss_hot, sample 9 |
+| s11_mc, dB | at most -10 | -12.01 | ff_cold, low gain, sample 27 | -13.73 | ss_hot, low gain, sample 9 |
+| gain_mc, dB | at least 20 | 24.00 | ss_hot, sample 22 | 21.01 | ss_hot, sample 9 |
+| step_hm_band, dB | 5 to 7 | 6.539 | ff_cold | 4.308 | ss_hot |
+| step_ml_band, dB | 5 to 7 | 6.423 | ff_cold | 4.075 | ss_hot |
+| gain_band (stretch), dB | at least 20 | 16.73 | ss_hot | 11.15 | ss_hot |
+| nf_low (stretch), dB | at most 2 | 3.852 | ss_hot | 4.555 | ss_hot |
+
+Rows not named otherwise are in high gain. s11, gain, the steps over mismatch, k, delta, power and the rows over mismatch of power, S11 and gain are met after extraction. NF at ss_hot (4.555 dB, 3.55 dB at tt), the steps at ss_hot (4.76 and 4.86 dB, 5.14 and 5.13 dB at tt) and the band steps are missed, and stay in signoff/pending with these figures. They follow the parasitic rows above. VA's 124 fF lowers the boost at 1 GHz at tt from 7.43 to 6.76, which costs gain and NF, and the load's capacitance on RFOUT and its switch nodes shrinks the steps, most at ss_hot and at 2.2 GHz. The placed schematic differs from the flat one of Results on the schematic by the dummies of the arrays, which move S11 at tt by 0.2 dB and K by 0.03.
+
+### Faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project before `make lna`, and a [[fault]] entry of signoff/lna.toml. The results are from the CI run of commit 9b92464, which ran every entry.
+
+| fault | patch | must fail | result |
+| --- | --- | --- | --- |
+| m1_half_width | M1 at 10 fingers in sizing.py, its replica unchanged | spec:s11 | escapes, S11 -12.80 dB at worst (ss_hot, medium gain), listed |
+| open_gate_lvs | the path `gate` left out of build.py | lvs | caught, CG's top plate is a net of its own |
+| open_gate_gain | the same | spec:gain | caught, gain 0.92 dB at best |
+| rl_segment_missing | RL1_0_4 left undrawn and out of the netlist, so one string of RL1 is open | spec:step_hm_mc | caught, step_hm 4.745 to 4.781 dB at tt over mismatch |
+| rl_segment_rejoined | RL1_0_4 strapped across on Metal1 and its ends joined, so the string is one segment shorter | spec:step_hm_mc | escapes, step_hm 5.150 to 5.182 dB at tt over mismatch, listed |
+
+The RL faults name step_hm_mc, the step at tt over mismatch, which holds from 5.114 to 5.147 dB without a fault, because step_hm itself is missed at ss_hot without any fault and signoff then counts no catch. In an earlier run with step_hm named, the open string gave 4.32 to 4.80 dB at four corners and 5.10 dB at ff_cold. At 1 GHz CL1 carries most of branch 1's admittance, so the open string moves the step by only 0.4 dB, and the string one segment shorter by 0.04 dB. Case 19 of the design review found 0.2 to 0.5 dB for a string of five segments, of which one segment is a larger share than of RL1's ten. An earlier form of the rejoined patch drew the row one column short, which moved the load's paths and failed the build, so the patch straps the segment across and keeps the row as drawn.
+
 ## Not done yet
 
-The top cell that places and joins the blocks, extraction of the whole LNA, the linearity benches (two-tone and compression) and the views are not built. Each open item is a row of `signoff/pending`.
+The blocks within their parasitic budgets, the schematic's margins for its layout, the linearity benches (two-tone and compression) and the views are not built. Each open item is a row of `signoff/pending`.
