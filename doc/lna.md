@@ -219,7 +219,7 @@ The MN figure was checked once by hand with Magic's extraction values for SG13G2
 
 ## Layout
 
-`designs/lna/build.py` places the four blocks and the four coupling and decoupling arrays in the top cell `lna` and joins them with the library's paths, rails and labels. The blocks keep their own rings, so VSS is the one substrate net and every p+ ring is on it. The rf row runs left to right as CG, the inverter, the stage and the load. The inverter sits under the bias block's GP pin, the stage is raised so that MC's drain lies level with the bank's OUT strap, and the load's left edge is 1 um from the stage. The bias block and CR sit above a channel for the supply rails, with their pins facing down, and CN and CP sit below the rf row, each under the inverter gate it drives, with RFIN on a Metal5 rail along their top edges. The RFIN pin is labelled at the middle of that rail, 5.5 um past the gap between CN and CP. The plan put the bias block below the rf row and RFIN at the left edge. The bias block sits above instead, because its gate, VR and supply pins lie along its bottom edge, so each reaches its load by a short path down, and RFIN is pinned where the feed to both coupling arrays is shortest.
+`designs/lna/build.py` places the four blocks and the four coupling and decoupling arrays in the top cell `lna` and joins them with the library's paths, rails and labels. The blocks keep their own rings, so VSS is the one substrate net and every p+ ring is on it. The rf row runs left to right as CG, the inverter, the stage and the load. The inverter sits under the bias block's GP pin, the stage is raised so that MC's drain lies level with the bank's OUT strap, and the load's left edge is 1 um from the stage. The bias block and CR sit above a channel for the supply rails, with their pins facing down, and CN and CP sit below the rf row, each under the inverter gate it drives, with RFIN on a Metal5 rail along their top edges. The RFIN pin is labelled at the middle of that rail, 2.5 um inside the left edge of CP. The plan put the bias block below the rf row and RFIN at the left edge. The bias block sits above instead, because its gate, VR and supply pins lie along its bottom edge, so each reaches its load by a short path down, and RFIN is pinned where the feed to both coupling arrays is shortest.
 
 | cell | left | bottom | right | top (um) |
 | --- | --- | --- | --- | --- |
