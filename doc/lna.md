@@ -269,7 +269,7 @@ Each figure is read from signoff's extracted netlist by `benches/lna/parasitics.
 | rail_vss | 0.448 ohm | 0.5 ohm | inverter 0.448 ohm | met |
 | m1_source | 17.4 ohm | 5 ohm | stage 14.7 ohm | listed |
 
-The top cell adds little of its own. The VA route round the bias block and CG's bottom plate give most of the 20 fF that VA carries beyond the inverter, and the rfin path and rail 2.7 ohm of M1's source path. The blocks are brought within their shares in a later step, and each listed row stays in signoff/pending with its figure until then.
+The gate path of M1 (budget 5 ohm) runs between inner nets, G1 and CG's top plate, with no pin of the LNA to measure from, so it is not held on the whole cell. It is to be held on the stage alone, in signoff/lna_blocks.toml, where no row covers it yet. The top cell adds little of its own. The VA route round the bias block and CG's bottom plate give most of the 20 fF that VA carries beyond the inverter, and the rfin path and rail 2.7 ohm of M1's source path. The blocks are brought within their shares in a later step, and each listed row stays in signoff/pending with its figure until then.
 
 The RFOUT figure was also worked from the output pole by `studies/lna_rfout_cap.sh` at tt in high gain. On the placed schematic the pole (ac.pole_ghz) is 0.2730 GHz, and 0.2495 GHz with 20 fF added at RFOUT, which gives a node of 212.5 fF with cload and 1/pole linear in the added capacitance (40 fF added works back to 39.05 fF). The extracted pole of 0.2517 GHz then stands for 18.0 fF added, against the 23.6 fF summed, a ratio of 0.76. The two do not agree within the 20 % that the check asks. The study traced the difference on scratch copies of the extracted netlist. Of the 23.6 fF, 8.1 fF couples RFOUT to the load's own nodes (T1 4.1 fF, T2 1.1 fF and the string taps 2.9 fF), which follow RFOUT in high gain, where the switches are off and CL1 and CL2 tie T1 and T2 to RFOUT. Removing them moved the pole by the equivalent of 0.9 fF, while removing the 13.9 fF to VSS and VDD moved it by 14.2 fF. The rest is the net of two large effects of opposite sign, the extracted devices' own models (pre_layout=0, rppd postsim=1) and the wire resistance, which lowers the peak gain from which the pole is measured. So the summed figure overstates the load on the pole, and rfout_cap is kept on the sum, which is the stricter of the two.
 
