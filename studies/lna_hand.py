@@ -8,6 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "designs" / "lna"))
@@ -15,6 +16,7 @@ sys.path.insert(0, str(ROOT / "designs" / "lna"))
 import hand
 
 NETLIST = ROOT / "build" / "lna" / "lna_sizing.spice"
+RESISTOR_CARD = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models" / "resistors_mod.lib"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 FOLDER = ROOT / "build" / "studies" / "lna_hand" / "tt"
 CORNER = "tt"
@@ -27,6 +29,7 @@ MODELS = MOS_MODELS + ("rppd", "cap_cmim")
 MOS_PARAMETERS = ["gm", "gmb", "gds", "ids", "cgs", "cgd", "cgb", "cgg", "cgsol", "cgdol", "cjs", "cjd", "sid"]
 AC_NODES = ["rfin", "rfout", "xdut.va", "xdut.g1", "xdut.gn", "xdut.gp", "xdut.d1"]
 ITERATIONS = 200
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # ngspice devices behind each term of (4'), and those that no term covers
 TERMS = [
@@ -70,11 +73,24 @@ class StudyError(Exception):
     pass
 
 
+class Device(NamedTuple):
+    model: str
+    nets: list
+    params: dict
+
+
 def corner_settings():
     for corner in tomllib.loads(LIMITS.read_text())["corner"]:
         if corner["name"] == CORNER:
             return corner
     raise StudyError(f"{LIMITS} has no corner {CORNER}")
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.lower())
+    if match is None:
+        raise StudyError(f"{text} is not a number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1)
 
 
 def read_devices():
@@ -92,10 +108,28 @@ def read_devices():
             model = next((word for word in words if word in MODELS), None)
             if model is None:
                 raise StudyError(f"{words[0]} is not a kit device")
-            devices[words[0].lower()] = model
+            position = words.index(model)
+            params = dict(word.lower().split("=", 1) for word in words[position + 1:] if "=" in word)
+            devices[words[0].lower()] = Device(model, [net.lower() for net in words[1:position]], params)
     if not devices:
         raise StudyError(f"no lna subcircuit in {NETLIST}")
     return devices
+
+
+def rppd_card():
+    path = Path(os.environ["PDK_ROOT"]) / RESISTOR_CARD
+    match = re.search(r"^\.subckt rppd\b(.*?)^\.ends rppd", path.read_text(), re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise StudyError(f"{path} has no rppd subcircuit")
+    values = dict(re.findall(rf"(?<![\w.])(cax|cpx|lhead)=({NUMBER})(?![\w*+(])", match.group(1)))
+    if len(values) < 3:
+        raise StudyError(f"the rppd card in {path} no longer gives cax, cpx and lhead as numbers")
+    return SimpleNamespace(ca=float(values["cax"]), cp=float(values["cpx"]), head=float(values["lhead"]))
+
+
+def cascode_gate(devices):
+    gate = devices["xmc"].nets[1]
+    return None if gate in ("vdd", "vss") else gate
 
 
 def instance(name, model):
@@ -116,7 +150,8 @@ def deck(devices, corner):
     lines += [f".temp {corner['temp']}", ".param " + " ".join(f"{name}={value}" for name, value in params.items())]
     lines += [f".include {NETLIST}", "", FIXTURE, ".control", "op", "echo section op"]
 
-    for name, model in devices.items():
+    for name, device in devices.items():
+        model = device.model
         if model in MOS_MODELS:
             lines.append("print " + " ".join(f"@{instance(name, model)}[{parameter}]" for parameter in MOS_PARAMETERS))
         elif model == "rppd":
@@ -126,7 +161,9 @@ def deck(devices, corner):
     lines.append("print @cload[capacitance]")
 
     lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "echo section ac"]
-    lines.append("print " + " ".join(f"v({node})" for node in AC_NODES) + " i(vsource)")
+    gate = cascode_gate(devices)
+    nodes = AC_NODES + ([f"xdut.{gate}"] if gate else [])
+    lines.append("print " + " ".join(f"v({node})" for node in nodes) + " i(vsource)")
 
     lines += [f"noise v(rfout) vsource lin 1 {FREQUENCY:g} {FREQUENCY:g} 1", "setplot noise1", "echo section noise", "print all"]
 
@@ -190,7 +227,7 @@ class Circuit:
         return names
 
     def mos(self, name, parameter):
-        return self.results("op", f"@{instance(name, self.devices[name])}[{parameter}]")
+        return self.results("op", f"@{instance(name, self.devices[name].model)}[{parameter}]")
 
     def gate(self, name):
         return self.mos(name, "cgg") + self.mos(name, "cgsol") + self.mos(name, "cgdol")
@@ -210,18 +247,34 @@ class Circuit:
     def capacitance(self, pattern):
         return sum(self.results("op", f"@c.xdut.{name}.c1[capacitance]") for name in self.matching(pattern))
 
+    def substrate(self, name, card):
+        params = self.devices[name].params
+        if spice_number(params.get("b", "0")):
+            raise StudyError(f"{name} has bends, and only straight rppd segments are modelled")
+        return 2 * hand.rppd_end_capacitance(spice_number(params["w"]), spice_number(params["l"]), card.ca, card.cp, card.head)
+
+    def strings(self, pattern, card):
+        # segments are named string_index
+        groups = {}
+        for name in self.matching(pattern):
+            groups.setdefault(name.rsplit("_", 1)[0], []).append(name)
+        return [(sum(self.resistance(name) for name in names), sum(self.substrate(name, card) for name in names), len(names))
+                for names in groups.values()]
+
     def noise(self, pattern):
         # the base entry of a device is its total, its suffixed parts are not added again
-        return sum(self.results("noise", f"onoise_{instance(name, self.devices[name])}") ** 2 for name in self.matching(pattern))
+        names = self.matching(pattern)
+        return sum(self.results("noise", f"onoise_{instance(name, self.devices[name].model)}") ** 2 for name in names)
 
 
-def small_signal_model(circuit, temperature):
+def small_signal_model(circuit, temperature, card):
     jw = 1j * OMEGA
     model = SimpleNamespace()
 
     # passives
     model.CN, model.CP, model.CG, model.CR = (circuit.capacitance(array) for array in ("xcn_*", "xcp_*", "xcg_*", "xcr_*"))
-    model.RD, model.RA, model.RL = circuit.resistance("xrd"), circuit.resistance("xra"), circuit.resistance("xrlf_*")
+    model.RD, model.RA = circuit.resistance("xrd"), circuit.resistance("xra")
+    model.RL = hand.parallel(*(resistance for resistance, _, _ in circuit.strings("xrlf_*", card)))
     model.RBN, model.RBP, model.RB1 = circuit.resistance("xrbn"), circuit.resistance("xrbp"), circuit.resistance("xrb1")
 
     # transistors
@@ -272,13 +325,39 @@ def small_signal_model(circuit, temperature):
     arrays = model.CN * (1 - model.kn) + model.CP * (1 - model.kp)
     model.Yc = jw * (arrays + circuit.gate_source("xm1") * (1 + model.A_gate) + mos("xm1", "cjs"))
 
-    # output node
-    # The off switches' drains are counted as if on RFOUT, because their strings are small against 1 / (omega C) there.
-    model.Cout = circuit.results("op", "@cload[capacitance]") + sum(circuit.drain(name) for name in ("xmc", "xms1", "xms2"))
+    # cascode
+    # D1 holds the junctions and overlaps of M1 and MC, with the gates of both taken as AC ground. At 1 GHz
+    # they shunt M1's output, so the cascode's output impedance turns capacitive.
     source = 1 / (1 / RS + 1 / model.RD)
     m1_out = 1 / model.gds1 + source * (1 + abs(hand.transconductance(model.gm1, model.A_gate, model.gmb1)) / model.gds1)
     cascode_out = 1 / mos("xmc", "gds")
     model.rout = m1_out + cascode_out * (1 + model.gm_cascode * m1_out)
+    model.CD1 = mos("xm1", "cjd") + circuit.gate_drain("xm1") + mos("xmc", "cjs") + circuit.gate_source("xmc")
+    d1 = 1 / (1 / m1_out + jw * model.CD1)
+    model.zout = d1 + cascode_out * (1 + model.gm_cascode * d1)
+
+    # output node
+    model.parts = {
+        "cload": jw * circuit.results("op", "@cload[capacitance]"),
+        "cascode drain": jw * circuit.drain("xmc"),
+        "cascode output": 1 / model.zout,
+    }
+    fixed = [hand.string(*string, OMEGA) for string in circuit.strings("xrlf_*", card)]
+    model.parts["fixed branch"] = sum(own for own, _ in fixed) - 1 / model.RL
+
+    # off branches, each string and MIM from RFOUT to the switch's drain
+    for index in (1, 2):
+        ports = [hand.string(*string, OMEGA) for string in circuit.strings(f"xrl{index}_*", card)]
+        bridge = jw * circuit.capacitance(f"xcl{index}_*")
+        switch = jw * circuit.drain(f"xms{index}") + mos(f"xms{index}", "gds")
+        own = sum(own for own, _ in ports) + bridge
+        mutual = sum(mutual for _, mutual in ports) - bridge
+        model.parts[f"branch {index}"] = hand.loaded(own, mutual, switch)
+
+    model.shunt = sum(model.parts.values())
+    model.Yout = 1 / model.RL + model.shunt
+    model.segments = {(spice_number(circuit.devices[name].params["w"]), spice_number(circuit.devices[name].params["l"])):
+                      circuit.substrate(name, card) for name in circuit.matching("xrl*")}
 
     # impedance at VA for the noise of the inverter and RA
     # With RFIN held the gates still follow VA through CGD and RBP, and the inverter answers.
@@ -289,8 +368,8 @@ def small_signal_model(circuit, temperature):
 
 
 def hand_figures(model, temperature):
-    figures = {"kn": model.kn, "kp": model.kp, "kg": model.kg, "drain": model.drain, "Cout": model.Cout}
-    figures["Rout"] = 1 / (1 / model.RL + 1 / model.rout)
+    figures = {"kn": model.kn, "kp": model.kp, "kg": model.kg, "drain": model.drain}
+    figures["Cout"], figures["Rout"] = model.Yout.imag / OMEGA, 1 / model.Yout.real
     a = model.A_gate
 
     figures["A"] = (model.A_printed, model.A)
@@ -298,7 +377,7 @@ def hand_figures(model, temperature):
     figures["Zin"] = (hand.rin_printed(model.gm1, a, model.RD), 1 / (1 / derived + model.Yc))
 
     # the cascode hands on M1's whole branch current, so the branch conductance of (2') drives the load
-    derived = hand.gain(model.branch, 0, model.RL, rout=model.rout, cout=model.Cout, omega=OMEGA)
+    derived = hand.gain(model.branch, 0, model.RL, shunt=model.shunt)
     figures["G0"] = (hand.gain_printed(model.gm1, a, model.RL), derived)
 
     # F is referred to T0 while every device sits at the simulation temperature, so the densities are
@@ -313,10 +392,10 @@ def hand_figures(model, temperature):
     return figures, terms
 
 
-def simulated_figures(results):
+def simulated_figures(results, gate):
     vin = results("ac", "v(rfin)")
     va = results("ac", "v(xdut.va)")
-    return {
+    figures = {
         "A": -va / vin,
         "kn": results("ac", "v(xdut.gn)") / vin,
         "kp": results("ac", "v(xdut.gp)") / vin,
@@ -327,6 +406,9 @@ def simulated_figures(results):
         "F": 1 + results("noise", "inoise_spectrum") ** 2 / (4 * hand.BOLTZMANN * hand.T0 * RS),
         "Yout": 1 / results("output", "v(rfout)"),
     }
+    if gate:
+        figures["gate"] = results("ac", f"v(xdut.{gate})") / results("ac", "v(xdut.d1)")
+    return figures
 
 
 def percent(value, reference):
@@ -376,6 +458,8 @@ def figure_rows(values, ngspice):
     checked("\\|kp\\| = \\|v(GP)/v(RFIN)\\|", abs(values["kp"]), abs(ngspice["kp"]), "{:.3f}")
     checked("\\|kg\\| = \\|v(G1)/v(VA)\\|", abs(values["kg"]), abs(ngspice["kg"]), "{:.3f}")
     checked("\\|v(D1)/v(RFIN)\\|", abs(values["drain"]), abs(ngspice["drain"]), "{:.2f}")
+    if "gate" in ngspice:
+        rows.append(["\\|v(gate of MC)/v(D1)\\|", "–", "0", f"{abs(ngspice['gate']):.3f}", "–", "–", "–"])
     compared("Rin (ohm)", z_printed.real, z_derived.real, ngspice["Zin"].real, "{:.1f}", percent, "%", 10)
     compared("\\|Zin\\| (ohm)", abs(z_printed), abs(z_derived), abs(ngspice["Zin"]), "{:.1f}", percent, "%")
     compared("G0 (dB)", hand.db(g_printed), hand.db(g_derived), hand.db(ngspice["G0"]), "{:.2f}", step, "dB", 1)
@@ -415,11 +499,11 @@ def refinement_rows(circuit, model, values, ngspice, share, temperature):
     rows = []
     g0 = hand.db(ngspice["G0"])
 
-    own = hand.db(hand.gain(model.gm1, model.A_gate, model.RL, model.gmb1, model.rout, model.Cout, OMEGA))
+    own = hand.db(hand.gain(model.gm1, model.A_gate, model.RL, model.gmb1, shunt=model.shunt))
     rows.append(["G0 (dB), (3') with gm1 (1 + A) + gmb1 in place of the branch conductance", f"{own:.2f}", f"{g0:.2f}",
                  signed(own - g0, "dB")])
-    loaded = hand.db(hand.gain(model.branch, 0, model.RL, rout=model.rout, cout=ngspice["Yout"].imag / OMEGA, omega=OMEGA))
-    rows.append(["G0 (dB), (3') with the simulated Cout", f"{loaded:.2f}", f"{g0:.2f}", signed(loaded - g0, "dB")])
+    loaded = hand.db(model.branch / ngspice["Yout"])
+    rows.append(["G0 (dB), (3') with the simulated output admittance", f"{loaded:.2f}", f"{g0:.2f}", signed(loaded - g0, "dB")])
 
     # M1's noise current leaves RFIN through every path there, not through RD alone
     g = hand.transconductance(model.gm1, model.A_gate, model.gmb1) + model.gds1
@@ -463,6 +547,14 @@ def model_rows(model):
         ["Yc, coupling paths at RFIN", complex_text(model.Yc, 1e3, 2, "mS")],
         ["za, VA to the gate of M1", complex_text(model.za, 1, 1, "ohm")],
         ["rout", f"{model.rout / 1e3:.1f} kohm"],
+        ["capacitance at D1", f"{model.CD1 * 1e15:.1f} fF"],
+        ["cascode output impedance at 1 GHz", complex_text(model.zout, 1e-3, 1, "kohm")],
+        *[[f"rppd segment {w * 1e6:g} x {l * 1e6:g} um to the substrate", f"{capacitance * 1e15:.3f} fF, half at either end"]
+          for (w, l), capacitance in model.segments.items()],
+        ["Cout: " + ", ".join(model.parts),
+         ", ".join(f"{part.imag / OMEGA * 1e15:.1f}" for part in model.parts.values()) + " fF"],
+        ["cascode output, branch 1, branch 2 to ground at RFOUT",
+         ", ".join(f"{1 / model.parts[part].real / 1e3:.1f}" for part in ("cascode output", "branch 1", "branch 2")) + " kohm"],
         ["gamma = sid / (4kT gm) of M1, MN, MP", ", ".join(f"{gamma:.3f}" for gamma in model.gamma)],
     ]
 
@@ -472,9 +564,8 @@ def main():
         raise StudyError("PDK_ROOT is not set")
     if not shutil.which("ngspice"):
         raise StudyError("ngspice is not on PATH")
-    build = subprocess.run(["make", "lna"], cwd=ROOT, capture_output=True, text=True)
-    if build.returncode:
-        raise StudyError("make lna failed\n" + build.stdout + build.stderr)
+    if not NETLIST.exists():
+        raise StudyError(f"{NETLIST} is missing, run make lna first")
 
     corner = corner_settings()
     temperature = corner["temp"] + 273.15
@@ -482,9 +573,9 @@ def main():
     results = parse(simulate(deck(devices, corner)))
     circuit = Circuit(devices, results)
 
-    model = small_signal_model(circuit, temperature)
+    model = small_signal_model(circuit, temperature, rppd_card())
     values, terms = hand_figures(model, temperature)
-    ngspice = simulated_figures(results)
+    ngspice = simulated_figures(results, cascode_gate(devices))
     share = noise_shares(circuit, results, ngspice["F"])
 
     print(f"# lna hand analysis, {CORNER}, high-gain mode, {FREQUENCY / 1e9:g} GHz\n")

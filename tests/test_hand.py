@@ -53,6 +53,47 @@ def test_gain():
     assert abs(hand.gain(2.5e-3, 5, 1000, cout=1e-12, omega=1e9)) == pytest.approx(15 / math.sqrt(2))
 
 
+def test_gain_shunt():
+    # a further 1 mS at RFOUT halves it like rout = RL
+    assert hand.gain(2.5e-3, 5, 1000, shunt=1e-3) == pytest.approx(7.5)
+    assert abs(hand.gain(2.5e-3, 5, 1000, shunt=1j * 1e9 * 1e-12)) == pytest.approx(15 / math.sqrt(2))
+
+
+def test_rppd_end_capacitance():
+    # SG13G2 card: 0.5 x (2.4 + 0.86) x 2 = 3.26 um^2 at 90 aF, 2.4 + 0.86 + 2 = 5.26 um at 25 aF
+    # 293.4 + 131.5 = 424.9 aF at each end, 0.85 fF a segment
+    end = hand.rppd_end_capacitance(2e-6, 2.4e-6, ca=90e-18, cp=25e-18, head=0.86e-6)
+    assert end == pytest.approx(424.9e-18, rel=1e-3)
+
+
+def test_string():
+    # one segment keeps its halves at its ends
+    own, mutual = hand.string(345, 0.85e-15, 1, omega=1e9)
+    assert own == pytest.approx(1 / 345 + 1j * 1e9 * 0.425e-15)
+    assert mutual == pytest.approx(-1 / 345)
+
+    # six segments, 5.1 fF: own 73/216 C = 1.7236 fF, mutual 35/216 C = 0.8264 fF
+    own, mutual = hand.string(2070, 5.1e-15, 6, omega=1e9)
+    assert own.real == pytest.approx(1 / 2070)
+    assert own.imag / 1e9 == pytest.approx(1.7236e-15, rel=1e-3)
+    assert mutual.imag / 1e9 == pytest.approx(0.8264e-15, rel=1e-3)
+
+    # a long string tends to C/3 and C/6
+    own, mutual = hand.string(1000, 1e-15, 1000, omega=1)
+    assert own.imag == pytest.approx(1e-15 / 3, rel=1e-3)
+    assert mutual.imag == pytest.approx(1e-15 / 6, rel=1e-3)
+
+
+def test_loaded():
+    # 150 fF alone in series with 50 fF, 37.5 fF
+    bridge = 1j * 1e9 * 150e-15
+    assert hand.loaded(bridge, -bridge, 1j * 1e9 * 50e-15) == pytest.approx(1j * 1e9 * 37.5e-15)
+
+    # a shorted far end leaves the own admittance
+    own, mutual = hand.string(2070, 5.1e-15, 6, omega=1e9)
+    assert hand.loaded(own, mutual, 1e12) == pytest.approx(own)
+
+
 def test_noise_terms():
     # rd 50/200 = 0.25
     # m1 2.5m x 1.25^2 / (0.015^2 x 50) = 0.00390625 / 0.01125 = 0.34722

@@ -105,7 +105,7 @@ def stage(kit, layout):
     bridge(top, "RD", "M")
 
     label(top, "RFIN", "Metal3", *pin_centre(top, "RD", "PLUS", "Metal2"))
-    for net in ("RFOUT", "G1", "VDD"):
+    for net in ("RFOUT", lower[5], upper[5]):
         label(top, net, "Metal2", *pin_centre(top, "M", net))
     label(top, "VSS", "Metal1", *ring_pin(top, "M", "VSS"))
     return top
@@ -334,6 +334,22 @@ def bar(top, x, low, high, width=0.3):
     cut(top, 1, x, high)
 
 
+def link(top, low, high, width=0.3):
+    """a Metal3 dogleg from a Via2 at the right end of a low pin to a Via2 at the left end of a high one,
+    so that the cuts stay clear of the stacks that land in the middle of the pins"""
+    reach = 0.05 + cut_rules(top.kit, 1)[0] / 2
+    start = snap(low[2] - reach)
+    end = snap(high[0] + reach)
+    start_y, end_y = middle(low)[1], middle(high)[1]
+    turn = snap((start_y + end_y) / 2)
+    half = width / 2
+    top.box("Metal3.drawing", snap(start - half), snap(start_y - reach), snap(start + half), snap(turn + half))
+    top.box("Metal3.drawing", snap(min(start, end) - half), snap(turn - half), snap(max(start, end) + half), snap(turn + half))
+    top.box("Metal3.drawing", snap(end - half), snap(turn - half), snap(end + half), snap(end_y + reach))
+    cut(top, 1, start, start_y)
+    cut(top, 1, end, end_y)
+
+
 def placed_ring(top, name):
     """outer edge of a placed cell's ring"""
     _, inner, width = placed_instance(top, name).cell.marks["ring"]
@@ -389,11 +405,21 @@ def diode(top, name, device):
     top.box("Metal2.drawing", max(gate[0], drain[0]), drain[1], min(gate[2], drain[2]), gate[3])
 
 
+def cascode_bias(kit, layout):
+    """the cascode gate's diodes in one ring, the lower one first"""
+    arrays = []
+    for name in ("MCB", "MCA"):
+        ports, ties = ring_ports(name, "VSS")
+        arrays.append((device_cell(kit, layout, name), ports, ties))
+    return ringed(kit, layout, "lna_bias_c", arrays)
+
+
 def bias(kit, layout):
     nmos = bias_nmos(kit, layout)
     mpr, ties = ring_ports("MPR", "VDD")
     pmos = ringed(kit, layout, "lna_bias_p", [(device_cell(kit, layout, "MPR"), mpr, ties)])
-    strings = {name: string(kit, layout, name) for name in ("RBN", "RB1", "RBP", "RA", "RDR")}
+    diodes = cascode_bias(kit, layout)
+    strings = {name: string(kit, layout, name) for name in ("RBN", "RB1", "RBP", "RA", "RDR", "RCA", "RCB")}
 
     # nmos copies on the left, the long resistors beside them, the replica string over all
     top = Cell("lna_bias", kit, layout)
@@ -407,6 +433,15 @@ def bias(kit, layout):
     place(top, "RA", ra, right_of(ra, x), snap(-ra.extent()[1]), string_nets("RA"))
     x = snap(right_of(ra, x) + ra.extent()[2])
     place(top, "P", pmos, right_of(pmos, x), snap(-pmos.extent()[1]), block_nets(pmos))
+    x = snap(right_of(pmos, x) + pmos.extent()[2])
+
+    # cascode gate bias right of MPR
+    place(top, "C", diodes, right_of(diodes, x), snap(-diodes.extent()[1]), block_nets(diodes))
+    x = snap(right_of(diodes, x) + diodes.extent()[2])
+    for name in ("RCA", "RCB"):
+        cell = strings[name]
+        place(top, name, cell, right_of(cell, x), snap(-cell.extent()[1]), string_nets(name))
+        x = snap(right_of(cell, x) + cell.extent()[2])
     rdr = strings["RDR"]
     high = max(top.extent()[3], nmos.extent()[3])
     place(top, "RDR", rdr, 0.0, snap(high + RING_GAP - rdr.extent()[1]), string_nets("RDR"))
@@ -415,6 +450,9 @@ def bias(kit, layout):
     chain_links(top, "N")
     diode(top, "N", "M1R")
     diode(top, "P", "MPR")
+    diode(top, "C", "MCA")
+    diode(top, "C", "MCB")
+    link(top, port_box(top, "C", "MCB_D"), port_box(top, "C", "MCA_S"))
 
     # nets between cells
     path(top, "N.M1R_S", "RDR.PLUS", "Metal4", 0.3, name="sr", bend="vh")
@@ -426,7 +464,18 @@ def bias(kit, layout):
         path(top, start, "VR", "Metal4", 0.3, name=f"vr_{start.split('.')[0]}", bend="vh")
     path(top, "RA.PLUS", "RBP.PLUS", "Metal5", 0.5, name="va", bend="vh")
     path(top, "RDR.MINUS", "RDR.B", "Metal2", 0.3, name="rdr_vss")
-    for first, second in (("N", "RB1"), ("RB1", "RBN"), ("RBN", "RBP"), ("RBP", "RA"), ("N", "RDR")):
+    path(top, "RCA.MINUS", "C.MCA_D", "Metal5", 0.5, name="vc", bend="vh")
+    source = port_box(top, "C", "MCB_S")
+    path(top, "C.MCB_S", "RCB.PLUS", "Metal4", 0.3, name="vcb", through=[(snap(source[0] + 0.25), middle(source)[1])])
+    # onto the left end of MPR's source strip, clear of the vr wire that leaves its drain
+    strip = max((box for metal, box in placed_instance(top, "P").cell.pins["VDD"] if metal == "Metal2"), key=lambda box: box[2] - box[0])
+    strip = moved(top, "P", strip)
+    plus = pin_centre(top, "RCA", "PLUS")
+    land = (snap(strip[0] + 0.25), middle(strip)[1])
+    path(top, "RCA.PLUS", "P.VDD", "Metal5", 0.5, name="vdd_divider", through=[(land[0], plus[1]), land])
+    path(top, "RCB.MINUS", "RCB.B", "Metal2", 0.3, name="rcb_vss")
+    for first, second in (("N", "RB1"), ("RB1", "RBN"), ("RBN", "RBP"), ("RBP", "RA"), ("N", "RDR"),
+                          ("C", "RCA"), ("RCA", "RCB"), ("C", "RDR")):
         bridge(top, first, second)
 
     for net, name, port in (("GN", "RBN", "MINUS"), ("G1", "RB1", "MINUS"), ("GP", "RBP", "MINUS"),
@@ -436,13 +485,15 @@ def bias(kit, layout):
     # VA is pinned on its Metal5 wire, where the top cell can land without a via stack
     wire = max((box for _, box in top.marks["paths"]["va"]["wire"]), key=lambda box: box[3] - box[1])
     label(top, "VA", "Metal5", *middle(wire))
+    wire = max((box for _, box in top.marks["paths"]["vc"]["wire"]), key=lambda box: box[2] - box[0])
+    label(top, "VC", "Metal5", *middle(wire))
     label(top, "VDD", "Metal1", *ring_pin(top, "P", "VDD"))
     label(top, "VSS", "Metal1", *ring_pin(top, "N", "VSS"))
     return top
 
 
 # the coupling and decoupling arrays, placed by the top cell
-ARRAYS = ("CN", "CP", "CG", "CR")
+ARRAYS = ("CN", "CP", "CG", "CR", "CC")
 
 BLOCKS = {
     "lna_stage": stage,

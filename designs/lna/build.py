@@ -64,6 +64,7 @@ def lna(kit, layout):
     high = snap(row + CHANNEL)
     bias = put(top, "BIAS", cells["lna_bias"], 0.0, high)
     decoupling = put(top, "CR", cells["lna_cr"], snap(bias[2] + GAP), high)
+    cascode = put(top, "CC", cells["lna_cc"], snap(bias[0] - GAP - size("lna_cc", 0)), high)
 
     # coupling arrays below, each under the inverter gate it drives
     gn = at("INV", "GN", "Metal3")[0]
@@ -109,12 +110,16 @@ def lna(kit, layout):
     path(top, "BIAS.VA", "INV.VA", "Metal5", 0.5, name="va_bias", through=[(va_x, va_top), (va_left, va_top), (va_left, va_end)])
     path(top, "BIAS.VR", "CR.PLUS", "TopMetal1", TM1, name="vr", bend="vh")
 
+    # cascode gate: straight down from the bias block, decoupled left of it across the bias block's top metal
+    path(top, "BIAS.VC", "STAGE.VC", "Metal5", 1.0, name="vc", bend="vh")
+    vc_x, vc_y = at("BIAS", "VC", "Metal5")
+    path(top, "CC.PLUS", "vc", "TopMetal1", TM1, name="vc_decoupling", through=[(vc_x, snap(vc_y - 0.5))])
+
     # supplies, the corners chosen clear of the blocks' own vias
     vdd_y = snap(row + (VDD_RAIL[0] + VDD_RAIL[1]) / 2)
     vss_y = snap(row + (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
     under_y = snap((UNDER_VSS[0] + UNDER_VSS[1]) / 2)
     path(top, "INV.VDD", "VDD", "TopMetal1", 3.0, name="vdd_inverter", through=[(at("INV", "VDD", "Metal5")[0], vdd_y)])
-    path(top, "STAGE.VDD", "VDD", "TopMetal1", TM1, name="vdd_stage", through=[(at("STAGE", "VDD", "Metal2")[0], vdd_y)])
     path(top, "LOAD.VDD", "VDD", "TopMetal1", 2.0, name="vdd_load", through=[(snap(load[0] + 62.3), vdd_y)])
     path(top, "BIAS.VDD", "VDD", "TopMetal1", TM1, name="vdd_bias", through=[(snap(bias[0] + 39.5), vdd_y)])
     path(top, "INV.VSS", "VSS", "Metal5", 3.0, name="vss_inverter", through=[(at("INV", "VSS", "Metal5")[0], vss_y)])
@@ -122,6 +127,7 @@ def lna(kit, layout):
     path(top, "LOAD.VSS", "VSS", "Metal3", 1.0, name="vss_load", through=[(snap(load[0] + 21.7), under_y)])
     path(top, "BIAS.VSS", "VSS", "Metal3", 1.0, name="vss_bias", through=[(snap(bias[0] + 3.0), vss_y)])
     path(top, "CR.MINUS", "VSS", "Metal3", 1.0, name="vss_decoupling", through=[(snap(decoupling[0] + 10.0), vss_y)])
+    path(top, "CC.MINUS", "VSS", "Metal3", 1.0, name="vss_cascode", through=[(snap(cascode[0] + 10.0), vss_y)])
 
     # ports and the probe of the inverter output
     label(top, "RFOUT", "Metal3", *blocks.middle(top.marks["paths"]["rfout"]["wire"][0][1]))

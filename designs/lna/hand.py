@@ -61,9 +61,31 @@ def rin(gm1, a, rd, gmb1=0.0, gds1=0.0, gm_cascode=math.inf):
     return 1 / (m1 + 1 / rd)
 
 
-def gain(gm1, a, rl, gmb1=0.0, rout=math.inf, cout=0.0, omega=0.0):
-    zl = 1 / (1 / rl + 1 / rout + 1j * omega * cout)
+def gain(gm1, a, rl, gmb1=0.0, rout=math.inf, cout=0.0, omega=0.0, shunt=0.0):
+    zl = 1 / (1 / rl + 1 / rout + 1j * omega * cout + shunt)
     return transconductance(gm1, a, gmb1) * zl
+
+
+# output node
+
+def rppd_end_capacitance(w, l, ca, cp, head):
+    # the rppd card gives each end half the body and one head, with ca in F/um^2 and cp in F/um
+    area = 0.5 * (l + head) * w * 1e12
+    perimeter = (l + head + w) * 1e6
+    return ca * area + cp * perimeter
+
+
+def string(resistance, capacitance, segments, omega):
+    # Each segment holds half its capacitance at either end. The admittances are first order in
+    # omega R C, which stays below 0.2 for the strings of the load bank at 1 GHz.
+    end = capacitance / (2 * segments)
+    own = end * (1 + (segments - 1) * (2 * segments - 1) / (3 * segments))
+    mutual = end * (segments ** 2 - 1) / (3 * segments)
+    return 1 / resistance + 1j * omega * own, -1 / resistance + 1j * omega * mutual
+
+
+def loaded(own, mutual, load):
+    return own - mutual ** 2 / (own + load)
 
 
 @dataclass(frozen=True)

@@ -6,7 +6,7 @@ PORTS = ["VDD", "VSS", "RFIN", "RFOUT", "IBIAS", "ITUNE", "SEL1", "SEL2"]
 # name: kind, finger width, length, fingers, drain, gate, source, bulk
 MOS = {
     "M1": ("nmos", 2.25, 0.13, 20, "D1", "G1", "RFIN", "VSS"),
-    "MC": ("nmos", 2.0, 0.13, 5, "RFOUT", "VDD", "D1", "VSS"),
+    "MC": ("nmos", 2.0, 0.13, 5, "RFOUT", "VC", "D1", "VSS"),
     "MN": ("nmos", 2.0, 0.13, 60, "VA", "GN", "VSS", "VSS"),
     "MP": ("pmos", 2.0, 0.13, 150, "VA", "GP", "VDD", "VDD"),
     "MS1": ("pmos", 2.0, 0.13, 16, "T1", "SEL1", "VDD", "VDD"),
@@ -25,6 +25,10 @@ MOS = {
     "MNB6": ("nmos", 2.0, 0.13, 5, "NB6", "ITUNE", "VSS", "VSS"),
     "MNR": ("nmos", 2.4, 0.13, 1, "VR", "ITUNE", "VSS", "VSS"),
     "MPR": ("pmos", 4.0, 0.13, 1, "VR", "VR", "VDD", "VDD"),
+
+    # cascode gate, VDD/2 plus a diode drop
+    "MCA": ("nmos", 1.5, 0.13, 1, "VC", "VC", "VCM", "VSS"),
+    "MCB": ("nmos", 1.5, 0.13, 1, "VCM", "VCM", "VCB", "VSS"),
 }
 
 # name: segment width, segment length, in series, in parallel, plus, minus
@@ -38,6 +42,8 @@ RESISTORS = {
     "RBN": (0.5, 40.0, 1, 1, "ITUNE", "GN"),
     "RBP": (0.5, 40.0, 1, 1, "VA", "GP"),
     "RB1": (0.5, 40.0, 1, 1, "IBIAS", "G1"),
+    "RCA": (0.5, 16.0, 1, 1, "VDD", "VC"),
+    "RCB": (0.5, 16.0, 1, 1, "VCB", "VSS"),
 }
 
 # name: unit side, rows, columns, top plate, bottom plate
@@ -46,6 +52,7 @@ MIMS = {
     "CP": (16.0, 4, 4, "GP", "RFIN"),
     "CG": (10.0, 2, 2, "G1", "VA"),
     "CR": (10.0, 4, 4, "VR", "VSS"),
+    "CC": (10.0, 2, 2, "VC", "VSS"),
 
     # each switched branch has the fixed branch's R times C
     "CL1": (9.9, 1, 1, "RFOUT", "T1"),
