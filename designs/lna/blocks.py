@@ -455,7 +455,9 @@ def bias(kit, layout):
     link(top, port_box(top, "C", "MCB_D"), port_box(top, "C", "MCA_S"))
 
     # nets between cells
-    path(top, "N.M1R_S", "RDR.PLUS", "Metal4", 0.3, name="sr", bend="vh")
+    # from the left end of M1R's source, clear of the stack on its drain
+    source, plus = port_box(top, "N", "M1R_S"), pin_centre(top, "RDR", "PLUS")
+    path(top, "N.M1R_S", "RDR.PLUS", "Metal4", 0.3, name="sr", through=[(snap(source[0] + 0.25), plus[1])])
     path(top, "N.M1R_D", "RB1.PLUS", "Metal4", 0.3, name="ibias")
     path(top, "N.MNB0_D", "RBN.PLUS", "Metal5", 0.5, name="itune", bend="vh")
     ra_box, p_box = moved(top, "RA", ra.extent()), moved(top, "P", pmos.extent())

@@ -5,15 +5,15 @@ PORTS = ["VDD", "VSS", "RFIN", "RFOUT", "IBIAS", "ITUNE", "SEL1", "SEL2"]
 
 # name: kind, finger width, length, fingers, drain, gate, source, bulk
 MOS = {
-    "M1": ("nmos", 2.25, 0.13, 20, "D1", "G1", "RFIN", "VSS"),
-    "MC": ("nmos", 2.0, 0.13, 5, "RFOUT", "VC", "D1", "VSS"),
+    "M1": ("nmos", 1.8, 0.13, 20, "D1", "G1", "RFIN", "VSS"),
+    "MC": ("nmos", 2.0, 0.13, 7, "RFOUT", "VC", "D1", "VSS"),
     "MN": ("nmos", 2.0, 0.13, 60, "VA", "GN", "VSS", "VSS"),
     "MP": ("pmos", 2.0, 0.13, 150, "VA", "GP", "VDD", "VDD"),
     "MS1": ("pmos", 2.0, 0.13, 16, "T1", "SEL1", "VDD", "VDD"),
     "MS2": ("pmos", 2.0, 0.13, 14, "T2", "SEL2", "VDD", "VDD"),
 
     # replica biases
-    "M1R": ("nmos", 2.25, 0.13, 1, "IBIAS", "IBIAS", "SR", "VSS"),
+    "M1R": ("nmos", 1.8, 0.13, 1, "IBIAS", "IBIAS", "SR", "VSS"),
 
     # copy of MN, seven in series for the area that its mismatch needs
     "MNB0": ("nmos", 2.0, 0.13, 5, "ITUNE", "ITUNE", "NB1", "VSS"),
@@ -26,15 +26,15 @@ MOS = {
     "MNR": ("nmos", 2.4, 0.13, 1, "VR", "ITUNE", "VSS", "VSS"),
     "MPR": ("pmos", 4.0, 0.13, 1, "VR", "VR", "VDD", "VDD"),
 
-    # cascode gate, VDD/2 plus a diode drop
+    # cascode gate, near half of VDD plus a diode drop
     "MCA": ("nmos", 1.5, 0.13, 1, "VC", "VC", "VCM", "VSS"),
     "MCB": ("nmos", 1.5, 0.13, 1, "VCM", "VCM", "VCB", "VSS"),
 }
 
 # name: segment width, segment length, in series, in parallel, plus, minus
 RESISTORS = {
-    "RD": (2.0, 8.0, 1, 1, "RFIN", "VSS"),
-    "RDR": (2.0, 8.0, 20, 1, "SR", "VSS"),
+    "RD": (2.0, 8.5, 1, 1, "RFIN", "VSS"),
+    "RDR": (2.0, 8.5, 20, 1, "SR", "VSS"),
     "RA": (2.0, 5.0, 1, 1, "VA", "VR"),
     "RLF": (2.0, 2.4, 6, 1, "VDD", "RFOUT"),
     "RL1": (2.0, 2.4, 10, 2, "T1", "RFOUT"),
@@ -42,15 +42,15 @@ RESISTORS = {
     "RBN": (0.5, 40.0, 1, 1, "ITUNE", "GN"),
     "RBP": (0.5, 40.0, 1, 1, "VA", "GP"),
     "RB1": (0.5, 40.0, 1, 1, "IBIAS", "G1"),
-    "RCA": (0.5, 16.0, 1, 1, "VDD", "VC"),
+    "RCA": (0.5, 18.0, 1, 1, "VDD", "VC"),
     "RCB": (0.5, 16.0, 1, 1, "VCB", "VSS"),
 }
 
 # name: unit side, rows, columns, top plate, bottom plate
 MIMS = {
-    "CN": (14.0, 4, 4, "GN", "RFIN"),
-    "CP": (16.0, 4, 4, "GP", "RFIN"),
-    "CG": (10.0, 2, 2, "G1", "VA"),
+    "CN": (20.0, 4, 4, "GN", "RFIN"),
+    "CP": (22.0, 4, 4, "GP", "RFIN"),
+    "CG": (16.0, 2, 2, "G1", "VA"),
     "CR": (10.0, 4, 4, "VR", "VSS"),
     "CC": (10.0, 2, 2, "VC", "VSS"),
 
