@@ -552,3 +552,73 @@ missed after extraction keeps that row in ``signoff/pending`` with its figure.
        corners. After extraction it spreads from 4.86 dB (ss_hot) to 5.39 dB
        (ff_cold) and is listed with step_hm.
 
+
+Review of the signed-off blocks and the changed plan
+----------------------------------------------------
+
+The blocks were extracted one by one and joined in place of their schematic
+parts, and the changed plan was run with lumped parasitics and an ideal
+cascode gate source at every locked corner and crossing. Cases 28 to 31 and
+33 and 34 concern the blocks' parasitics and the library, and are open in
+``signoff/pending`` or not yet taken up. Cases 32, 35, 36 and 37 concern the
+schematic's margins for its layout and are answered below, by the runs of
+doc/lna.md at commit d304cb9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 32
+     - The cascode MC, with its gate on VDD, sat 3 mV short of saturation at
+       ff_cold in high gain and 85 mV short at the crossing ff, 1.14 V,
+       85 C, wcs, 11 uA.
+     - medium
+     - MC's gate is on VC, half of VDD plus a gate-source drop, from RCA,
+       MCA, MCB and RCB in the bias block, decoupled by CC (doc/lna.md,
+       Circuit). The bias block's layout, its DRC and LVS and the device
+       list follow.
+     - ``studies/lna_headroom.sh``: every margin of M1, MC, MN and MP is at
+       least 85.8 mV at the locked corners and above zero at every crossing
+       in every mode (doc/lna.md, Headroom). ``tests/test_lna_headroom.py``
+       fails the former sizing's figures
+       (``tests/cases/lna_headroom_gate_on_vdd.txt``). No high-gain
+       compression figure exists yet (``unbuilt:lna:linearity``).
+   * - 35
+     - No gate bias keeps M1 and MC 50 mV inside saturation at the crossing
+       ff, 1.14 V, 85 C with 11 uA references in high gain, because RL drops
+       0.48 V there.
+     - high
+     - None yet. The crossing is held above zero, as the plan asks, and
+       50 mV there needs headroom from RL or RD, which the NF and S11 rows
+       leave little of. A longer RD took M1 out of saturation at the
+       crossing ss_wcs_hi (doc/lna.md, Room in NF at ss_hot).
+     - ``studies/lna_headroom.sh`` gives M1 34.2 mV and MC 5.7 mV there,
+       listed in doc/lna.md, Headroom.
+   * - 36
+     - With every parasitic budget at its limit, nf_mc failed at 4.020 dB
+       at ss_hot, and the schematic left no room for the 0.124 dB that the
+       budgets cost together.
+     - high
+     - The schematic wins the room first. Larger coupling arrays raise the
+       boost without added noise, M1 at 1.8 um fingers buys back S11 at
+       ff_cold, and RD, RCA and MC are set for the crossings' headroom.
+       Six candidates are recorded in doc/lna.md.
+     - nf_mc on the flat schematic is FLAT_NF_MC dB (was 3.895 dB), and on
+       the placed schematic 3.851 dB (was 3.978 dB), with power_mc at
+       FLAT_POWER_MC mW. After extraction nf_mc is EXTRACTED_NF_MC dB and
+       stays listed until the blocks are within their budgets.
+   * - 37
+     - A cascode gate fixed from VSS cannot hold both ends: ss_hot needs it
+       at most 1.007 V and ff_cold at least 1.055 V.
+     - medium
+     - VC follows VDD with a slope of about one half and the diodes' drop
+       follows the threshold over process and temperature. VC is 1.132 V at
+       tt, 1.098 V at ss_hot and 1.165 V at ff_cold.
+     - ``studies/lna_headroom.sh`` at the corners and crossings, and the
+       band rows of ``studies/lna_schematic.sh``: step_hm_band at ff_cold
+       is 6.581 dB on the placed schematic.

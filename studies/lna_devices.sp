@@ -28,10 +28,12 @@ let cascode_vds = v(rfout) - v(xdut.d1)
 let m1_vds = v(xdut.d1) - v(rfin)
 let rfin_v = v(rfin)
 let inverter_v = v(xdut.va)
+let cascode_gate_v = v(xdut.vc)
 echo "cascode_vds_v = $&cascode_vds"
 echo "m1_vds_v = $&m1_vds"
 echo "rfin_v = $&rfin_v"
 echo "inverter_out_v = $&inverter_v"
+echo "cascode_gate_v = $&cascode_gate_v"
 
 * share of the output noise at 1 GHz by device, in percent
 noise v(rfout) vsource lin 1 1g 1g 1

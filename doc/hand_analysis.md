@@ -79,82 +79,84 @@ A long string tends to C/3 and C/6. The fixed branch adds its own admittance, as
 
 ## Results
 
-The figures were made by `python3 studies/lna_hand.py` on the schematic at tt, high-gain mode, 1 GHz, with the sizing of this commit.
+The figures were made by `python3 studies/lna_hand.py` on the schematic at tt, high-gain mode, 1 GHz, with the sizing of commit d304cb9.
 
 | quantity | hand (printed) | hand (derived) | ngspice | difference | tolerance | holds |
 |---|---|---|---|---|---|---|
-| \|A\| | 12.71 | 7.52 | 7.46 | +70.4 % / +0.9 % | 10 % | no / yes |
-| arg A (deg) | -46.3 | -29.1 | -29.8 | -16.5 deg / +0.7 deg | – | – |
-| \|kn\| = \|v(GN)/v(RFIN)\| | – | 0.908 | 0.908 | -0.1 % | – | – |
-| \|kp\| = \|v(GP)/v(RFIN)\| | – | 0.842 | 0.844 | -0.2 % | – | – |
-| \|kg\| = \|v(G1)/v(VA)\| | – | 0.879 | 0.875 | +0.5 % | – | – |
-| \|v(D1)/v(RFIN)\| | – | 9.92 | 10.02 | -1.1 % | – | – |
-| Rin (ohm) | 55.4 | 40.3 | 40.1 | +38.0 % / +0.5 % | 10 % | no / yes |
-| \|Zin\| (ohm) | 61.2 | 40.4 | 40.3 | +51.9 % / +0.4 % | – | – |
-| G0 (dB) | 33.70 | 27.61 | 27.48 | +6.22 dB / +0.14 dB | 1 dB | no / yes |
-| Cout (fF) | – | 114.6 | 115.9 | -1.1 % | – | – |
-| RFOUT to ground (ohm) | – | 1969 | 1934 | +1.8 % | – | – |
-| NF (dB) | 0.57 | 2.66 | 2.95 | -2.38 dB / -0.29 dB | 1 dB | no / yes |
+| \|A\| | 12.92 | 8.07 | 8.01 | +61.4 % / +0.9 % | 10 % | no / yes |
+| arg A (deg) | -45.0 | -29.6 | -30.6 | -14.4 deg / +1.0 deg | – | – |
+| \|kn\| = \|v(GN)/v(RFIN)\| | – | 0.952 | 0.952 | -0.0 % | – | – |
+| \|kp\| = \|v(GP)/v(RFIN)\| | – | 0.910 | 0.911 | -0.1 % | – | – |
+| \|kg\| = \|v(G1)/v(VA)\| | – | 0.960 | 0.958 | +0.3 % | – | – |
+| \|v(D1)/v(RFIN)\| | – | 9.65 | 10.12 | -4.7 % | – | – |
+| \|v(gate of MC)/v(D1)\| | – | 0 | 0.040 | – | – | – |
+| Rin (ohm) | 51.6 | 37.7 | 37.7 | +36.7 % / -0.2 % | 10 % | no / yes |
+| \|Zin\| (ohm) | 57.5 | 37.7 | 37.8 | +52.2 % / -0.2 % | – | – |
+| G0 (dB) | 34.29 | 28.23 | 28.07 | +6.22 dB / +0.16 dB | 1 dB | no / yes |
+| Cout (fF) | – | 116.6 | 118.0 | -1.2 % | – | – |
+| RFOUT to ground (ohm) | – | 1976 | 1946 | +1.6 % | – | – |
+| NF (dB) | 0.50 | 2.59 | 2.86 | -2.35 dB / -0.27 dB | 1 dB | no / yes |
 
 Differences and holds read printed / derived. V_IIP3 of (5) is not compared, as no linearity bench exists yet.
 
 | term | hand (4') | ngspice | difference | ngspice devices |
 |---|---|---|---|---|
-| rd | 0.0484 | 0.0484 | -0.0 % | XRD |
-| m1 | 0.0962 | 0.1559 | -38.3 % | XM1 |
-| inverter | 0.5934 | 0.6111 | -2.9 % | XMN, XMP |
-| ra | 0.0226 | 0.0230 | -1.8 % | XRA |
-| rl | 0.0846 | 0.1124 | -24.7 % | XRLF_\* |
-| cascode | – | 0.0093 | – | XMC |
-| bias resistors | – | 0.0098 | – | XRBN, XRBP, XRB1 |
-| switched load branches, off | – | 0.0035 | – | XMS1, XMS2, XRL1_\*, XRL2_\* |
-| bias replicas | – | 0.0009 | – | XM1R, XMNB\*, XMNR, XMPR, XRDR_\* |
+| rd | 0.0457 | 0.0457 | -0.0 % | XRD |
+| m1 | 0.0779 | 0.1400 | -44.3 % | XM1 |
+| inverter | 0.5895 | 0.6009 | -1.9 % | XMN, XMP |
+| ra | 0.0225 | 0.0226 | -0.5 % | XRA |
+| rl | 0.0791 | 0.1034 | -23.5 % | XRLF_\* |
+| cascode | – | 0.0065 | – | XMC |
+| bias resistors | – | 0.0089 | – | XRBN, XRBP, XRB1 |
+| switched load branches, off | – | 0.0032 | – | XMS1, XMS2, XRL1_\*, XRL2_\* |
+| bias replicas | – | 0.0005 | – | XM1R, XMNB\*, XMNR, XMPR, XRDR_\* |
 | MIM series resistance | – | 0.0000 | – | XCN_\*, XCP_\*, XCG_\*, XCR_\*, XCL1_\*, XCL2_\* |
-| F - 1 | 0.8453 | 0.9745 | -13.3 % | all |
+| other | – | 0.0001 | – | XMCA, XMCB, XRCA, XRCB, XCC_0_0, XCC_0_1, XCC_1_0, XCC_1_1 |
+| F - 1 | 0.8147 | 0.9318 | -12.6 % | all |
 
 | beyond (3') and (4') | hand | ngspice | difference |
 |---|---|---|---|
-| G0 (dB), (3') with gm1 (1 + A) + gmb1 in place of the branch conductance | 28.58 | 27.48 | +1.11 dB |
-| G0 (dB), (3') with the simulated output admittance | 27.50 | 27.48 | +0.02 dB |
-| m1, with 1 + Rs (1/RD + Yc) and gm1 (1 + A) + gmb1 + gds1 | 0.1618 | 0.1559 | +3.8 % |
-| rl, with 1 + Rs / Zin and the branch conductance | 0.1114 | 0.1124 | -0.9 % |
+| G0 (dB), (3') with gm1 (1 + A) + gmb1 in place of the branch conductance | 29.07 | 28.07 | +1.00 dB |
+| G0 (dB), (3') with the simulated output admittance | 28.11 | 28.07 | +0.05 dB |
+| m1, with 1 + Rs (1/RD + Yc) and gm1 (1 + A) + gmb1 + gds1 | 0.1375 | 0.1400 | -1.8 % |
+| rl, with 1 + Rs / Zin and the branch conductance | 0.1026 | 0.1034 | -0.8 % |
 
 | model value | at the operating point |
 |---|---|
-| RD, RA | 1068.8, 681.1 ohm |
+| RD, RA | 1133.4, 681.1 ohm |
 | RL, fixed branch | 2070.8 ohm |
 | RBN, RBP, RB1 | 20453, 20453, 20453 ohm |
-| CN, CP, CG, CR | 4.740, 6.185, 0.606, 2.426 pF |
-| gm1, gmb1, gds1 | 3.113, 0.336, 0.278 mS |
-| gm + gmb of the cascode | 2.135 mS |
+| CN, CP, CG, CR | 9.651, 11.672, 1.546, 2.426 pF |
+| gm1, gmb1, gds1 | 2.896, 0.319, 0.268 mS |
+| gm + gmb of the cascode | 2.379 mS |
 | gmn, gmp | 16.35, 18.31 mS |
 | RDS | 519.3 ohm |
 | CGD, CDS | 160.0, 71.7 fF |
-| CL1 = CG (1 - kg) | 73.1 - 2.7j fF |
+| CL1 = CG (1 - kg) | 61.3 - 4.5j fF |
 | ZVR | 1.3 - 65.6j ohm |
 | load at VA | 290.9 - 12.1j ohm |
-| GM = gmn kn + gmp kp | 30.20 + 1.92j mS |
-| A at the gate of M1 | 5.80 - 3.19j |
-| M1 branch conductance / (gm1 (1 + A) + gmb1) | 0.894 |
-| Yc, coupling paths at RFIN | 4.48 + 10.32j mS |
-| za, VA to the gate of M1 | 177.8 - 90.5j ohm |
-| rout | 97.5 kohm |
-| capacitance at D1 | 38.3 fF |
-| cascode output impedance at 1 GHz | 25.9 - 38.6j kohm |
+| GM = gmn kn + gmp kp | 32.20 + 1.11j mS |
+| A at the gate of M1 | 6.75 - 3.81j |
+| M1 branch conductance / (gm1 (1 + A) + gmb1) | 0.907 |
+| Yc, coupling paths at RFIN | 4.93 + 10.87j mS |
+| za, VA to the gate of M1 | 202.8 - 106.5j ohm |
+| rout | 114.8 kohm |
+| capacitance at D1 | 36.5 fF |
+| cascode output impedance at 1 GHz | 28.9 - 45.2j kohm |
 | rppd segment 2 x 2.4 um to the substrate | 0.850 fF, half at either end |
-| Cout: cload, cascode drain, cascode output, fixed branch, branch 1, branch 2 | 50.0, 6.9, 2.8, 1.7, 30.9, 22.3 fF |
-| cascode output, branch 1, branch 2 to ground at RFOUT | 83.3, 102.0, 305.8 kohm |
-| gamma = sid / (4kT gm) of M1, MN, MP | 0.764, 0.848, 1.318 |
+| Cout: cload, cascode drain, cascode output, fixed branch, branch 1, branch 2 | 50.0, 9.2, 2.5, 1.7, 30.9, 22.4 fF |
+| cascode output, branch 1, branch 2 to ground at RFOUT | 99.6, 101.9, 305.1 kohm |
+| gamma = sid / (4kT gm) of M1, MN, MP | 0.763, 0.848, 1.318 |
 
 ## Remaining differences
 
-Every derived figure holds its tolerance. |A|, the coupling ratios and Rin agree within 1 %. v(D1) agrees within 2 %, as the hand ratio leaves out the gds of the cascode, through which the swing at RFOUT also moves D1.
+Every derived figure holds its tolerance. |A|, the coupling ratios and Rin agree within 1 %. v(D1) is 4.7 % low, as the hand ratio takes MC's gate as AC ground and leaves out the gds of the cascode. CC holds VC to 4.0 % of D1's swing, and the swing at RFOUT also moves D1 through the cascode's gds.
 
-G0 (3') is 0.14 dB high. Cout is 1.3 fF (1.1 %) below the capacitance of ngspice's output admittance, and the resistance to ground is 1.8 % high. The substrate capacitance of the rppd segments gives about 25 fF of Cout. The off strings hold 25.5 fF between RFOUT and a drain that the MIM keeps close to RFOUT, so most of it reaches the output, while the fixed string adds about a third of its 5.1 fF. The off switches' drains are seen in series with the MIMs and strings, which takes little of their capacitance but gives the branches their 102 and 306 kohm to ground. The capacitance at D1 adds 2.8 fF through the cascode and lowers its resistance at 1 GHz to 83 kohm. The 1.3 fF left was not traced. With the simulated output admittance, (3') is within 0.02 dB, so what remains of the difference lies at RFOUT. With gm1 (1 + A) + gmb1 in place of the branch conductance, as `hand.gain` has it, (3') would be 1.1 dB high.
+G0 (3') is 0.16 dB high. Cout is 1.4 fF (1.2 %) below the capacitance of ngspice's output admittance, and the resistance to ground is 1.6 % high. The substrate capacitance of the rppd segments gives about 25 fF of Cout. The off strings hold 25.5 fF between RFOUT and a drain that the MIM keeps close to RFOUT, so most of it reaches the output, while the fixed string adds about a third of its 5.1 fF. The off switches' drains are seen in series with the MIMs and strings, which takes little of their capacitance but gives the branches their 102 and 305 kohm to ground. The cascode's drain gives 9.2 fF, and the capacitance at D1 adds 2.5 fF through the cascode and lowers its resistance at 1 GHz to 100 kohm. The 1.4 fF left was not traced. With the simulated output admittance, (3') is within 0.05 dB, so what remains of the difference lies at RFOUT. With gm1 (1 + A) + gmb1 in place of the branch conductance, as `hand.gain` has it, (3') would be 1.00 dB high.
 
-The rd, inverter and ra terms agree within 3 %. The m1 term is 38 % low. The noise current of M1 reaches the output in the share `Y / (Y + Gb)`, where Y is everything else at RFIN, and (4') counts only Rs and RD in Y. With `1 + Rs (1/RD + Yc)` in place of `1 + Rs/RD`, and gds1 added to the transconductance as the cascode requires, the term is within 4 %. The rl term is 25 % low, because (4') refers the noise of RL through gm1 (1 + A) + gmb1 and G + 1/RD, while the signal reaches the load through the branch conductance and leaves RFIN through the whole input admittance 1/Zin. With both, the term is within 1.1 %.
+The rd, inverter and ra terms agree within 2 %. The m1 term is 44 % low. The noise current of M1 reaches the output in the share `Y / (Y + Gb)`, where Y is everything else at RFIN, and (4') counts only Rs and RD in Y. With `1 + Rs (1/RD + Yc)` in place of `1 + Rs/RD`, and gds1 added to the transconductance as the cascode requires, the term is within 2 %. The rl term is 24 % low, because (4') refers the noise of RL through gm1 (1 + A) + gmb1 and G + 1/RD, while the signal reaches the load through the branch conductance and leaves RFIN through the whole input admittance 1/Zin. With both, the term is within 1 %.
 
-No term covers the cascode, the bias resistors (mostly RBP), the off branches of the bank and the bias replicas. Together they add about 0.02 to F. (4') leaves F - 1 13 % low and the NF 0.29 dB low.
+No term covers the cascode, the bias resistors (mostly RBP), the off branches of the bank, the bias replicas and the cascode's gate bias. Together they add about 0.02 to F. (4') leaves F - 1 13 % low and the NF 0.27 dB low.
 
 ## Not compared
 

@@ -27,24 +27,29 @@ The devices and their sizes are listed once, in `designs/lna/sizing.py`. `make l
 | device | type | size | nets (d g s or plus minus) | role |
 | --- | --- | --- | --- | --- |
 | M1 | sg13_lv_nmos | 20 x 2.25 / 0.13 um | D1 G1 RFIN | common-gate input device |
-| MC | sg13_lv_nmos | 5 x 2 / 0.13 um | RFOUT VDD D1 | cascode, gate on VDD |
+| MC | sg13_lv_nmos | 5 x 2 / 0.13 um | RFOUT VC D1 | cascode |
 | MN | sg13_lv_nmos | 60 x 2 / 0.13 um | VA GN VSS | inverter, NMOS half |
 | MP | sg13_lv_pmos | 150 x 2 / 0.13 um | VA GP VDD | inverter, PMOS half |
 | MS1, MS2 | sg13_lv_pmos | 16 x 2 and 14 x 2 / 0.13 um | T1 SEL1 VDD, T2 SEL2 VDD | load switches |
 | M1R | sg13_lv_nmos | 1 x 2.25 / 0.13 um | IBIAS IBIAS SR | replica of M1, diode |
 | MNB0 to MNB6 | sg13_lv_nmos | 7 in series, each 5 x 2 / 0.13 um | ITUNE ITUNE NB1, ..., NB6 ITUNE VSS | bias copy of MN, one diode of 7 devices in series |
 | MNR, MPR | sg13_lv_nmos, sg13_lv_pmos | 2.4 and 4.0 / 0.13 um | VR ITUNE VSS, VR VR VDD | replica of the inverter at 1/50, holds VR at VA's DC level |
+| MCA, MCB | sg13_lv_nmos | 1.5 / 0.13 um each | VC VC VCM, VCM VCM VCB | the cascode's gate bias, two diodes in series |
 | RD | rppd | 2 x 8 um, 1.07 kohm | RFIN VSS | carries M1's current, sets the match with M1 |
 | RDR | rppd | 20 segments of 2 x 8 um in series | SR VSS | replica of RD |
 | RA | rppd | 2 x 5 um, 0.68 kohm | VA VR | inverter load, sets A |
 | RLF, RL1, RL2 | rppd | segments of 2 x 2.4 um (0.35 kohm): 6 in series, 2 strings of 10, 2 strings of 5 | VDD RFOUT, T1 RFOUT, T2 RFOUT | RL bank, fixed and switched branches |
 | RBN, RBP, RB1 | rppd | 0.5 x 40 um, 20 kohm | ITUNE GN, VA GP, IBIAS G1 | gate bias resistors |
+| RCA, RCB | rppd | 0.5 x 16 um, 8.2 kohm | VDD VC, VCB VSS | the cascode's gate bias, ends of the divider |
 | CN, CP | cap_cmim | 4 x 4 units of 14 and 16 um, 4.7 and 6.1 pF | GN RFIN, GP RFIN | coupling of RFIN to the inverter |
 | CG | cap_cmim | 2 x 2 units of 10 um, 0.6 pF | G1 VA | coupling of the inverter to M1's gate |
 | CR | cap_cmim | 4 x 4 units of 10 um, 2.4 pF | VR VSS | decoupling of RA's far end |
+| CC | cap_cmim | 2 x 2 units of 10 um, 0.6 pF | VC VSS | decoupling of the cascode's gate |
 | CL1, CL2 | cap_cmim | one unit of 9.9 and of 13.8 um, 0.15 and 0.29 pF | RFOUT T1, RFOUT T2 | branch capacitance, equal R times C in every mode |
 
 Resistances are at tt. M1's gate is biased from the diode M1R through RB1, and M1R sits on RDR, 20 times RD, so M1 carries 20 times IBIAS at the current density of its replica. MN's gate is biased from the copy MNB0 to MNB6 through RBN, and MP's gate from the inverter output through RBP, so the output settles where MP carries MN's current. RA runs from the inverter output to VR, which the 1/50 replica MNR and MPR holds at the output's own DC level and CR decouples, so no DC current flows in RA.
+
+MC's gate sits on VC, which RCA, MCA, MCB and RCB hold at half of VDD plus one gate-source drop, about 1.13 V at tt with some 8 uA in the divider. With equal end resistors, VDD - VC equals the voltage across RCB, so VC follows half of every change of VDD, and the diodes' drop follows the threshold of M1 and MC over process and temperature. CC decouples VC to VSS. A gate on VDD left MC 3 mV short of saturation at ff_cold and 85 mV short at the crossing ff, 1.14 V, 85 C with 11 uA references, and no gate voltage fixed from VSS holds both ends, since ss_hot needs the gate at most 1.007 V and ff_cold at least 1.055 V. The margins are under Headroom below.
 
 The copy of MN is seven devices of MN's own finger (2 x 0.13 um) in series, 35 fingers in all, which act as one diode of 9.1 um2 of gate. A single copy at MN's current density would be 1.1 um wide, 1/109 of MN, and its threshold mismatch alone gave the inverter current a sigma of 13 % (see Mismatch below). The stack carries ITUNE at no extra current, and with MN's finger width it tracks MN over the corners better than a copy of wider fingers does (the ratio of inverter current at ff_cold to ss_hot is 1.26, against 1.31 for the single copy).
 
@@ -98,14 +103,32 @@ The stretch row nf_low (2 dB) is missed at every corner.
 
 | operating point, high gain | tt | ss_hot | ff_cold | sf | fs |
 | --- | --- | --- | --- | --- | --- |
-| M1 current, uA | 190.3 | 167.5 | 212.9 | 188.3 | 192.8 |
+| M1 current, uA | 187.7 | 166.2 | 209.6 | 186.5 | 189.4 |
 | inverter current, uA | 1341 | 1158 | 1461 | 1347 | 1317 |
-| RFIN, V | 0.203 | 0.163 | 0.248 | 0.201 | 0.206 |
-| M1 VDS, V | 0.326 | 0.303 | 0.341 | 0.307 | 0.345 |
-| cascode VDS, V | 0.277 | 0.357 | 0.192 | 0.302 | 0.249 |
+| RFIN, V | 0.213 | 0.172 | 0.259 | 0.211 | 0.215 |
+| M1 VDS, V | 0.282 | 0.283 | 0.272 | 0.273 | 0.290 |
+| cascode VDS, V | 0.317 | 0.371 | 0.257 | 0.329 | 0.303 |
 | inverter output, V | 0.691 | 0.607 | 0.773 | 0.723 | 0.657 |
 
-Note that the cascode keeps only 0.19 V of VDS at ff_cold in high gain, which leaves it little room for a large signal there. No row covers high-gain compression.
+The cascode keeps 0.26 V of VDS at ff_cold in high gain, 86 mV above its VDSAT (Headroom below), which leaves it the least room for a large signal there. No row covers high-gain compression.
+
+## Room in NF at ss_hot
+
+The layout's budgets together cost about 0.12 dB of NF at ss_hot, so the schematic holds nf_mc to 3.80 dB rather than 4 dB. The sizing was searched from commit 4a608b0 (the cascode bias in place, NF still as sized for the gate on VDD), each candidate run with every bench of signoff/lna.toml on its flat netlist with `signoff sim ... --schematic` at the five corners and 30 samples, and with the headroom deck at the corners and crossings. The start and six candidates are recorded below. Candidates with M1 below 1.77 um fingers (the stack's four Metal2 tracks) or MNR below 1.315 um cannot be drawn and are left out. The worst nf_mc sample lies at ss_hot in every one, and power_mc at ff_cold in low gain.
+
+| candidate | change | nf at ss_hot, dB | nf_mc, dB | power_mc, mW | s11_mc, dB | least headroom, corners / crossings (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| start | none | 3.853 | 3.905 | 2.303 | -12.19 | 88.5 / 10.4 |
+| 1 | RD and RDR segments 8 to 11 um, RCA 16 to 12 um, CG units 10 to 14 um | 3.723 | 3.777 | 2.301 | -11.77 | 61.8 / -66.0 |
+| 2 | 1, with CP units 16 to 20 um and M1 at 2.0 um fingers | 3.702 | 3.757 | 2.301 | -11.62 | 59.4 / -68.5 |
+| 3 | 2, with CN units 14 to 18 um | 3.681 | 3.736 | 2.301 | -11.32 | 59.4 / -68.5 |
+| MN wide | MN and its copy at 2.5 um fingers | 3.753 | 3.806 | 2.412 | -11.93 | 88.5 / not run |
+| 5b, chosen | RD and RDR 8.5 um, RCA 18 um, MC 7 fingers, CN, CP and CG units 20, 22 and 16 um, M1 and M1R at 1.8 um fingers | 3.719 | 3.770 | 2.303 | -10.75 | 85.8 / 5.7 |
+| 7b | 5b, with MN 64 x 1.8 um, its copy at 1.8 um, MNR 1.54 um and MPR 2.67 um | 3.680 | 3.729 | 2.365 | -10.67 | 85.8 / 5.7 |
+
+Most of the gain comes from M1 and from the fixed load branch, whose noise reaches the input divided by the boost and by the gain. Larger coupling arrays lose less of RFIN to the inverter's gate and Miller capacitance, and less of VA to M1's gate, so the boost rises without any added noise. That lowers the input resistance at ff_cold, where S11 in low gain binds, and a narrower M1 finger at the same current (M1R follows) buys S11 back. A longer RD raises the input resistance at every corner and lowers its own noise, but its drop sets RFIN, and candidates 1 to 3 took M1 out of saturation at the crossing ss_wcs_hi. RD therefore grows by 6 % only, RCA lowers VC for MC at the fast crossings, and MC's two more fingers lower its VDSAT for M1 at the slow ones. A wider inverter at the same current raised the NF by 0.016 to 0.025 dB (MP with 180 fingers or at 2.5 um fingers), because the added capacitance on GP and VA cost more than the higher gm/Id won. MN wide gained mostly from 5 % more inverter current and missed power_mc. Candidate 7b gains 0.04 dB over 5b from 3.9 % more inverter current and leaves 0.035 mW of power_mc, so 5b is kept.
+
+The larger arrays add bottom plate to RFIN and VA. With about 86 fF added at RFIN and 8 fF at VA (0.0125 fF/um2, the extracted RFIN capacitance over the former arrays), candidate 7b went from 3.680 to 3.700 dB at ss_hot. The cell grows from 210.1 x 180.3 um to 235.1 x 204.8 um.
 
 ## Mismatch
 
@@ -120,20 +143,68 @@ The figures are from `python3 studies/lna_mismatch.py` at commit 63b04a4, with t
 
 ## Corner crossings
 
-`studies/lna_crossings.sh` runs every bench of a binding row once on the schematic at the crossings that the specification's ranges allow and the locked corners leave out, through `studies/lna_crossings.toml`, which adds these corners to `signoff/lna.toml`. Each crossing is run with IBIAS and ITUNE both at 9 uA and both at 11 uA, since the low references harm gain, NF and S11 at the slow end and the high ones harm power. Every row holds at every crossing. The figures are from the run at commit f59efa7, the worst over the modes of each row.
+`studies/lna_crossings.sh` runs every bench of a binding row once on the schematic at the crossings that the specification's ranges allow and the locked corners leave out, through `studies/lna_crossings.toml`, which adds these corners to `signoff/lna.toml`. Each crossing is run with IBIAS and ITUNE both at 9 uA and both at 11 uA, since the low references harm gain, NF and S11 at the slow end and the high ones harm power. Every row holds at every crossing. The figures are from the run at commit d304cb9, the worst over the modes of each row.
 
 | crossing | devices, VDD, temperature, passives | IBIAS, ITUNE | s11, dB | gain, dB | nf, dB | step_hm, dB | step_ml, dB | step_hm_band, dB | step_ml_band, dB | k | delta | power, mW |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold_lo | ss, 1.14 V, -40 C, bcs | 9 uA | -18.18 | 27.06 | 2.56 | 5.83 | 5.95 | 5.66 | 5.82 | 34.1 | 0.603 | 1.412 |
-| ss_cold_hi | ss, 1.14 V, -40 C, bcs | 11 uA | -14.59 | 28.59 | 2.34 | 5.81 | 5.94 | 5.65 | 5.81 | 25.7 | 0.613 | 1.666 |
-| ff_hot_low_vdd_lo | ff, 1.14 V, 85 C, wcs | 9 uA | -17.23 | 26.14 | 3.55 | 6.35 | 6.34 | 6.52 | 6.36 | 16.6 | 0.416 | 1.754 |
-| ff_hot_low_vdd_hi | ff, 1.14 V, 85 C, wcs | 11 uA | -15.62 | 27.17 | 3.27 | 5.93 | 6.33 | 5.57 | 6.36 | 8.0 | 0.433 | 2.042 |
-| ss_wcs_lo | ss, 1.14 V, 85 C, wcs | 9 uA | -19.46 | 26.04 | 3.64 | 6.46 | 6.21 | 6.52 | 6.21 | 27.4 | 0.421 | 1.559 |
-| ss_wcs_hi | ss, 1.14 V, 85 C, wcs | 11 uA | -18.43 | 27.43 | 3.36 | 6.34 | 6.20 | 6.44 | 6.20 | 17.9 | 0.437 | 1.823 |
-| ff_bcs_lo | ff, 1.26 V, -40 C, bcs | 9 uA | -15.58 | 27.40 | 2.48 | 5.90 | 6.09 | 5.78 | 6.11 | 27.5 | 0.600 | 1.865 |
-| ff_bcs_hi | ff, 1.26 V, -40 C, bcs | 11 uA | -13.73 | 28.86 | 2.27 | 5.86 | 6.09 | 5.76 | 6.10 | 19.4 | 0.610 | 2.178 |
+| ss_cold_lo | ss, 1.14 V, -40 C, bcs | 9 uA | -16.06 | 27.66 | 2.47 | 5.72 | 5.89 | 5.51 | 5.74 | 71.9 | 0.426 | 1.415 |
+| ss_cold_hi | ss, 1.14 V, -40 C, bcs | 11 uA | -12.66 | 29.19 | 2.26 | 5.69 | 5.88 | 5.50 | 5.73 | 54.5 | 0.459 | 1.669 |
+| ff_hot_low_vdd_lo | ff, 1.14 V, 85 C, wcs | 9 uA | -17.70 | 26.50 | 3.46 | 6.40 | 6.29 | 6.48 | 6.30 | 34.6 | 0.293 | 1.760 |
+| ff_hot_low_vdd_hi | ff, 1.14 V, 85 C, wcs | 11 uA | -15.90 | 27.83 | 3.20 | 6.25 | 6.27 | 6.38 | 6.29 | 21.7 | 0.325 | 2.048 |
+| ss_wcs_lo | ss, 1.14 V, 85 C, wcs | 9 uA | -20.54 | 26.35 | 3.56 | 6.34 | 6.15 | 6.37 | 6.15 | 41.9 | 0.294 | 1.563 |
+| ss_wcs_hi | ss, 1.14 V, 85 C, wcs | 11 uA | -17.47 | 27.68 | 3.29 | 6.22 | 6.12 | 6.27 | 6.12 | 27.9 | 0.329 | 1.827 |
+| ff_bcs_lo | ff, 1.26 V, -40 C, bcs | 9 uA | -15.34 | 27.97 | 2.39 | 5.82 | 6.04 | 5.66 | 6.10 | 63.0 | 0.423 | 1.875 |
+| ff_bcs_hi | ff, 1.26 V, -40 C, bcs | 11 uA | -12.20 | 29.55 | 2.18 | 5.81 | 6.04 | 5.66 | 6.09 | 49.5 | 0.459 | 2.188 |
 
-The crossings run without mismatch, and the stretch rows are not listed. gain_band is missed at six of the eight (17.50 dB at worst, ss_wcs_lo) and nf_low at all eight.
+The crossings run without mismatch, and the stretch rows are not listed. gain_band is missed at five of the eight (17.66 dB at worst, ss_wcs_lo) and nf_low at all eight.
+
+## Headroom
+
+`studies/lna_headroom.sh` runs studies/lna_headroom.sp on the flat schematic at the five locked corners and the eight crossings of Corner crossings, in every mode, and `studies/lna_headroom.py` prints VDS - VDSAT of M1, MC, MN and MP from PSP's own vds and vdss. Each margin must be at least 50 mV at the locked corners and above zero at the crossings. The script refuses a line whose vdss lies outside 0.7 to 1.6 times 2 Id/gm, which a swapped or wrong column would give. At tt in high gain M1's vdss is 148.6 mV against 2 Id/gm of 129.6 mV (187.7 uA, 2.896 mS). The figures below, in mV, are from its run at commit d304cb9.
+
+| corner | mode | M1 | MC | MN | MP | least | device |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0 (high gain) | 133.4 | 140.5 | 532.2 | 342.5 | 133.4 | M1 |
+| tt | 1 (medium) | 146.8 | 341.2 | 532.2 | 342.5 | 146.8 | M1 |
+| tt | 2 (low) | 152.0 | 429.7 | 532.2 | 342.5 | 152.0 | M1 |
+| ss_hot | 0 (high gain) | 128.8 | 193.3 | 442.3 | 356.5 | 128.8 | M1 |
+| ss_hot | 1 (medium) | 139.8 | 353.9 | 442.3 | 356.5 | 139.8 | M1 |
+| ss_hot | 2 (low) | 144.2 | 424.8 | 442.3 | 356.5 | 144.2 | M1 |
+| ff_cold | 0 (high gain) | 135.4 | 85.8 | 625.8 | 337.4 | 85.8 | MC |
+| ff_cold | 1 (medium) | 150.4 | 332.9 | 625.8 | 337.4 | 150.4 | M1 |
+| ff_cold | 2 (low) | 155.9 | 441.7 | 625.8 | 337.4 | 155.9 | M1 |
+| sf | 0 (high gain) | 128.8 | 157.2 | 568.1 | 308.3 | 128.8 | M1 |
+| sf | 1 (medium) | 141.5 | 357.4 | 568.1 | 308.3 | 141.5 | M1 |
+| sf | 2 (low) | 146.4 | 445.7 | 568.1 | 308.3 | 146.4 | M1 |
+| fs | 0 (high gain) | 140.8 | 124.8 | 497.5 | 379.5 | 124.8 | MC |
+| fs | 1 (medium) | 154.5 | 326.9 | 497.5 | 379.5 | 154.5 | M1 |
+| fs | 2 (low) | 159.9 | 416.1 | 497.5 | 379.5 | 159.9 | M1 |
+| ss_cold_lo | 0 (high gain) | 139.7 | -16.06 | 27.66 | 2.47 | 5.72 | 5.89 | 5.51 | 5.74 | 71.9 | 0.426 | 1.415 |
+| ss_cold_lo | 1 (medium) | 147.6 | -16.06 | 27.66 | 2.47 | 5.72 | 5.89 | 5.51 | 5.74 | 71.9 | 0.426 | 1.415 |
+| ss_cold_lo | 2 (low) | 150.8 | -16.06 | 27.66 | 2.47 | 5.72 | 5.89 | 5.51 | 5.74 | 71.9 | 0.426 | 1.415 |
+| ss_cold_hi | 0 (high gain) | 78.7 | -12.66 | 29.19 | 2.26 | 5.69 | 5.88 | 5.50 | 5.73 | 54.5 | 0.459 | 1.669 |
+| ss_cold_hi | 1 (medium) | 88.6 | -12.66 | 29.19 | 2.26 | 5.69 | 5.88 | 5.50 | 5.73 | 54.5 | 0.459 | 1.669 |
+| ss_cold_hi | 2 (low) | 92.4 | -12.66 | 29.19 | 2.26 | 5.69 | 5.88 | 5.50 | 5.73 | 54.5 | 0.459 | 1.669 |
+| ff_hot_low_vdd_lo | 0 (high gain) | 105.0 | -17.70 | 26.50 | 3.46 | 6.40 | 6.29 | 6.48 | 6.30 | 34.6 | 0.293 | 1.760 |
+| ff_hot_low_vdd_lo | 1 (medium) | 121.2 | -17.70 | 26.50 | 3.46 | 6.40 | 6.29 | 6.48 | 6.30 | 34.6 | 0.293 | 1.760 |
+| ff_hot_low_vdd_lo | 2 (low) | 127.4 | -17.70 | 26.50 | 3.46 | 6.40 | 6.29 | 6.48 | 6.30 | 34.6 | 0.293 | 1.760 |
+| ff_hot_low_vdd_hi | 0 (high gain) | 34.2 | -15.90 | 27.83 | 3.20 | 6.25 | 6.27 | 6.38 | 6.29 | 21.7 | 0.325 | 2.048 |
+| ff_hot_low_vdd_hi | 1 (medium) | 54.7 | -15.90 | 27.83 | 3.20 | 6.25 | 6.27 | 6.38 | 6.29 | 21.7 | 0.325 | 2.048 |
+| ff_hot_low_vdd_hi | 2 (low) | 62.0 | -15.90 | 27.83 | 3.20 | 6.25 | 6.27 | 6.38 | 6.29 | 21.7 | 0.325 | 2.048 |
+| ss_wcs_lo | 0 (high gain) | 83.3 | -20.54 | 26.35 | 3.56 | 6.34 | 6.15 | 6.37 | 6.15 | 41.9 | 0.294 | 1.563 |
+| ss_wcs_lo | 1 (medium) | 96.9 | -20.54 | 26.35 | 3.56 | 6.34 | 6.15 | 6.37 | 6.15 | 41.9 | 0.294 | 1.563 |
+| ss_wcs_lo | 2 (low) | 102.2 | -20.54 | 26.35 | 3.56 | 6.34 | 6.15 | 6.37 | 6.15 | 41.9 | 0.294 | 1.563 |
+| ss_wcs_hi | 0 (high gain) | 12.9 | -17.47 | 27.68 | 3.29 | 6.22 | 6.12 | 6.27 | 6.12 | 27.9 | 0.329 | 1.827 |
+| ss_wcs_hi | 1 (medium) | 29.6 | -17.47 | 27.68 | 3.29 | 6.22 | 6.12 | 6.27 | 6.12 | 27.9 | 0.329 | 1.827 |
+| ss_wcs_hi | 2 (low) | 35.9 | -17.47 | 27.68 | 3.29 | 6.22 | 6.12 | 6.27 | 6.12 | 27.9 | 0.329 | 1.827 |
+| ff_bcs_lo | 0 (high gain) | 252.8 | -15.34 | 27.97 | 2.39 | 5.82 | 6.04 | 5.66 | 6.10 | 63.0 | 0.423 | 1.875 |
+| ff_bcs_lo | 1 (medium) | 262.5 | -15.34 | 27.97 | 2.39 | 5.82 | 6.04 | 5.66 | 6.10 | 63.0 | 0.423 | 1.875 |
+| ff_bcs_lo | 2 (low) | 266.4 | -15.34 | 27.97 | 2.39 | 5.82 | 6.04 | 5.66 | 6.10 | 63.0 | 0.423 | 1.875 |
+| ff_bcs_hi | 0 (high gain) | 192.1 | -12.20 | 29.55 | 2.18 | 5.81 | 6.04 | 5.66 | 6.09 | 49.5 | 0.459 | 2.188 |
+| ff_bcs_hi | 1 (medium) | 204.1 | -12.20 | 29.55 | 2.18 | 5.81 | 6.04 | 5.66 | 6.09 | 49.5 | 0.459 | 2.188 |
+| ff_bcs_hi | 2 (low) | 208.7 | -12.20 | 29.55 | 2.18 | 5.81 | 6.04 | 5.66 | 6.09 | 49.5 | 0.459 | 2.188 |
+
+Every margin holds. The least at the locked corners is MC's 85.8 mV at ff_cold in high gain, and at the crossings MC's 5.7 mV at ff_hot_low_vdd_hi. There M1 and MC share 39.9 mV in high gain, because RL drops most of the supply at 1.14 V with 11 uA references, and no gate bias gives both 50 mV. That crossing is not a locked corner and its margins are above zero, but 50 mV there needs headroom from RL or RD, which is not found yet. MN and MP keep at least 213 mV everywhere, and the medium and low modes, with less drop across the load, give MC 240 mV or more.
 
 ## Testbenches
 
@@ -150,15 +221,15 @@ Every deck feeds IBIAS and ITUNE from `{ibias}` and `{itune}`, loads RFOUT with 
 
 The benches run on the netlist extracted from the layout, in which the devices are renumbered and the inner nets named afresh. A probe of a device or of an unlabelled net would then stop ngspice with "no such device" or "no such vector" and void the run. The benches therefore print figures of the pins and of VA alone (the supply current, v(RFIN), v(RFOUT) and v(VA)), and VA is labelled in the top cell as a probe that adds no port. The extracted netlist holds some 6000 nodes, most of them from the wire resistance, so every deck but the noise deck sets `.options klu`. KLU gave the same figures as the default solver to the last printed digit and ran an sp deck four times faster, and ngspice does not run a noise analysis with it. The five benches were run with `signoff sim signoff/lna.toml BENCH --schematic --corner tt --samples 0` on the netlist of commit a677f35 and on a copy of it with every device and every inner net but VA renamed, and gave the same figures on both.
 
-Device figures are taken on the schematic only, by `studies/lna_devices.sh`. It runs studies/lna_devices.sp in high gain at the five locked corners with `signoff sim --schematic --samples 0`, through studies/lna_devices.toml, which adds the deck to signoff/lna.toml as the bench `devices`. The deck prints the currents of M1 and of the inverter (MN's drain current), the VDS of M1 and of the cascode, RFIN and the inverter output, and the shares of the output noise at 1 GHz. Its run on the netlist of commit a677f35 gives the operating-point table under Results on the schematic at every corner, and these noise shares.
+Device figures are taken on the schematic only, by `studies/lna_devices.sh`. It runs studies/lna_devices.sp in high gain at the five locked corners with `signoff sim --schematic --samples 0`, through studies/lna_devices.toml, which adds the deck to signoff/lna.toml as the bench `devices`. The deck prints the currents of M1 and of the inverter (MN's drain current), the VDS of M1 and of the cascode, the cascode's gate VC, RFIN and the inverter output, and the shares of the output noise at 1 GHz. Its run on the netlist of commit d304cb9 gives the operating-point table under Results on the schematic at every corner, and these noise shares.
 
 | share of the output noise, % | tt | ss_hot | ff_cold | sf | fs |
 | --- | --- | --- | --- | --- | --- |
-| MP | 39.6 | 36.3 | 42.9 | 39.5 | 39.9 |
-| MN | 23.1 | 21.7 | 23.6 | 23.5 | 22.9 |
-| M1 | 16.0 | 17.7 | 14.5 | 15.7 | 16.0 |
-| RD | 5.0 | 4.5 | 5.4 | 5.0 | 5.0 |
-| RA | 2.4 | 2.9 | 2.0 | 2.4 | 2.4 |
+| MP | 40.8 | 37.6 | 44.0 | 40.7 | 41.1 |
+| MN | 23.7 | 22.5 | 24.1 | 24.2 | 23.5 |
+| M1 | 15.0 | 16.8 | 13.4 | 14.8 | 15.0 |
+| RD | 4.9 | 4.4 | 5.4 | 5.0 | 4.9 |
+| RA | 2.4 | 3.0 | 2.0 | 2.4 | 2.5 |
 
 The rest comes from the load, the cascode and the bias resistors. studies/lna_mismatch.py reads the inverter current of its samples from its own deck, studies/lna_gmid.sp, on the schematic. The boost against ITUNE is run by `studies/lna_boost.sh`.
 
