@@ -608,17 +608,17 @@ doc/lna.md at commit d304cb9.
        boost without added noise, M1 at 1.8 um fingers buys back S11 at
        ff_cold, and RD, RCA and MC are set for the crossings' headroom.
        Six candidates are recorded in doc/lna.md.
-     - nf_mc on the flat schematic is FLAT_NF_MC dB (was 3.895 dB), and on
+     - nf_mc on the flat schematic is 3.770 dB (was 3.895 dB), and on
        the placed schematic 3.851 dB (was 3.978 dB), with power_mc at
-       FLAT_POWER_MC mW. After extraction nf_mc is EXTRACTED_NF_MC dB and
+       2.303 mW. After extraction nf_mc is 4.460 dB and
        stays listed until the blocks are within their budgets.
    * - 37
      - A cascode gate fixed from VSS cannot hold both ends: ss_hot needs it
        at most 1.007 V and ff_cold at least 1.055 V.
      - medium
      - VC follows VDD with a slope of about one half and the diodes' drop
-       follows the threshold over process and temperature. VC is 1.132 V at
-       tt, 1.098 V at ss_hot and 1.165 V at ff_cold.
+       follows the threshold over process and temperature. VC is 1.126 V at
+       tt, 1.094 V at ss_hot and 1.157 V at ff_cold.
      - ``studies/lna_headroom.sh`` at the corners and crossings, and the
        band rows of ``studies/lna_schematic.sh``: step_hm_band at ff_cold
        is 6.581 dB on the placed schematic.

@@ -29,7 +29,7 @@ The project needs the `signoff` command, which runs the PDK's DRC and LVS, extra
 | benches/ | ngspice decks of each design and the scripts that read their output |
 | rules/ | the project's own layout rule scripts in KLayout Python |
 | signoff/ | the sign-off configuration of each design, the locked limits and the pending list |
-| studies/ | runs outside CI, such as the corner crossings of the tiles and of the LNA, the hand analysis of the LNA, its device figures on the schematic, its boost against ITUNE and the mismatch of its inverter bias |
+| studies/ | runs outside CI, such as the corner crossings of the tiles and of the LNA, the hand analysis of the LNA, its device figures and saturation margins on the schematic, its boost against ITUNE and the mismatch of its inverter bias |
 | doc/ | the regression array report (doc/tiles.md), the LNA (doc/lna.md) with its block pictures (doc/pictures/), its hand analysis (doc/hand_analysis.md) and the design review table |
 | tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files taken from elsewhere, tests/faults/ planted-fault patches |
 | .ci/run | the CI job |
@@ -123,7 +123,7 @@ Every dimension that the drawing code uses comes from the kit's `Drawing` table 
 
 ## LNA
 
-`make lna` draws the LNA's layout blocks and arrays into `build/lna/blocks/`, each with its netlists and with `join.json`, the LNA's net on each of their ports, and the top cell that places and joins them (designs/lna/build.py) as `build/lna/lna.gds` with `lna.spice` and `lna.cdl`, the netlists of what was placed. It also writes `lna_sizing.spice`, the flat netlist of the device list in `designs/lna/sizing.py`, for the studies that probe devices. `signoff run signoff/lna_blocks.toml` signs off every block and array alone (DRC, LVS and extraction with wire resistance) and holds the inverter's strap resistance to 0.5 ohm with `benches/lna_blocks/straps.py`. `signoff run signoff/lna.toml` signs off the whole LNA on its netlist extracted with wire resistance, with the locked rows, the rows of the project's own over mismatch and across the band, and the parasitic budget of the layout read by `benches/lna/parasitics.py`, and runs its five faults. `make pictures` renders the blocks and the whole LNA into doc/pictures/. The benches in `benches/lna/` (sp, s11, ac, noise, steps and op) are plain ngspice decks that signoff runs at every locked corner. `benches/lna/sparam.py` reads the two-port that the sp bench writes with `wrs2p` and prints the least Rollett K and the largest |Δ| from 10 MHz to 6 GHz, with scikit-rf. `benches/lna/bandsteps.py` reads the three gain sweeps that the steps bench writes and prints the steps over 0.46 to 2.2 GHz. `studies/lna_schematic.sh` holds every row on the placed schematic, and `studies/lna_rows.py` tables the worst schematic and extracted figure of each row. The sizing, the results by corner and the testbenches are described in doc/lna.md.
+`make lna` draws the LNA's layout blocks and arrays into `build/lna/blocks/`, each with its netlists and with `join.json`, the LNA's net on each of their ports, and the top cell that places and joins them (designs/lna/build.py) as `build/lna/lna.gds` with `lna.spice` and `lna.cdl`, the netlists of what was placed. It also writes `lna_sizing.spice`, the flat netlist of the device list in `designs/lna/sizing.py`, for the studies that probe devices. `signoff run signoff/lna_blocks.toml` signs off every block and array alone (DRC, LVS and extraction with wire resistance) and holds the inverter's strap resistance to 0.5 ohm with `benches/lna_blocks/straps.py`. `signoff run signoff/lna.toml` signs off the whole LNA on its netlist extracted with wire resistance, with the locked rows, the rows of the project's own over mismatch and across the band, and the parasitic budget of the layout read by `benches/lna/parasitics.py`, and runs its five faults. `make pictures` renders the blocks and the whole LNA into doc/pictures/. The benches in `benches/lna/` (sp, s11, ac, noise, steps and op) are plain ngspice decks that signoff runs at every locked corner. `benches/lna/sparam.py` reads the two-port that the sp bench writes with `wrs2p` and prints the least Rollett K and the largest |Δ| from 10 MHz to 6 GHz, with scikit-rf. `benches/lna/bandsteps.py` reads the three gain sweeps that the steps bench writes and prints the steps over 0.46 to 2.2 GHz. `studies/lna_schematic.sh` holds every row on the placed schematic and `studies/lna_flat.sh` on the flat one, `studies/lna_headroom.sh` prints the saturation margins of the signal path at the corners and crossings, and `studies/lna_rows.py` tables the worst schematic and extracted figure of each row. The sizing, the results by corner and the testbenches are described in doc/lna.md.
 
 ## Layout rules of the project
 

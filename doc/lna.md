@@ -10,7 +10,7 @@ The devices and their sizes are listed once, in `designs/lna/sizing.py`. `make l
 | --- | --- | --- |
 | VDD | supply | 1.2 V, 1.14 to 1.26 V |
 | VSS | supply | ground and substrate |
-| RFIN | input | 50 ohm RF input at M1's source, 0.20 V DC at tt, to be AC coupled off chip |
+| RFIN | input | 50 ohm RF input at M1's source, 0.21 V DC at tt, to be AC coupled off chip |
 | RFOUT | output | RF output into cload (50 fF), 0.81 V DC at tt in high-gain mode, to be AC coupled |
 | IBIAS | input | 10 uA drawn from VDD into the pin, 20 times this flows in M1 |
 | ITUNE | input | 10 uA drawn from VDD into the pin, sets the inverter current and so the boost A |
@@ -26,78 +26,78 @@ The devices and their sizes are listed once, in `designs/lna/sizing.py`. `make l
 
 | device | type | size | nets (d g s or plus minus) | role |
 | --- | --- | --- | --- | --- |
-| M1 | sg13_lv_nmos | 20 x 2.25 / 0.13 um | D1 G1 RFIN | common-gate input device |
-| MC | sg13_lv_nmos | 5 x 2 / 0.13 um | RFOUT VC D1 | cascode |
+| M1 | sg13_lv_nmos | 20 x 1.8 / 0.13 um | D1 G1 RFIN | common-gate input device |
+| MC | sg13_lv_nmos | 7 x 2 / 0.13 um | RFOUT VC D1 | cascode |
 | MN | sg13_lv_nmos | 60 x 2 / 0.13 um | VA GN VSS | inverter, NMOS half |
 | MP | sg13_lv_pmos | 150 x 2 / 0.13 um | VA GP VDD | inverter, PMOS half |
 | MS1, MS2 | sg13_lv_pmos | 16 x 2 and 14 x 2 / 0.13 um | T1 SEL1 VDD, T2 SEL2 VDD | load switches |
-| M1R | sg13_lv_nmos | 1 x 2.25 / 0.13 um | IBIAS IBIAS SR | replica of M1, diode |
+| M1R | sg13_lv_nmos | 1 x 1.8 / 0.13 um | IBIAS IBIAS SR | replica of M1, diode |
 | MNB0 to MNB6 | sg13_lv_nmos | 7 in series, each 5 x 2 / 0.13 um | ITUNE ITUNE NB1, ..., NB6 ITUNE VSS | bias copy of MN, one diode of 7 devices in series |
 | MNR, MPR | sg13_lv_nmos, sg13_lv_pmos | 2.4 and 4.0 / 0.13 um | VR ITUNE VSS, VR VR VDD | replica of the inverter at 1/50, holds VR at VA's DC level |
 | MCA, MCB | sg13_lv_nmos | 1.5 / 0.13 um each | VC VC VCM, VCM VCM VCB | the cascode's gate bias, two diodes in series |
-| RD | rppd | 2 x 8 um, 1.07 kohm | RFIN VSS | carries M1's current, sets the match with M1 |
-| RDR | rppd | 20 segments of 2 x 8 um in series | SR VSS | replica of RD |
+| RD | rppd | 2 x 8.5 um, 1.13 kohm | RFIN VSS | carries M1's current, sets the match with M1 |
+| RDR | rppd | 20 segments of 2 x 8.5 um in series | SR VSS | replica of RD |
 | RA | rppd | 2 x 5 um, 0.68 kohm | VA VR | inverter load, sets A |
 | RLF, RL1, RL2 | rppd | segments of 2 x 2.4 um (0.35 kohm): 6 in series, 2 strings of 10, 2 strings of 5 | VDD RFOUT, T1 RFOUT, T2 RFOUT | RL bank, fixed and switched branches |
 | RBN, RBP, RB1 | rppd | 0.5 x 40 um, 20 kohm | ITUNE GN, VA GP, IBIAS G1 | gate bias resistors |
-| RCA, RCB | rppd | 0.5 x 16 um, 8.2 kohm | VDD VC, VCB VSS | the cascode's gate bias, ends of the divider |
-| CN, CP | cap_cmim | 4 x 4 units of 14 and 16 um, 4.7 and 6.1 pF | GN RFIN, GP RFIN | coupling of RFIN to the inverter |
-| CG | cap_cmim | 2 x 2 units of 10 um, 0.6 pF | G1 VA | coupling of the inverter to M1's gate |
+| RCA, RCB | rppd | 0.5 x 18 and 0.5 x 16 um, 9.2 and 8.2 kohm | VDD VC, VCB VSS | the cascode's gate bias, ends of the divider |
+| CN, CP | cap_cmim | 4 x 4 units of 20 and 22 um, 9.7 and 11.7 pF | GN RFIN, GP RFIN | coupling of RFIN to the inverter |
+| CG | cap_cmim | 2 x 2 units of 16 um, 1.5 pF | G1 VA | coupling of the inverter to M1's gate |
 | CR | cap_cmim | 4 x 4 units of 10 um, 2.4 pF | VR VSS | decoupling of RA's far end |
 | CC | cap_cmim | 2 x 2 units of 10 um, 0.6 pF | VC VSS | decoupling of the cascode's gate |
 | CL1, CL2 | cap_cmim | one unit of 9.9 and of 13.8 um, 0.15 and 0.29 pF | RFOUT T1, RFOUT T2 | branch capacitance, equal R times C in every mode |
 
 Resistances are at tt. M1's gate is biased from the diode M1R through RB1, and M1R sits on RDR, 20 times RD, so M1 carries 20 times IBIAS at the current density of its replica. MN's gate is biased from the copy MNB0 to MNB6 through RBN, and MP's gate from the inverter output through RBP, so the output settles where MP carries MN's current. RA runs from the inverter output to VR, which the 1/50 replica MNR and MPR holds at the output's own DC level and CR decouples, so no DC current flows in RA.
 
-MC's gate sits on VC, which RCA, MCA, MCB and RCB hold at half of VDD plus one gate-source drop, about 1.13 V at tt with some 8 uA in the divider. With equal end resistors, VDD - VC equals the voltage across RCB, so VC follows half of every change of VDD, and the diodes' drop follows the threshold of M1 and MC over process and temperature. CC decouples VC to VSS. A gate on VDD left MC 3 mV short of saturation at ff_cold and 85 mV short at the crossing ff, 1.14 V, 85 C with 11 uA references, and no gate voltage fixed from VSS holds both ends, since ss_hot needs the gate at most 1.007 V and ff_cold at least 1.055 V. The margins are under Headroom below.
+MC's gate sits on VC, which RCA, MCA, MCB and RCB hold near half of VDD plus one gate-source drop, 1.126 V at tt with some 8 uA in the divider. VC follows VDD with a slope of RCB over RCA plus RCB, about 0.47, and the diodes' drop follows the threshold of M1 and MC over process and temperature, so VC is 1.094 V at ss_hot and 1.157 V at ff_cold. RCA is an eighth longer than RCB to set VC a little lower for MC at the fast crossings. CC decouples VC to VSS. A gate on VDD left MC 3 mV short of saturation at ff_cold and 85 mV short at the crossing ff, 1.14 V, 85 C with 11 uA references, and no gate voltage fixed from VSS holds both ss_hot and ff_cold (Design review, case 37). The margins are under Headroom below.
 
 The copy of MN is seven devices of MN's own finger (2 x 0.13 um) in series, 35 fingers in all, which act as one diode of 9.1 um2 of gate. A single copy at MN's current density would be 1.1 um wide, 1/109 of MN, and its threshold mismatch alone gave the inverter current a sigma of 13 % (see Mismatch below). The stack carries ITUNE at no extra current, and with MN's finger width it tracks MN over the corners better than a copy of wider fingers does (the ratio of inverter current at ff_cold to ss_hot is 1.26, against 1.31 for the single copy).
 
 The load holds its steps over the band because every mode has the same R times C at RFOUT. The fixed branch and the node capacitance (cload, the cascode's drain, the off switches and the bank's segments) set the high-gain pole near 0.7 GHz. Branch 1 adds about the fixed branch's conductance, and CL1 about the node's capacitance. Branch 2 adds about twice both. Each MIM sits across its string, from RFOUT to the switch node, so an off branch adds only its MIM in series with the off switch's drain. The string values allow for the on-resistance of the switches.
 
-The design departs from the plan in three places, each for the NF at ss_hot and the power at ff_cold. A is near 7.5 at tt instead of 5, because the coupling arrays lose about 15 % of the input to the inverter's Miller capacitance and a higher RA restores the boost at less current than a wider inverter. The fixed branch is 2.07 kohm rather than 1 kohm and M1 carries 0.19 mA rather than 0.3 mA, which keeps 0.39 V across the load and lowers the load's share of the noise. The pole of A lies near 3 GHz rather than above 6 GHz, so A falls by about a quarter from 0.46 to 2.2 GHz, and S11 still holds over the band. The high-gain output pole below 1 GHz leaves the band-wide gain (the stretch row gain_band) short of 20 dB at every corner but ff_cold.
+The design departs from the plan in three places, each for the NF at ss_hot and the power at ff_cold. A is near 8 at tt instead of 5, because a higher RA and larger coupling arrays raise the boost at less current than a wider inverter. The fixed branch is 2.07 kohm rather than 1 kohm and M1 carries 0.19 mA rather than 0.3 mA, which keeps 0.39 V across the load and lowers the load's share of the noise. The pole of A lies near 3 GHz rather than above 6 GHz, so A falls by about a quarter from 0.46 to 2.2 GHz, and S11 still holds over the band. The high-gain output pole below 1 GHz leaves the band-wide gain (the stretch row gain_band) short of 20 dB at ss_hot.
 
 ## Results on the schematic
 
-Each figure is the worst over the modes of its row, from `signoff run signoff/lna.toml` on the flat schematic at commit 63b04a4, before the layout existed. The placed schematic, which adds the dummies of every array, and the extracted netlist are compared under Layout.
+Each figure is the worst over the modes of its row, from `studies/lna_flat.sh` (`signoff run` of signoff/lna.toml with the flat netlist of `sizing.py` as its schematic and no layout) at commit d304cb9. The placed schematic, which adds the dummies of every array, and the extracted netlist are compared under Layout.
 
 | row | limit | tt | ss_hot | ff_cold | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- |
-| s11, dB | at most -10 | -16.75 | -17.85 | -12.43 | -16.59 | -16.96 |
-| gain at 1 GHz, dB | at least 20 | 27.48 | 24.78 | 30.04 | 27.70 | 27.49 |
-| nf at 1 GHz, dB | at most 4 | 2.954 | 3.844 | 2.137 | 2.932 | 2.955 |
-| step_hm, dB | 5 to 7 | 6.145 | 5.748 | 6.426 | 6.191 | 6.091 |
-| step_ml, dB | 5 to 7 | 6.149 | 5.872 | 6.415 | 6.187 | 6.119 |
-| step_hm_band, dB | 5 to 7 | 6.197 | 5.581 | 6.611 | 6.246 | 6.142 |
-| step_ml_band, dB | 5 to 7 | 6.154 | 5.712 | 6.450 | 6.195 | 6.122 |
-| k | above 1 | 22.90 | 27.33 | 15.97 | 25.25 | 20.86 |
-| delta | at most 1 | 0.5085 | 0.5534 | 0.5076 | 0.5138 | 0.5088 |
-| power, mW | at most 2.4 | 1.897 | 1.560 | 2.176 | 1.901 | 1.870 |
-| gain_band (stretch), dB | at least 20 | 19.58 | 16.96 | 22.03 | 19.78 | 19.58 |
+| s11, dB | at most -10 | -16.37 | -18.95 | -11.18 | -15.75 | -16.38 |
+| gain at 1 GHz, dB | at least 20 | 28.07 | 25.39 | 30.77 | 28.31 | 28.08 |
+| nf at 1 GHz, dB | at most 4 | 2.860 | 3.719 | 2.065 | 2.838 | 2.861 |
+| step_hm, dB | 5 to 7 | 6.115 | 5.692 | 6.536 | 6.145 | 6.090 |
+| step_ml, dB | 5 to 7 | 6.120 | 5.841 | 6.386 | 6.155 | 6.091 |
+| step_hm_band, dB | 5 to 7 | 6.216 | 5.498 | 6.649 | 6.246 | 6.193 |
+| step_ml_band, dB | 5 to 7 | 6.121 | 5.666 | 6.414 | 6.159 | 6.092 |
+| k | above 1 | 43.06 | 50.46 | 40.13 | 46.18 | 41.93 |
+| delta | at most 1 | 0.3717 | 0.3448 | 0.4327 | 0.3816 | 0.3728 |
+| power, mW | at most 2.4 | 1.903 | 1.565 | 2.185 | 1.906 | 1.878 |
+| gain_band (stretch), dB | at least 20 | 20.06 | 17.48 | 22.60 | 20.27 | 20.06 |
 
 The band rows take the step of 0.46 to 2.2 GHz that lies farthest from 6 dB. The steps at the band edges and at 1 GHz are these, from the same run.
 
 | step, dB | tt | ss_hot | ff_cold | sf | fs |
 | --- | --- | --- | --- | --- | --- |
-| high to medium, 0.46 GHz | 6.197 | 6.051 | 6.224 | 6.246 | 6.142 |
-| high to medium, 1 GHz | 6.145 | 5.748 | 6.426 | 6.191 | 6.091 |
-| high to medium, 2.2 GHz | 6.161 | 5.581 | 6.611 | 6.211 | 6.105 |
-| medium to low, 0.46 GHz | 6.094 | 5.921 | 6.273 | 6.127 | 6.068 |
-| medium to low, 1 GHz | 6.149 | 5.872 | 6.414 | 6.187 | 6.119 |
-| medium to low, 2.2 GHz | 6.087 | 5.712 | 6.429 | 6.147 | 6.038 |
+| high to medium, 0.46 GHz | 6.216 | 6.034 | 6.417 | 6.246 | 6.193 |
+| high to medium, 1 GHz | 6.116 | 5.692 | 6.536 | 6.145 | 6.090 |
+| high to medium, 2.2 GHz | 6.096 | 5.498 | 6.649 | 6.133 | 6.063 |
+| medium to low, 0.46 GHz | 6.083 | 5.909 | 6.264 | 6.115 | 6.060 |
+| medium to low, 1 GHz | 6.120 | 5.841 | 6.386 | 6.155 | 6.091 |
+| medium to low, 2.2 GHz | 6.044 | 5.666 | 6.390 | 6.103 | 5.997 |
 
-The step tilts over the band at ss_hot and ff_cold, by -0.47 and +0.39 dB from 0.46 to 2.2 GHz. The MIMs of the branches follow the bcs and wcs capacitance corners, while cload and the device capacitance of the fixed branch's node do not, so R times C is equal in the three modes only at tt.
+The step tilts over the band at ss_hot and ff_cold, by -0.54 and +0.23 dB from 0.46 to 2.2 GHz. The MIMs of the branches follow the bcs and wcs capacitance corners, while cload and the device capacitance of the fixed branch's node do not, so R times C is equal in the three modes only at tt.
 
 The rows over mismatch run 30 samples with signoff's fixed seeds, in the same run.
 
 | row | limit | corners | worst | where |
 | --- | --- | --- | --- | --- |
-| power_mc, mW | at most 2.4 | ss_hot, ff_cold | 2.296 | ff_cold, low gain, sample 6 |
-| nf_mc, dB | at most 4 | ss_hot, ff_cold | 3.895 | ss_hot, sample 15 |
-| s11_mc, dB | at most -10 | ss_hot, ff_cold | -12.02 | ff_cold, low gain, sample 30 |
-| gain_mc, dB | at least 20 | ss_hot, ff_cold | 24.50 | ss_hot, sample 15 |
-| step_hm_mc, dB | 5 to 7 | tt | 6.119 to 6.159 | |
-| step_ml_mc, dB | 5 to 7 | tt | 6.120 to 6.169 | |
+| power_mc, mW | at most 2.4 | ss_hot, ff_cold | 2.303 | ff_cold, low gain, sample 6 |
+| nf_mc, dB | at most 4 | ss_hot, ff_cold | 3.770 | ss_hot, sample 15 |
+| s11_mc, dB | at most -10 | ss_hot, ff_cold | -10.75 | ff_cold, low gain, sample 12 |
+| gain_mc, dB | at least 20 | ss_hot, ff_cold | 25.10 | ss_hot, sample 15 |
+| step_hm_mc, dB | 5 to 7 | tt | 6.096 to 6.131 | |
+| step_ml_mc, dB | 5 to 7 | tt | 6.102 to 6.137 | |
 
 The stretch row nf_low (2 dB) is missed at every corner.
 
@@ -108,6 +108,7 @@ The stretch row nf_low (2 dB) is missed at every corner.
 | RFIN, V | 0.213 | 0.172 | 0.259 | 0.211 | 0.215 |
 | M1 VDS, V | 0.282 | 0.283 | 0.272 | 0.273 | 0.290 |
 | cascode VDS, V | 0.317 | 0.371 | 0.257 | 0.329 | 0.303 |
+| cascode gate VC, V | 1.126 | 1.094 | 1.157 | 1.141 | 1.111 |
 | inverter output, V | 0.691 | 0.607 | 0.773 | 0.723 | 0.657 |
 
 The cascode keeps 0.26 V of VDS at ff_cold in high gain, 86 mV above its VDSAT (Headroom below), which leaves it the least room for a large signal there. No row covers high-gain compression.
@@ -239,30 +240,31 @@ Note that the rppd model (r3_cmc) prints a warning at the operating point that t
 
 ## Blocks
 
-The layout is drawn in two levels. `designs/lna/blocks.py` draws four blocks and the four coupling and decoupling arrays from the device list in `designs/lna/sizing.py`, each a cell with its own rings and pin labels, and `make lna` writes them to `build/lna/blocks/` with their netlists. The top cell that places and joins them is not drawn yet. Every device carries its name from the list, and every dummy is named after the device beside it with `_DL` or `_DR`.
+The layout is drawn in two levels. `designs/lna/blocks.py` draws four blocks and the five coupling and decoupling arrays from the device list in `designs/lna/sizing.py`, each a cell with its own rings and pin labels, and `make lna` writes them to `build/lna/blocks/` with their netlists. The top cell that places and joins them is not drawn yet. Every device carries its name from the list, and every dummy is named after the device beside it with `_DL` or `_DR`.
 
 | cell | devices | rings | ports |
 | --- | --- | --- | --- |
-| lna_stage | M1 and MC in one row sharing D1, RD left of M1's source | p+ around each | RFIN RFOUT G1 VDD VSS |
+| lna_stage | M1 and MC in one row sharing D1, RD left of M1's source | p+ around each | RFIN RFOUT G1 VC VSS |
 | lna_inverter | MN in 4 rows of 15 fingers, MP in 5 rows of 30 above it | p+ around MN, n+ in NWell around MP | VSS VDD VA GN GP |
 | lna_load | the RL bank (RLF, RL1, RL2), MS1, CL1 and CL2 along its top edge, MS2 past its end | p+ around the bank, n+ in NWell around each switch | RFOUT SEL1 SEL2 VDD VSS |
-| lna_bias | M1R, MNR and MNB0 to MNB6 in one ring, RDR over them, RB1, RBN, RBP and RA beside them, MPR | p+ around each nmos group and string, n+ in NWell around MPR | VR GN G1 GP VA IBIAS ITUNE VDD VSS |
-| lna_cn, lna_cp, lna_cg, lna_cr | the MIM arrays CN, CP, CG and CR at their sized units | none | PLUS MINUS |
+| lna_bias | M1R, MNR and MNB0 to MNB6 in one ring, RDR over them, RB1, RBN, RBP and RA beside them, MPR, then MCA and MCB in one ring with RCA and RCB | p+ around each nmos group and string, n+ in NWell around MPR | VR VC GN G1 GP VA IBIAS ITUNE VDD VSS |
+| lna_cn, lna_cp, lna_cg, lna_cr, lna_cc | the MIM arrays CN, CP, CG, CR and CC at their sized units | none | PLUS MINUS |
 
 MC's drain is the right end of the stage, so that it can lie next to the bank's OUT strap in the top cell. The long bias resistors are drawn as single 40 um segments, as listed. Folding them into four columns would add about 2 % of heads and change the device list.
 
-The sizes below are from `signoff run signoff/lna_blocks.toml` on commit 731a32d, which ended SIGNOFF PASS (DRC, LVS and extraction with wire resistance on all eight cells). The area is signoff's LVS figure, and width and height are the bounding box of the GDS.
+The sizes below are from `signoff run signoff/lna_blocks.toml` on commit d304cb9, which ended SIGNOFF PASS (DRC, LVS and extraction with wire resistance on all nine cells). The area is signoff's LVS figure, and width and height are the bounding box of the GDS.
 
 | cell | width (um) | height (um) | area (um2) |
 | --- | --- | --- | --- |
-| lna_stage | 27.49 | 13.72 | 377.2 |
+| lna_stage | 28.51 | 14.22 | 405.4 |
 | lna_inverter | 22.63 | 35.11 | 794.5 |
 | lna_load | 109.41 | 23.08 | 2525.2 |
-| lna_bias | 54.81 | 62.44 | 3422.3 |
-| lna_cn | 59.00 | 59.00 | 3481.0 |
-| lna_cp | 67.00 | 67.00 | 4489.0 |
-| lna_cg | 21.80 | 21.80 | 475.2 |
+| lna_bias | 62.40 | 62.94 | 3927.5 |
+| lna_cn | 83.00 | 83.00 | 6889.0 |
+| lna_cp | 91.00 | 91.00 | 8281.0 |
+| lna_cg | 33.80 | 33.80 | 1142.4 |
 | lna_cr | 43.00 | 43.00 | 1849.0 |
+| lna_cc | 21.80 | 21.80 | 475.2 |
 
 ![lna_stage](pictures/lna_stage.png)
 ![lna_inverter](pictures/lna_inverter.png)
@@ -273,7 +275,7 @@ The pictures are rendered by `make pictures` (designs/lna/render.py) with KLayou
 
 ### One device list
 
-`tests/test_lna_blocks.py` builds the blocks, joins their netlists at their pin nets (the arrays' PLUS and MINUS at the nets of their plates) and compares the result with the schematic written from `sizing.py`, device by device, with `olotiler/compare.py`. Names, models, sizes and nets must agree, the internal nets of a block map one to one onto the schematic's, and a device that the schematic lacks must be a named dummy with its gate on its source (or a resistor with both ends on one net). The 131 devices of the list match. The same test fails on copies of the list with one size changed (M1, MP, RD or CG), with one device dropped (MNB3, RA or CL2) and with two nets swapped (MC's drain and gate, or the gates of MN and MP). An rppd's two ends are compared as a pair, as in LVS, because the bank writes its branches from OUT and the list from the supply end.
+`tests/test_lna_blocks.py` builds the blocks, joins their netlists at their pin nets (the arrays' PLUS and MINUS at the nets of their plates) and compares the result with the schematic written from `sizing.py`, device by device, with `olotiler/compare.py`. Names, models, sizes and nets must agree, the internal nets of a block map one to one onto the schematic's, and a device that the schematic lacks must be a named dummy with its gate on its source (or a resistor with both ends on one net). The 139 devices of the list match. The same test fails on copies of the list with one size changed (M1, MP, RD or CG), with one device dropped (MNB3, RA or CL2) and with two nets swapped (MC's drain and gate, or the gates of MN and MP). An rppd's two ends are compared as a pair, as in LVS, because the bank writes its branches from OUT and the list from the supply end.
 
 ### Inverter straps
 
@@ -290,101 +292,106 @@ The MN figure was checked once by hand with Magic's extraction values for SG13G2
 
 ## Layout
 
-`designs/lna/build.py` places the four blocks and the four coupling and decoupling arrays in the top cell `lna` and joins them with the library's paths, rails and labels. The blocks keep their own rings, so VSS is the one substrate net and every p+ ring is on it. The rf row runs left to right as CG, the inverter, the stage and the load. The inverter sits under the bias block's GP pin, the stage is raised so that MC's drain lies level with the bank's OUT strap, and the load's left edge is 1 um from the stage. The bias block and CR sit above a channel for the supply rails, with their pins facing down, and CN and CP sit below the rf row, each under the inverter gate it drives, with RFIN on a Metal5 rail along their top edges. The RFIN pin is labelled at the middle of that rail, 2.5 um inside the left edge of CP. The plan put the bias block below the rf row and RFIN at the left edge. The bias block sits above instead, because its gate, VR and supply pins lie along its bottom edge, so each reaches its load by a short path down, and RFIN is pinned where the feed to both coupling arrays is shortest.
+`designs/lna/build.py` places the four blocks and the five coupling and decoupling arrays in the top cell `lna` and joins them with the library's paths, rails and labels. The blocks keep their own rings, so VSS is the one substrate net and every p+ ring is on it. The rf row runs left to right as CG, the inverter, the stage and the load. The inverter sits under the bias block's GP pin, the stage is raised so that MC's drain lies level with the bank's OUT strap, and the load's left edge is 1 um from the stage. The bias block and CR sit above a channel for the supply rails, with their pins facing down, and CC sits left of the bias block, above CG. CN and CP sit below the rf row, each under the inverter gate it drives, with RFIN on a Metal5 rail along their top edges. The RFIN pin is labelled at the middle of that rail, 2.5 um inside the left edge of CP. The plan put the bias block below the rf row and RFIN at the left edge. The bias block sits above instead, because its gate, VR and supply pins lie along its bottom edge, so each reaches its load by a short path down, and RFIN is pinned where the feed to both coupling arrays is shortest.
 
 | cell | left | bottom | right | top (um) |
 | --- | --- | --- | --- | --- |
-| CN | -40.92 | -65.70 | 18.08 | -6.70 |
-| CP | 21.08 | -73.70 | 88.08 | -6.70 |
-| CG | -22.14 | 0.00 | -0.34 | 21.80 |
+| CN | -64.92 | -89.70 | 18.08 | -6.70 |
+| CP | 21.08 | -97.70 | 112.08 | -6.70 |
+| CG | -34.14 | 0.00 | -0.34 | 33.80 |
 | inverter | 2.66 | 0.00 | 25.29 | 35.11 |
-| stage | 28.29 | 2.18 | 55.78 | 15.90 |
-| load | 56.78 | 0.00 | 166.19 | 23.08 |
-| bias | 0.00 | 44.11 | 54.81 | 106.55 |
-| CR | 57.81 | 44.11 | 100.81 | 87.11 |
+| stage | 28.29 | 2.38 | 56.80 | 16.60 |
+| load | 57.80 | 0.00 | 167.21 | 23.08 |
+| bias | 0.00 | 44.11 | 62.40 | 107.05 |
+| CR | 65.40 | 44.11 | 108.40 | 87.11 |
+| CC | -24.80 | 44.11 | -3.00 | 65.91 |
 
 ![lna](pictures/lna.png)
 
-The cell is 210.1 um wide and 180.3 um high (37 872 um2, against the stretch row area of 5900 um2). Most of it is the MIM arrays and the space that their placement leaves beside the bias block and CR.
+The cell is 235.1 um wide and 204.8 um high (48 143 um2, against the stretch row area of 5900 um2). Most of it is the MIM arrays and the space that their placement leaves beside the bias block and CR.
 
 | net | path | metal | width (um) | route |
 | --- | --- | --- | --- | --- |
 | RFOUT | rfout | Metal3 | 0.5 | MC's drain strap to the bank's OUT, 8.6 um |
-| RFIN | rfin | Metal5 | 3.0 | the stage's RFIN pin down to the RFIN rail, 22.6 um, the rail 129 um by 3 um |
-| G1 | g1 | TopMetal1 | 1.64 | the bias block's G1 down over the inverter and across to M1's gates, 80.7 um |
+| RFIN | rfin | Metal5 | 3.0 | the stage's RFIN pin down to the RFIN rail, 23.3 um, the rail 177 um by 3 um |
+| G1 | g1 | TopMetal1 | 1.64 | the bias block's G1 down over the inverter and across to M1's gates, 83.3 um |
 | G1 | gate | TopMetal1 | 1.64 | CG's top plate onto g1, the segment that the open-gate fault leaves out |
 | GN, GP | gn, gp | Metal5 | 0.5 | the bias block's gate pins down to the inverter's gate trunks |
 | GN, GP | gn_coupling, gp_coupling | TopMetal1 | 1.64 | CN's and CP's top plates up to the other ends of those trunks |
 | VA | va | Metal5 | 1.0 | the inverter's output trunk to CG's bottom plate |
 | VA | va_bias | Metal5 | 0.5 | RA's end in the bias block, round the block's left edge to the output trunk, 117.6 um |
 | VR | vr | TopMetal1 | 1.64 | the bias block's VR rail to CR's top plate |
-| VDD | rail and four paths | TopMetal1 | 1.64 to 3.0 | a rail in the channel, joined to the inverter's bus, the stage's cascode gate, the load's switch ring and MPR's ring |
-| VSS | three rails and five paths | Metal3, Metal5 | 1.0 to 3.0 | a rail in the channel and one under the rf row, joined beyond the load, to the inverter's bus and every ring |
+| VC | vc | Metal5 | 1.0 | the bias block's VC wire straight down across the channel to MC's gates |
+| VC | vc_decoupling | TopMetal1 | 1.64 | CC's top plate across the bias block to the top of vc |
+| VDD | rail and three paths | TopMetal1 | 1.64 to 3.0 | a rail in the channel, joined to the inverter's bus, the load's switch ring and MPR's ring |
+| VSS | three rails and six paths | Metal3, Metal5 | 1.0 to 3.0 | a rail in the channel and one under the rf row, joined beyond the load, to the inverter's bus and every ring |
 
 Each supply is labelled once, on the inverter's own bus, and its rails are pins for paths that carry no label (`rail(..., port=False)`). The extracted netlist puts the port node where the label is, so the inverter's 1.3 mA reaches its pin without crossing the rails. The inverter's VSS bus rises to the channel rail 10 um from the bias block's ring, so MN's sources and those of its copy in the bias block are joined by a short length of rail that carries only the copy's current. In a first drawing every rail carried a label and the inverter's VSS bus went down to the rail under the rf row, which reached the bias block only through the rail beyond the load. After extraction the inverter then carried about 20 % less current, and power at tt fell from 1.90 to 1.54 mW.
 
-`make check-rules` runs the project's own rules on lna.gds: LU.b is met with 6.26 um at most from N+ to a tie, the least wide-metal spaces are 0.40 um on Metal3 and 0.34 um on Metal5, and every gate lies in a closed ring of its type. signoff's DRC finds no violation, and its LVS matches 175 devices and 8 ports (the list of `sizing.py` and the dummies of every array). `tests/test_lna.py` compares the placed netlist with the list device by device, as tests/test_lna_blocks.py does for the blocks, and fails on a copy of the list without CG.
+`make check-rules` runs the project's own rules on lna.gds: LU.b is met with 6.26 um at most from N+ to a tie, the least wide-metal spaces are 0.40 um on Metal3 and 0.34 um on Metal5, and every gate lies in a closed ring of its type. signoff's DRC finds no violation, and its LVS matches 191 devices and 8 ports (the list of `sizing.py` and the dummies of every array). `tests/test_lna.py` compares the placed netlist with the list device by device, as tests/test_lna_blocks.py does for the blocks, and fails on a copy of the list without CG.
 
 ### Parasitic budget
 
-Each figure is read from signoff's extracted netlist by `benches/lna/parasitics.py`, a command bench of signoff/lna.toml, and held by a row of the project's own. A capacitance is the sum of the wiring capacitors on every piece of the net, device capacitance excluded. A resistance is the largest drop from the pin to a device terminal of the net over the whole current, every finger or unit drawing an equal share. The whole cell holds 640.8 fF of wiring capacitance. The figures are from the run named under Results after extraction.
+Each figure is read from signoff's extracted netlist by `benches/lna/parasitics.py`, a command bench of signoff/lna.toml, and held by a row of the project's own. A capacitance is the sum of the wiring capacitors on every piece of the net, device capacitance excluded. A resistance is the largest drop from the pin to a device terminal of the net over the whole current, every finger or unit drawing an equal share. The figures are from the run named under Results after extraction.
 
-| row | figure | budget | of it in the blocks alone | status |
-| --- | --- | --- | --- | --- |
-| rfout_cap | 23.6 fF | 15 fF | load 20.3 fF, stage 2.6 fF | listed |
-| rfin_cap | 116.8 fF | 100 fF | stage 10.8 fF, CN and CP bottom plates | listed |
-| va_cap | 124.0 fF | 30 fF | inverter 103.8 fF | listed |
-| rfin_feed_cn | 0.134 ohm | 0.5 ohm | | met |
-| rfin_feed_cp | 0.041 ohm | 0.5 ohm | | met |
-| rail_vdd | 0.234 ohm | 0.5 ohm | inverter 0.234 ohm | met |
-| rail_vss | 0.448 ohm | 0.5 ohm | inverter 0.448 ohm | met |
-| m1_source | 17.4 ohm | 5 ohm | stage 14.7 ohm | listed |
+| row | figure | budget | status |
+| --- | --- | --- | --- |
+| rfout_cap | 24.6 fF | 15 fF | listed |
+| rfin_cap | 184.6 fF | 100 fF | listed |
+| va_cap | 131.1 fF | 30 fF | listed |
+| rfin_feed_cn | 0.134 ohm | 0.5 ohm | met |
+| rfin_feed_cp | 0.042 ohm | 0.5 ohm | met |
+| rail_vdd | 0.234 ohm | 0.5 ohm | met |
+| rail_vss | 0.448 ohm | 0.5 ohm | met |
+| m1_source | 17.6 ohm | 5 ohm | listed |
 
-The gate path of M1 (budget 5 ohm) runs between inner nets, G1 and CG's top plate, with no pin of the LNA to measure from, so it is not held on the whole cell. It is to be held on the stage alone, in signoff/lna_blocks.toml, where no row covers it yet. The top cell adds little of its own. The VA route round the bias block and CG's bottom plate give most of the 20 fF that VA carries beyond the inverter, and the rfin path and rail 2.7 ohm of M1's source path. The blocks are brought within their shares in a later step, and each listed row stays in signoff/pending with its figure until then.
+The blocks alone were last measured at commit 9b92464, where the load gave 20.3 fF of RFOUT and the stage 2.6 fF, the inverter 103.8 fF of VA, and the stage 14.7 ohm of M1's source path. RFIN's capacitance is mostly the bottom plates of CN and CP over the substrate, which grew from 116.8 fF with the larger arrays of Room in NF at ss_hot.
 
-The RFOUT figure was also worked from the output pole by `studies/lna_rfout_cap.sh` at tt in high gain. On the placed schematic the pole (ac.pole_ghz) is 0.2730 GHz, and 0.2495 GHz with 20 fF added at RFOUT, which gives a node of 212.5 fF with cload and 1/pole linear in the added capacitance (40 fF added works back to 39.05 fF). The extracted pole of 0.2517 GHz then stands for 18.0 fF added, against the 23.6 fF summed, a ratio of 0.76. The two do not agree within the 20 % that the check asks. The study traced the difference on scratch copies of the extracted netlist. Of the 23.6 fF, 8.1 fF couples RFOUT to the load's own nodes (T1 4.1 fF, T2 1.1 fF and the string taps 2.9 fF), which follow RFOUT in high gain, where the switches are off and CL1 and CL2 tie T1 and T2 to RFOUT. Removing them moved the pole by the equivalent of 0.9 fF, while removing the 13.9 fF to VSS and VDD moved it by 14.2 fF. The rest is the net of two large effects of opposite sign, the extracted devices' own models (pre_layout=0, rppd postsim=1) and the wire resistance, which lowers the peak gain from which the pole is measured. So the summed figure overstates the load on the pole, and rfout_cap is kept on the sum, which is the stricter of the two.
+The gate path of M1 (budget 5 ohm) runs between inner nets, G1 and CG's top plate, with no pin of the LNA to measure from, so it is not held on the whole cell. It is to be held on the stage alone, in signoff/lna_blocks.toml, where no row covers it yet. The top cell adds little of its own. The VA route round the bias block and CG's bottom plate give most of the 27 fF that VA carries beyond the inverter, and the rfin path and rail about 3 ohm of M1's source path. The blocks are brought within their shares in a later step, and each listed row stays in signoff/pending with its figure until then.
+
+The RFOUT figure was also worked from the output pole by `studies/lna_rfout_cap.sh` at tt in high gain, in a run on the layout before the cascode bias, when the sum was 23.6 fF. On the placed schematic the pole (ac.pole_ghz) is 0.2730 GHz, and 0.2495 GHz with 20 fF added at RFOUT, which gives a node of 212.5 fF with cload and 1/pole linear in the added capacitance (40 fF added works back to 39.05 fF). The extracted pole of 0.2517 GHz then stands for 18.0 fF added, against the 23.6 fF summed, a ratio of 0.76. The two do not agree within the 20 % that the check asks. The study traced the difference on scratch copies of the extracted netlist. Of the 23.6 fF, 8.1 fF couples RFOUT to the load's own nodes (T1 4.1 fF, T2 1.1 fF and the string taps 2.9 fF), which follow RFOUT in high gain, where the switches are off and CL1 and CL2 tie T1 and T2 to RFOUT. Removing them moved the pole by the equivalent of 0.9 fF, while removing the 13.9 fF to VSS and VDD moved it by 14.2 fF. The rest is the net of two large effects of opposite sign, the extracted devices' own models (pre_layout=0, rppd postsim=1) and the wire resistance, which lowers the peak gain from which the pole is measured. So the summed figure overstates the load on the pole, and rfout_cap is kept on the sum, which is the stricter of the two.
 
 ### Results after extraction
 
-The table gives the worst figure of every row on the placed schematic and on the extracted netlist, with where each lies, from `python3 studies/lna_rows.py`. The schematic figures are from `studies/lna_schematic.sh` (signoff/lna.toml with the layout left out, so that every row is held by its item ROW/schematic) and the extracted figures from `signoff run signoff/lna.toml` in the CI run, both at commit 9b92464.
+The table gives the worst figure of every row on the placed schematic and on the extracted netlist, with where each lies, from `python3 studies/lna_rows.py`. The schematic figures are from `studies/lna_schematic.sh` (signoff/lna.toml with the layout left out, so that every row is held by its item ROW/schematic) and the extracted figures from `signoff run signoff/lna.toml`, both at commit d304cb9.
 
 | row | limit | placed schematic | where | extracted | where |
 | --- | --- | --- | --- | --- | --- |
-| s11, dB | at most -10 | -12.45 | ff_cold, low gain | -14.39 | ss_hot, low gain |
-| gain, dB | at least 20 | 24.65 | ss_hot | 21.41 | ss_hot |
-| nf, dB | at most 4 | 3.852 | ss_hot | 4.555 | ss_hot |
-| step_hm, dB | 5 to 7 | 6.373 | ff_cold | 4.760 | ss_hot |
-| step_ml, dB | 5 to 7 | 6.392 | ff_cold | 4.863 | ss_hot |
-| step_hm_mc, dB | 5 to 7 | 6.115 | tt, sample 17 | 5.114 | tt, sample 25 |
-| step_ml_mc, dB | 5 to 7 | 6.151 | tt, sample 14 | 5.120 | tt, sample 12 |
-| k | above 1 | 15.98 | ff_cold | 17.37 | ff_cold |
-| delta | at most 1 | 0.553 | ss_hot | 0.537 | ss_hot |
-| power, mW | at most 2.4 | 2.176 | ff_cold, low gain | 2.212 | ff_cold, low gain |
-| power_mc, mW | at most 2.4 | 2.303 | ff_cold, low gain, sample 18 | 2.288 | ff_cold, low gain, sample 24 |
-| nf_mc, dB | at most 4 | 3.978 | ss_hot, sample 22 | 4.657 | ss_hot, sample 9 |
-| s11_mc, dB | at most -10 | -12.01 | ff_cold, low gain, sample 27 | -13.73 | ss_hot, low gain, sample 9 |
-| gain_mc, dB | at least 20 | 24.00 | ss_hot, sample 22 | 21.01 | ss_hot, sample 9 |
-| step_hm_band, dB | 5 to 7 | 6.539 | ff_cold | 4.308 | ss_hot |
-| step_ml_band, dB | 5 to 7 | 6.423 | ff_cold | 4.075 | ss_hot |
-| gain_band (stretch), dB | at least 20 | 16.73 | ss_hot | 11.15 | ss_hot |
-| nf_low (stretch), dB | at most 2 | 3.852 | ss_hot | 4.555 | ss_hot |
+| s11, dB | at most -10 | -11.20 | ff_cold, low gain | -12.65 | ff_cold, low gain |
+| gain, dB | at least 20 | 25.26 | ss_hot | 22.07 | ss_hot |
+| nf, dB | at most 4 | 3.726 | ss_hot | 4.408 | ss_hot |
+| step_hm, dB | 5 to 7 | 6.484 | ff_cold | 4.695 | ss_hot |
+| step_ml, dB | 5 to 7 | 6.364 | ff_cold | 4.824 | ss_hot |
+| step_hm_mc, dB | 5 to 7 | 6.081 | tt, sample 9 | 5.082 | tt, sample 8 |
+| step_ml_mc, dB | 5 to 7 | 6.121 | tt, sample 14 | 5.086 | tt, sample 20 |
+| k | above 1 | 40.13 | ff_cold | 40.18 | ff_cold |
+| delta | at most 1 | 0.433 | ff_cold | 0.434 | ss_hot |
+| power, mW | at most 2.4 | 2.185 | ff_cold, low gain | 2.223 | ff_cold, low gain |
+| power_mc, mW | at most 2.4 | 2.311 | ff_cold, low gain, sample 18 | 2.302 | ff_cold, low gain, sample 21 |
+| nf_mc, dB | at most 4 | 3.851 | ss_hot, sample 22 | 4.460 | ss_hot, sample 30 |
+| s11_mc, dB | at most -10 | -10.79 | ff_cold, low gain, sample 27 | -12.18 | ff_cold, low gain, sample 18 |
+| gain_mc, dB | at least 20 | 24.58 | ss_hot, sample 22 | 21.82 | ss_hot, sample 13 |
+| step_hm_band, dB | 5 to 7 | 6.581 | ff_cold | 4.229 | ss_hot |
+| step_ml_band, dB | 5 to 7 | 6.388 | ff_cold | 4.021 | ss_hot |
+| gain_band (stretch), dB | at least 20 | 17.26 | ss_hot | 11.65 | ss_hot |
+| nf_low (stretch), dB | at most 2 | 3.726 | ss_hot | 4.408 | ss_hot |
 
-Rows not named otherwise are in high gain. s11, gain, the steps over mismatch, k, delta, power and the rows over mismatch of power, S11 and gain are met after extraction. NF at ss_hot (4.555 dB, 3.55 dB at tt), the steps at ss_hot (4.76 and 4.86 dB, 5.14 and 5.13 dB at tt) and the band steps are missed, and stay in signoff/pending with these figures. They follow the parasitic rows above. VA's 124 fF lowers the boost at 1 GHz at tt from 7.43 to 6.76, which costs gain and NF, and the load's capacitance on RFOUT and its switch nodes shrinks the steps, most at ss_hot and at 2.2 GHz. The placed schematic differs from the flat one of Results on the schematic by the dummies of the arrays, which move S11 at tt by 0.2 dB and K by 0.03.
+Rows not named otherwise are in high gain. s11, gain, the steps over mismatch, k, delta, power and the rows over mismatch of power, S11 and gain are met after extraction. NF at ss_hot (4.408 dB, 3.45 dB at tt), the steps at ss_hot (4.69 and 4.82 dB, 5.09 dB at tt) and the band steps are missed, and stay in signoff/pending with these figures. They follow the parasitic rows above. VA's 131 fF lowers the boost at 1 GHz at tt from 7.98 to 7.14, which costs gain and NF, and the load's capacitance on RFOUT and its switch nodes shrinks the steps, most at ss_hot and at 2.2 GHz. The placed schematic differs from the flat one of Results on the schematic by the dummies of the arrays, and its 30 samples draw other values, so nf_mc reads 3.851 dB on the placed schematic against 3.770 dB on the flat one.
 
 ### Faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project before `make lna`, and a [[fault]] entry of signoff/lna.toml. The results are from the CI run of commit 9b92464, which ran every entry.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project before `make lna`, and a [[fault]] entry of signoff/lna.toml. The results are from `signoff run signoff/lna.toml` at commit d304cb9, which ran every entry.
 
 | fault | patch | must fail | result |
 | --- | --- | --- | --- |
-| m1_half_width | M1 at 10 fingers in sizing.py, its replica unchanged | spec:s11 | escapes, S11 -12.80 dB at worst (ss_hot, medium gain), listed |
+| m1_half_width | M1 at 10 fingers in sizing.py, its replica unchanged | spec:s11 | escapes, S11 -12.60 dB at worst (ss_hot, medium gain), listed |
 | open_gate_lvs | the path `gate` left out of build.py | lvs | caught, CG's top plate is a net of its own |
-| open_gate_gain | the same | spec:gain | caught, gain 0.92 dB at best |
-| rl_segment_missing | RL1_0_4 left undrawn and out of the netlist, so one string of RL1 is open | spec:step_hm_mc | caught, step_hm 4.745 to 4.781 dB at tt over mismatch |
-| rl_segment_rejoined | RL1_0_4 strapped across on Metal1 and its ends joined, so the string is one segment shorter | spec:step_hm_mc | escapes, step_hm 5.150 to 5.182 dB at tt over mismatch, listed |
+| open_gate_gain | the same | spec:gain | caught, gain 0.97 dB at best |
+| rl_segment_missing | RL1_0_4 left undrawn and out of the netlist, so one string of RL1 is open | spec:step_hm_mc | caught, step_hm 4.722 to 4.746 dB at tt over mismatch |
+| rl_segment_rejoined | RL1_0_4 strapped across on Metal1 and its ends joined, so the string is one segment shorter | spec:step_hm_mc | escapes, step_hm 5.117 to 5.138 dB at tt over mismatch, listed |
 
-The RL faults name step_hm_mc, the step at tt over mismatch, which holds from 5.114 to 5.147 dB without a fault, because step_hm itself is missed at ss_hot without any fault and signoff then counts no catch. In an earlier run with step_hm named, the open string gave 4.32 to 4.80 dB at four corners and 5.10 dB at ff_cold. At 1 GHz CL1 carries most of branch 1's admittance, so the open string moves the step by only 0.4 dB, and the string one segment shorter by 0.04 dB. Case 19 of the design review found 0.2 to 0.5 dB for a string of five segments, of which one segment is a larger share than of RL1's ten. An earlier form of the rejoined patch drew the row one column short, which moved the load's paths and failed the build, so the patch straps the segment across and keeps the row as drawn.
+The RL faults name step_hm_mc, the step at tt over mismatch, which holds from 5.082 to 5.103 dB without a fault, because step_hm itself is missed at ss_hot without any fault and signoff then counts no catch. In an earlier run with step_hm named, the open string gave 4.32 to 4.80 dB at four corners and 5.10 dB at ff_cold. At 1 GHz CL1 carries most of branch 1's admittance, so the open string moves the step by only 0.36 dB, and the string one segment shorter by 0.035 dB. Case 19 of the design review found 0.2 to 0.5 dB for a string of five segments, of which one segment is a larger share than of RL1's ten. An earlier form of the rejoined patch drew the row one column short, which moved the load's paths and failed the build, so the patch straps the segment across and keeps the row as drawn.
 
 ## Not done yet
 
-The blocks within their parasitic budgets, the schematic's margins for its layout, the linearity benches (two-tone and compression) and the views are not built. Each open item is a row of `signoff/pending`.
+The blocks within their parasitic budgets, 50 mV of headroom for M1 and MC at the crossing ff_hot_low_vdd_hi, the linearity benches (two-tone and compression) and the views are not built. Each open item is a row of `signoff/pending`.
