@@ -129,7 +129,7 @@ The layout's budgets together cost about 0.12 dB of NF at ss_hot, so the schemat
 
 Most of the gain comes from M1 and from the fixed load branch, whose noise reaches the input divided by the boost and by the gain. Larger coupling arrays lose less of RFIN to the inverter's gate and Miller capacitance, and less of VA to M1's gate, so the boost rises without any added noise. That lowers the input resistance at ff_cold, where S11 in low gain binds, and a narrower M1 finger at the same current (M1R follows) buys S11 back. A longer RD raises the input resistance at every corner and lowers its own noise, but its drop sets RFIN, and candidates 1 to 3 took M1 out of saturation at the crossing ss_wcs_hi. RD therefore grows by 6 % only, RCA lowers VC for MC at the fast crossings, and MC's two more fingers lower its VDSAT for M1 at the slow ones. A wider inverter at the same current raised the NF by 0.016 to 0.025 dB (MP with 180 fingers or at 2.5 um fingers), because the added capacitance on GP and VA cost more than the higher gm/Id won. MN wide gained mostly from 5 % more inverter current and missed power_mc. Candidate 7b gains 0.04 dB over 5b from 3.9 % more inverter current and leaves 0.035 mW of power_mc, so 5b is kept.
 
-The larger arrays add bottom plate to RFIN and VA. With about 86 fF added at RFIN and 8 fF at VA (0.0125 fF/um2, the extracted RFIN capacitance over the former arrays), candidate 7b went from 3.680 to 3.700 dB at ss_hot. The cell grows from 210.1 x 180.3 um to 235.1 x 204.8 um.
+The larger arrays add bottom plate to RFIN and VA. With about 86 fF added at RFIN and 8 fF at VA (0.0125 fF/um2, the extracted RFIN capacitance over the former arrays), candidate 7b went from 3.680 to 3.700 dB at ss_hot. The cell grows from 210.1 x 180.3 um to 235.1 x 204.8 um. On the placed schematic, whose dummies change the draws of the 30 samples, the kept sizing gives nf_mc 3.851 dB against 3.978 dB before (Results after extraction), so the 3.80 dB aim is met on the flat schematic only.
 
 ## Mismatch
 
