@@ -139,4 +139,4 @@ The kit's deck flags an N+ shape only when no part of it lies within 20 um of a 
 
 ## CI
 
-`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` (the tiles, the LNA's blocks and arrays, and the LNA's top cell), `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` (lna, lna_blocks and tiles) and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 1609 s (run of 2026-12-24 on commit 83b4daf, with 842 tests, 25 tiles and the eight LNA blocks and arrays signed off, and the LNA signed off on its extracted netlist with its five faults). The LNA's sign-off took 1412 s of it, 1075 s in its benches at the five corners and over mismatch and 336 s in its faults.
+`.ci/run` checks that the tools are present, creates the Python environment, runs `make all` (the tiles, the LNA's blocks and arrays, and the LNA's top cell), `make test` and `make check-rules`, runs `signoff run` on every configuration in `signoff/` (lna, lna_blocks and tiles) and prints `signoff/pending`. It fails when any step fails. On a clean clone held to 2 cores with `taskset -c 0,1` it took 1153 s (run of 2026-12-24 on commit 6a4e19d, with 869 tests, 25 tiles and the nine LNA blocks and arrays signed off, and the LNA signed off on its extracted netlist with its five faults). The LNA's sign-off took about 1045 s of it, 714 s in its benches at the five corners and over mismatch and 302 s in its faults.
