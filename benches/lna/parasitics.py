@@ -105,6 +105,14 @@ def finger_terminals(devices, net, gate):
     return ends
 
 
+def gate_terminals(devices, net):
+    """the gate terminal of every MOS finger with its gate on net"""
+    ends = [finger["g"] for finger in devices if "g" in finger and on_net(finger["g"], net)]
+    if not ends:
+        raise ParasiticError(f"no finger has its gate on {net}")
+    return ends
+
+
 def device_terminals(devices, net, model, other):
     """the terminal on net of every two-terminal device of model whose other terminal is on other"""
     ends = []
