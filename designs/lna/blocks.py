@@ -99,16 +99,65 @@ def stage(kit, layout):
     place(top, "RD", resistor, 0.0, 0.0, string_nets("RD"))
     place(top, "M", core, right_of(core, resistor.extent()[2]), 0.0, identity(core))
 
-    # rfin across, rings joined, rd to ground
-    path(top, "RD.PLUS", "M.RFIN", "Metal3", 0.5, name="rfin")
+    # m1 straps, rfin across, rings joined, rd to ground
+    source, gate = m1_straps(top, "M")
+    label(top, "RFIN", "Metal4", *source)
+    label(top, lower[5], "Metal3", *gate)
+    path(top, "RD.PLUS", "RFIN", "Metal3", 0.5, name="rfin")
     path(top, "RD.MINUS", "RD.B", "Metal2", 0.3, name="rd_vss")
     bridge(top, "RD", "M")
 
-    label(top, "RFIN", "Metal3", *pin_centre(top, "RD", "PLUS", "Metal2"))
-    for net in ("RFOUT", lower[5], upper[5]):
+    for net in ("RFOUT", upper[5]):
         label(top, net, "Metal2", *pin_centre(top, "M", net))
     label(top, "VSS", "Metal1", *ring_pin(top, "M", "VSS"))
     return top
+
+
+SOURCE_STRAP = (0.6, 1.6)
+GATE_STRAP = 0.9
+
+
+def m1_straps(top, name):
+    """M1's sources and gates strapped again along the row, on Metal3 and Metal4 over the source track
+    and on Metal2 and Metal3 over the gate heads, for the low resistance that the input path needs
+
+    Returns the middle of the source strap's Metal4 and of the gate strap's Metal3.
+    """
+    x, y = top.marks["placements"][name]
+    dx, dy = inner_offset(placed_instance(top, name).cell)
+    device = placed_instance(top, name).cell.instances[0].cell
+    x, y = x + dx, y + dy
+    row = device.marks["rows"][0]
+    draw = top.kit.draw
+
+    # sources: Via2 all along the track, then Metal3 and Metal4 over it
+    start, track, stop = device.marks["tracks"]["S"]
+    track = snap(y + track)
+    cut_line(top, 1, snap(x + start), snap(x + stop), track)
+    strips = [snap(x + row.strip_x(index)) for index, strip in enumerate(row.strips) if strip == "S"]
+    left, right = snap(strips[0] - 0.3), snap(strips[-1] + 0.3)
+    narrow, wide = SOURCE_STRAP
+    top.box("Metal3.drawing", left, snap(track - narrow / 2), right, snap(track + narrow / 2))
+    top.box("Metal4.drawing", left, snap(track - wide / 2), right, snap(track + wide / 2))
+    cut_line(top, 2, left, right, track)
+
+    # gates: Metal2 over the Metal1 heads with a Via1 at each gate clear of the pin's own, then Metal3 below
+    low, high = row.pad_y("bottom")
+    low, high = snap(y + low), snap(y + high)
+    middle_y = snap((low + high) / 2)
+    gates = [snap(x + row.gate_x(index)) for index, finger in enumerate(row.fingers) if finger.gate == "GL"]
+    pin = next(box for metal, box in device.pins["GL"] if metal == "Metal2")
+    pin_x = snap(x + (pin[0] + pin[2]) / 2)
+    clear = cut_rules(top.kit, 0)[0] + top.kit.rule("V1_b")
+    left, right = snap(gates[0] - 0.25), snap(gates[-1] + 0.25)
+    top.box("Metal2.drawing", left, snap(y + pin[1]), right, snap(y + pin[3]))
+    # the end heads are too short to enclose a Via1
+    for column in gates[1:-1]:
+        if abs(column - pin_x) >= clear:
+            cut(top, 0, column, middle_y)
+    top.box("Metal3.drawing", left, snap(middle_y + draw.via / 2 + 0.05 - GATE_STRAP), right, snap(middle_y + draw.via / 2 + 0.05))
+    cut_line(top, 1, left, right, middle_y)
+    return (snap((left + right) / 2), track), (snap((left + right) / 2), snap(middle_y + draw.via / 2 + 0.05 - GATE_STRAP / 2))
 
 
 # inverter

@@ -86,11 +86,13 @@ def lna(kit, layout):
 
     # output and input of the stage
     path(top, "STAGE.RFOUT", "LOAD.RFOUT", "Metal3", 0.5, name="rfout")
-    path(top, "STAGE.RFIN", "RFIN", "Metal5", 3.0, name="rfin")
+    # up to the left end of M1's source strap, clear of the stack that lands on the gate strap's middle
+    rfin_x = snap(edge("STAGE", "RFIN", "Metal4", 0) + 1.5)
+    path(top, "STAGE.RFIN", "RFIN", "Metal5", 3.0, name="rfin", through=[(rfin_x, snap(sum(UNDER_RFIN) / 2))])
 
     # M1's gate: bias from above across the inverter, above the end of gp_coupling, and coupling from the gate array
     across = snap(edge("INV", "GP", "Metal3", 1) + 4.8)
-    stage_g1 = at("STAGE", "G1", "Metal2")[0]
+    stage_g1 = at("STAGE", "G1", "Metal3")[0]
     path(top, "BIAS.G1", "STAGE.G1", "TopMetal1", TM1, name="g1", through=[(g1, across), (stage_g1, across)])
     path(top, "CG.PLUS", "g1", "TopMetal1", TM1, name="gate")
 
@@ -123,7 +125,7 @@ def lna(kit, layout):
     path(top, "LOAD.VDD", "VDD", "TopMetal1", 2.0, name="vdd_load", through=[(snap(load[0] + 62.3), vdd_y)])
     path(top, "BIAS.VDD", "VDD", "TopMetal1", TM1, name="vdd_bias", through=[(snap(bias[0] + 39.5), vdd_y)])
     path(top, "INV.VSS", "VSS", "Metal5", 3.0, name="vss_inverter", through=[(at("INV", "VSS", "Metal5")[0], vss_y)])
-    path(top, "STAGE.VSS", "VSS", "Metal3", 1.0, name="vss_stage", through=[(snap(stage[0] + 21.7), under_y)])
+    path(top, "STAGE.VSS", "VSS", "Metal3", 1.0, name="vss_stage", through=[(snap(stage[0] + 26.5), under_y)])
     path(top, "LOAD.VSS", "VSS", "Metal3", 1.0, name="vss_load", through=[(snap(load[0] + 21.7), under_y)])
     path(top, "BIAS.VSS", "VSS", "Metal3", 1.0, name="vss_bias", through=[(snap(bias[0] + 3.0), vss_y)])
     path(top, "CR.MINUS", "VSS", "Metal3", 1.0, name="vss_decoupling", through=[(snap(decoupling[0] + 10.0), vss_y)])
