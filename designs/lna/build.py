@@ -20,6 +20,9 @@ VSS_RAIL = (5.5, 7.0)
 # the space under the rf row, down to the coupling arrays' top edges
 UNDER_VSS = (-3.0, -1.5)
 UNDER_RFIN = (-7.0, -4.0)
+
+# the input rail on the coupling arrays' top plates, depths below their top edge in um
+RFIN_RAIL = (1.5, 5.0)
 ARRAYS_TOP = -6.7
 
 
@@ -82,13 +85,13 @@ def lna(kit, layout):
     rail(top, "VSS", "Metal3", 0.0, snap(row + VSS_RAIL[0]), far, snap(row + VSS_RAIL[1]), port=False)
     rail(top, "VSS", "Metal3", snap(inverter[0] - GAP), UNDER_VSS[0], far, UNDER_VSS[1], port=False)
     rail(top, "VSS", "Metal3", right, UNDER_VSS[0], far, snap(row + VSS_RAIL[1]), port=False)
-    rail(top, "RFIN", "Metal5", cn[0], UNDER_RFIN[0], cp[2], UNDER_RFIN[1])
+    rail(top, "RFIN", "TopMetal1", cn[0], snap(ARRAYS_TOP - RFIN_RAIL[1]), cp[2], snap(ARRAYS_TOP - RFIN_RAIL[0]))
 
     # output and input of the stage
     path(top, "STAGE.RFOUT", "LOAD.RFOUT", "Metal3", 0.5, name="rfout")
     # up to the left end of M1's source strap, clear of the stack that lands on the gate strap's middle
-    rfin_x = snap(edge("STAGE", "RFIN", "Metal4", 0) + 1.5)
-    path(top, "STAGE.RFIN", "RFIN", "Metal5", 3.0, name="rfin", through=[(rfin_x, snap(sum(UNDER_RFIN) / 2))])
+    rfin_x = snap(edge("STAGE", "RFIN", "Metal4", 0) + 1.0)
+    path(top, "STAGE.RFIN", "RFIN", "TopMetal1", 2.0, name="rfin", through=[(rfin_x, snap(ARRAYS_TOP - sum(RFIN_RAIL) / 2))])
 
     # M1's gate: bias from above across the inverter, above the end of gp_coupling, and coupling from the gate array
     across = snap(edge("INV", "GP", "Metal3", 1) + 4.8)
@@ -99,8 +102,10 @@ def lna(kit, layout):
     # inverter gates: bias from above, coupling arrays from below
     path(top, "BIAS.GN", "INV.GN", "Metal5", 0.5, name="gn", bend="vh")
     path(top, "BIAS.GP", "INV.GP", "Metal5", 0.5, name="gp")
-    path(top, "CN.PLUS", "INV.GN", "TopMetal1", TM1, name="gn_coupling")
-    path(top, "CP.PLUS", "INV.GP", "TopMetal1", TM1, name="gp_coupling")
+    # each array's bottom plate is reached on a tab above its edge, under the inverter gate it drives
+    for net, x in (("GN", gn), ("GP", at("INV", "GP", "Metal3")[0])):
+        rail(top, net, "Metal5", snap(x - 2.0), snap(ARRAYS_TOP - 0.3), snap(x + 2.0), snap(ARRAYS_TOP + 4.5), port=False)
+        path(top, net, f"INV.{net}", "TopMetal1", TM1, name=f"{net.lower()}_coupling")
 
     # inverter output to the gate array, and round the bias block's left edge to RA, because
     # the gn and gp lines lie between RA and the output trunk on Metal5

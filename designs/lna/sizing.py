@@ -48,8 +48,8 @@ RESISTORS = {
 
 # name: unit side, rows, columns, top plate, bottom plate
 MIMS = {
-    "CN": (20.0, 4, 4, "GN", "RFIN"),
-    "CP": (22.0, 4, 4, "GP", "RFIN"),
+    "CN": (20.0, 4, 4, "RFIN", "GN"),
+    "CP": (22.0, 4, 4, "RFIN", "GP"),
     "CG": (16.0, 2, 2, "G1", "VA"),
     "CR": (10.0, 4, 4, "VR", "VSS"),
     "CC": (10.0, 2, 2, "VC", "VSS"),
