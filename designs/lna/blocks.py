@@ -114,14 +114,15 @@ def stage(kit, layout):
 
 
 SOURCE_STRAP = (0.6, 1.6)
-GATE_STRAP = 0.9
+GATE_STRAP = 1.3
 
 
 def m1_straps(top, name):
     """M1's sources and gates strapped again along the row, on Metal3 and Metal4 over the source track
     and on Metal2 and Metal3 over the gate heads, for the low resistance that the input path needs
 
-    Returns the middle of the source strap's Metal4 and of the gate strap's Metal3.
+    Returns a point near the left end of the source strap's Metal4 and near the right end of the gate
+    strap's Metal3, so that the top cell's lines to the two land apart even when M1 is short.
     """
     x, y = top.marks["placements"][name]
     dx, dy = inner_offset(placed_instance(top, name).cell)
@@ -140,6 +141,7 @@ def m1_straps(top, name):
     top.box("Metal3.drawing", left, snap(track - narrow / 2), right, snap(track + narrow / 2))
     top.box("Metal4.drawing", left, snap(track - wide / 2), right, snap(track + wide / 2))
     cut_line(top, 2, left, right, track)
+    source_left = snap(left + 1.0)
 
     # gates: Metal2 over the Metal1 heads with a Via1 at each gate clear of the pin's own, then Metal3 below
     low, high = row.pad_y("bottom")
@@ -157,7 +159,7 @@ def m1_straps(top, name):
             cut(top, 0, column, middle_y)
     top.box("Metal3.drawing", left, snap(middle_y + draw.via / 2 + 0.05 - GATE_STRAP), right, snap(middle_y + draw.via / 2 + 0.05))
     cut_line(top, 1, left, right, middle_y)
-    return (snap((left + right) / 2), track), (snap((left + right) / 2), snap(middle_y + draw.via / 2 + 0.05 - GATE_STRAP / 2))
+    return (source_left, track), (snap(right - 1.0), snap(middle_y + draw.via / 2 + 0.05 - GATE_STRAP / 2))
 
 
 # inverter

@@ -89,13 +89,13 @@ def lna(kit, layout):
 
     # output and input of the stage
     path(top, "STAGE.RFOUT", "LOAD.RFOUT", "Metal3", 0.5, name="rfout")
-    # up to the left end of M1's source strap, clear of the stack that lands on the gate strap's middle
+    # onto the left end of M1's source strap, where the stage labels RFIN, and clear of the gate's line
     rfin_x = snap(edge("STAGE", "RFIN", "Metal4", 0) + 1.0)
-    path(top, "STAGE.RFIN", "RFIN", "TopMetal1", 2.0, name="rfin", through=[(rfin_x, snap(ARRAYS_TOP - sum(RFIN_RAIL) / 2))])
+    path(top, "STAGE.RFIN", "RFIN", "TopMetal1", TM1, name="rfin", through=[(rfin_x, snap(ARRAYS_TOP - sum(RFIN_RAIL) / 2))])
 
     # M1's gate: bias from above across the inverter, above the end of gp_coupling, and coupling from the gate array
     across = snap(edge("INV", "GP", "Metal3", 1) + 4.8)
-    stage_g1 = at("STAGE", "G1", "Metal3")[0]
+    stage_g1 = snap(edge("STAGE", "G1", "Metal3", 2) - 1.0)
     path(top, "BIAS.G1", "STAGE.G1", "TopMetal1", TM1, name="g1", through=[(g1, across), (stage_g1, across)])
     path(top, "CG.PLUS", "g1", "TopMetal1", TM1, name="gate")
 
