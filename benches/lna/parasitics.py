@@ -79,6 +79,12 @@ def on_net(node, net):
     return node == net or node.startswith(f"{net}__")
 
 
+def nodes_of(resistors, capacitors, devices):
+    """every node that a wiring element or a device terminal touches"""
+    nodes = {node for a, b, _ in resistors + capacitors for node in (a, b)}
+    return nodes | {node for part in devices for key, node in part.items() if key not in ("name", "model")}
+
+
 def cap_ff(capacitors, net, other=None):
     """wiring capacitance from the pieces of net to every other node, or to the pieces of other"""
     total = 0.0
@@ -263,8 +269,7 @@ def main(argv):
         except OSError as error:
             raise ParasiticError(f"cannot read {argv[1]}: {error.strerror}") from None
         ports, resistors, capacitors, devices = read(text, argv[2])
-        nodes = {node for a, b, _ in resistors + capacitors for node in (a, b)}
-        nodes |= {node for part in devices for key, node in part.items() if key not in ("name", "model")}
+        nodes = nodes_of(resistors, capacitors, devices)
 
         figures = []
         for pair in argv[3:]:

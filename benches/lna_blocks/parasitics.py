@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "lna"))
 
-from parasitics import ParasiticError, cap_ff, drop_ohm, finger_terminals, gate_terminals, on_net, read
+from parasitics import ParasiticError, cap_ff, drop_ohm, finger_terminals, gate_terminals, nodes_of, on_net, read
 
 USAGE = "usage: parasitics.py NETLIST:CELL... NAME=cap:NET[:OTHER] NAME=ohm:NET:GATE NAME=gate:NET ..."
 
@@ -22,8 +22,7 @@ class Netlist:
             self.ports, self.resistors, self.capacitors, self.devices = read(text, cell)
         except ParasiticError as error:
             raise ParasiticError(f"{path}: {error}") from None
-        self.nodes = {node for a, b, _ in self.resistors + self.capacitors for node in (a, b)}
-        self.nodes |= {node for part in self.devices for key, node in part.items() if key not in ("name", "model")}
+        self.nodes = nodes_of(self.resistors, self.capacitors, self.devices)
         self.source = f"{cell} in {path}"
 
     def check(self, net):

@@ -157,9 +157,10 @@ def m1_straps(top, name):
     for column in gates[1:-1]:
         if abs(column - pin_x) >= clear:
             cut(top, 0, column, middle_y)
-    top.box("Metal3.drawing", left, snap(middle_y + draw.via / 2 + 0.05 - GATE_STRAP), right, snap(middle_y + draw.via / 2 + 0.05))
+    strap_top = snap(middle_y + draw.via / 2 + draw.via_endcap)
+    top.box("Metal3.drawing", left, snap(strap_top - GATE_STRAP), right, strap_top)
     cut_line(top, 1, left, right, middle_y)
-    return (source_left, track), (snap(right - 1.0), snap(middle_y + draw.via / 2 + 0.05 - GATE_STRAP / 2))
+    return (source_left, track), (snap(right - 1.0), snap(strap_top - GATE_STRAP / 2))
 
 
 # inverter

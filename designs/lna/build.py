@@ -19,7 +19,6 @@ VSS_RAIL = (5.5, 7.0)
 
 # the space under the rf row, down to the coupling arrays' top edges
 UNDER_VSS = (-3.0, -1.5)
-UNDER_RFIN = (-7.0, -4.0)
 
 # the input rail on the coupling arrays' top plates, depths below their top edge in um
 RFIN_RAIL = (1.5, 5.0)
