@@ -294,35 +294,44 @@ def load(kit, layout):
     small = capacitor(kit, layout, "CL1")
     large = capacitor(kit, layout, "CL2")
 
-    # switches and capacitors beside the bank's top edge, the second switch past its end
+    # both switches past the bank's end at its foot, their capacitors above them
     top = Cell("lna_load", kit, layout)
     place(top, "BANK", bank, 0.0, 0.0, nets)
     edge = bank.extent()
-    above = snap(edge[3] + 2 * RING_GAP)
-    sw1 = next(box for metal, box in bank.pins["SW1"])
-    place(top, "C1", small, snap(sw1[0] - small.extent()[0]), snap(above - small.extent()[1]), capacitor_nets("CL1"))
-    x = right_of(first, snap(sw1[0] + small.extent()[2] - small.extent()[0]))
-    place(top, "S1", first, x, snap(above - first.extent()[1]), identity(first))
     x = right_of(second, edge[2] + RING_GAP)
     place(top, "S2", second, x, snap(edge[1] - second.extent()[1]), identity(second))
-    y = snap(edge[1] + second.extent()[3] - second.extent()[1] + 2 * RING_GAP)
-    place(top, "C2", large, snap(x + second.extent()[0] - large.extent()[0]), snap(y - large.extent()[1]), capacitor_nets("CL2"))
+    x = snap(right_of(first, x + second.extent()[2]) + RING_GAP)
+    place(top, "S1", first, x, snap(edge[1] - first.extent()[1]), identity(first))
+    switches = max(second.extent()[3] - second.extent()[1], first.extent()[3] - first.extent()[1])
+    above = snap(edge[1] + switches + 2 * RING_GAP)
+    x = snap(top.marks["placements"]["S2"][0] + second.extent()[0] - large.extent()[0])
+    place(top, "C2", large, x, snap(above - large.extent()[1]), capacitor_nets("CL2"))
+    x = snap(x + large.extent()[2] + 2 * RING_GAP - small.extent()[0])
+    place(top, "C1", small, x, snap(above - small.extent()[1]), capacitor_nets("CL1"))
 
-    # switch nodes, output, supply
-    path(top, "S1.T1", "BANK.SW1", "Metal3", 0.5, name="t1")
+    # switch nodes, output, supply; T2 is left at its middle and joined to CL2 at its right end,
+    # because via stacks at one end would break the Metal3 space to each other and to vdd_fix
+    node = port_box(top, "S2", "T2")
+    path(top, "S2.T2", "BANK.SW2", "Metal3", 0.5, name="t2", through=[(middle(node)[0], snap(pin_centre(top, "BANK", "SW2")[1]))])
+    path(top, "C2.MINUS", "S2.T2", "Metal5", 1.0, name="cl2_t2", through=[(snap(node[2] - 0.6), middle(node)[1])])
+    path(top, "S1.T1", "BANK.SW1", "Metal4", 0.5, name="t1", bend="vh")
     path(top, "C1.MINUS", "S1.T1", "Metal5", 1.0, name="cl1_t1")
-    path(top, "S2.T2", "BANK.SW2", "Metal3", 0.5, name="t2")
-    path(top, "C2.MINUS", "S2.T2", "Metal5", 1.0, name="cl2_t2")
-    path(top, "C1.PLUS", "BANK.OUT", "TopMetal1", 1.64, name="cl1_out")
     path(top, "C2.PLUS", "BANK.OUT", "TopMetal1", 1.64, name="cl2_out")
-    path(top, "BANK.FIX", "S1.VDD", "Metal3", 1.0, name="vdd_fix", bend="vh")
-    path(top, "S1.VDD", "S2.VDD", "Metal4", 1.0, name="vdd_switches")
+    path(top, "C1.PLUS", "C2.PLUS", "TopMetal1", 1.64, name="cl1_out")
+    path(top, "S2.VDD", "S1.VDD", "Metal2", 1.0, name="vdd_switches")
+    # the fixed string's supply runs round the bank's end and over its top edge, never across the bank
+    fix = pin_centre(top, "BANK", "FIX")
+    gap = snap((edge[2] + moved(top, "S2", second.extent())[0]) / 2)
+    over = snap(edge[3] + RING_GAP)
+    path(top, "BANK.FIX", "S2.VDD", "Metal5", 1.0, name="vdd_fix", through=[(fix[0], over), (gap, over), (gap, pin_centre(top, "S2", "VDD")[1])])
 
     out = next(box for metal, box in bank.pins["OUT"])
     label(top, "RFOUT", "Metal2", snap(out[0] + 0.3), snap((out[1] + out[3]) / 2))
     label(top, "SEL1", "Metal2", *pin_centre(top, "S1", "SEL1"))
     label(top, "SEL2", "Metal2", *pin_centre(top, "S2", "SEL2"))
-    label(top, "VDD", "Metal1", *ring_pin(top, "S1", "VDD"))
+    # VDD is pinned on the fixed string's Metal5 line, where the top cell can land without a via stack
+    wire = next(box for _, box in top.marks["paths"]["vdd_fix"]["wire"] if box[0] <= fix[0] <= box[2] and box[3] - box[1] > box[2] - box[0])
+    label(top, "VDD", "Metal5", *middle(wire))
     label(top, "VSS", "Metal1", *ring_pin(top, "BANK", "B"))
     return top
 

@@ -126,7 +126,7 @@ def lna(kit, layout):
     vss_y = snap(row + (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
     under_y = snap((UNDER_VSS[0] + UNDER_VSS[1]) / 2)
     path(top, "INV.VDD", "VDD", "TopMetal1", 3.0, name="vdd_inverter", through=[(at("INV", "VDD", "Metal5")[0], vdd_y)])
-    path(top, "LOAD.VDD", "VDD", "TopMetal1", 2.0, name="vdd_load", through=[(snap(load[0] + 62.3), vdd_y)])
+    path(top, "LOAD.VDD", "VDD", "TopMetal1", 2.0, name="vdd_load", through=[(at("LOAD", "VDD", "Metal5")[0], vdd_y)])
     path(top, "BIAS.VDD", "VDD", "TopMetal1", TM1, name="vdd_bias", through=[(snap(bias[0] + 39.5), vdd_y)])
     path(top, "INV.VSS", "VSS", "Metal5", 3.0, name="vss_inverter", through=[(at("INV", "VSS", "Metal5")[0], vss_y)])
     path(top, "STAGE.VSS", "VSS", "Metal3", 1.0, name="vss_stage", through=[(snap(stage[0] + 26.5), under_y)])

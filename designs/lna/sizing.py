@@ -9,8 +9,8 @@ MOS = {
     "MC": ("nmos", 2.0, 0.13, 7, "RFOUT", "VC", "D1", "VSS"),
     "MN": ("nmos", 2.0, 0.13, 60, "VA", "GN", "VSS", "VSS"),
     "MP": ("pmos", 2.0, 0.13, 150, "VA", "GP", "VDD", "VDD"),
-    "MS1": ("pmos", 2.0, 0.13, 16, "T1", "SEL1", "VDD", "VDD"),
-    "MS2": ("pmos", 2.0, 0.13, 14, "T2", "SEL2", "VDD", "VDD"),
+    "MS1": ("pmos", 2.0, 0.13, 10, "T1", "SEL1", "VDD", "VDD"),
+    "MS2": ("pmos", 2.0, 0.13, 12, "T2", "SEL2", "VDD", "VDD"),
 
     # replica biases
     "M1R": ("nmos", 1.8, 0.13, 1, "IBIAS", "IBIAS", "SR", "VSS"),
@@ -36,9 +36,9 @@ RESISTORS = {
     "RD": (2.0, 8.5, 1, 1, "RFIN", "VSS"),
     "RDR": (2.0, 8.5, 20, 1, "SR", "VSS"),
     "RA": (2.0, 5.0, 1, 1, "VA", "VR"),
-    "RLF": (2.0, 2.4, 6, 1, "VDD", "RFOUT"),
-    "RL1": (2.0, 2.4, 10, 2, "T1", "RFOUT"),
-    "RL2": (2.0, 2.4, 5, 2, "T2", "RFOUT"),
+    "RLF": (1.0, 1.07, 6, 1, "VDD", "RFOUT"),
+    "RL1": (1.0, 1.07, 5, 1, "T1", "RFOUT"),
+    "RL2": (1.0, 1.07, 5, 2, "T2", "RFOUT"),
     "RBN": (0.5, 40.0, 1, 1, "ITUNE", "GN"),
     "RBP": (0.5, 40.0, 1, 1, "VA", "GP"),
     "RB1": (0.5, 40.0, 1, 1, "IBIAS", "G1"),
@@ -55,8 +55,8 @@ MIMS = {
     "CC": (10.0, 2, 2, "VC", "VSS"),
 
     # each switched branch has the fixed branch's R times C
-    "CL1": (9.9, 1, 1, "RFOUT", "T1"),
-    "CL2": (13.8, 1, 1, "RFOUT", "T2"),
+    "CL1": (10.0, 1, 1, "RFOUT", "T1"),
+    "CL2": (15.5, 1, 1, "RFOUT", "T2"),
 }
 
 
