@@ -97,6 +97,13 @@ limit was changed.
        gain. The fixed branch is 2.07 kohm, above the planned 1 kohm, for the
        noise of the load (doc/lna.md). The row stays pending as ``lna:spec:gain`` until
        the layout exists, and RFOUT must be held again after extraction.
+   * - 4a
+     - ``gain_band``, now binding, gave 11.84 dB at ss_hot after extraction,
+       as the boost halves by 2.2 GHz.
+     - high
+     - Strings of 1 um segments give 13.60 dB, out of reach at this power
+       (doc/lna.md, Gain over the band).
+     - ``gain_band``, ``studies/lna_band_gain.sh``
    * - 5
      - With branches of exactly R1 and R1/2, ``step_hm`` at 1 GHz is 4.6 to
        5.6 dB with ideal switches and 3.1 to 4.9 dB with real PMOS switches,
@@ -562,7 +569,8 @@ cascode gate source at every locked corner and crossing. Cases 28 to 31 and
 33 and 34 concern the blocks' parasitics and the library, and are open in
 ``signoff/pending`` or not yet taken up. Cases 32, 35, 36 and 37 concern the
 schematic's margins for its layout and are answered below, by the runs of
-doc/lna.md at commit d304cb9.
+doc/lna.md at commit d304cb9, and by its headroom run at commit 80ab08c for
+cases 32 and 35.
 
 .. list-table::
    :header-rows: 1
@@ -583,7 +591,7 @@ doc/lna.md at commit d304cb9.
        Circuit). The bias block's layout, its DRC and LVS and the device
        list follow.
      - ``studies/lna_headroom.sh``: every margin of M1, MC, MN and MP is at
-       least 85.8 mV at the locked corners and above zero at every crossing
+       least 87.2 mV at the locked corners and above zero at every crossing
        in every mode (doc/lna.md, Headroom). ``tests/test_lna_headroom.py``
        fails the former sizing's figures
        (``tests/cases/lna_headroom_gate_on_vdd.txt``). No high-gain
@@ -597,7 +605,7 @@ doc/lna.md at commit d304cb9.
        50 mV there needs headroom from RL or RD, which the NF and S11 rows
        leave little of. A longer RD took M1 out of saturation at the
        crossing ss_wcs_hi (doc/lna.md, Room in NF at ss_hot).
-     - ``studies/lna_headroom.sh`` gives M1 34.2 mV and MC 5.7 mV there,
+     - ``studies/lna_headroom.sh`` gives M1 35.0 mV and MC 12.6 mV there,
        listed in doc/lna.md, Headroom.
    * - 36
      - With every parasitic budget at its limit, nf_mc failed at 4.020 dB

@@ -2,7 +2,7 @@
 
 olotiler draws analog layout on open PDKs from a few unit primitives, tiles them into arrays, and writes the SPICE netlist of exactly what it placed. That netlist is the LVS source and the schematic that the testbenches simulate, so a layout edit cannot drift away from its schematic. Layout is drawn with klayout.db. Layer numbers come from the PDK's KLayout layer properties and rule values from its DRC rule table, both read under `PDK_ROOT` at run time, and nothing of the PDK is copied into this repository.
 
-The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the thin- and thick-oxide MOS finger, the rppd poly-resistor segment, the cap_cmim MIM unit, substrate and NWell taps and guard rings, a multi-finger transistor folded into rows, a stack of two transistors sharing a strip, a resistor string, five arrays (interdigitated pair, mirror, segmented RL bank, MIM array, ringed array), and helpers that place cells in a top cell and join their pins through vias up to TopMetal1. They are checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md, together with the project's own layout rule scripts in `rules/`. The LNA is sized and signed off on its schematic at the five locked corners, over mismatch at the extreme corners and with its mode steps held across the band (doc/lna.md), with the paper's equations coded and compared with ngspice (doc/hand_analysis.md). Its four blocks and its four coupling and decoupling arrays are drawn and signed off one by one, and the LNA is laid out whole from them and signed off on its extracted netlist, where NF and the gain steps at ss_hot and four rows of its parasitic budget are still listed as missed.
+The first product built with it will be an inductorless gm-boosted common-gate LNA for 460 MHz to 2.2 GHz on IHP SG13G2 at 1.2 V, with the mode control that drives its load switches from the 3.3 V domain. Today the library holds the SG13G2 kit table, the thin- and thick-oxide MOS finger, the rppd poly-resistor segment, the cap_cmim MIM unit, substrate and NWell taps and guard rings, a multi-finger transistor folded into rows, a stack of two transistors sharing a strip, a resistor string, five arrays (interdigitated pair, mirror, segmented RL bank, MIM array, ringed array), and helpers that place cells in a top cell and join their pins through vias up to TopMetal1. They are checked as the regression cells of `designs/tiles/` and reported in doc/tiles.md, together with the project's own layout rule scripts in `rules/`. The LNA is sized and signed off on its schematic at the five locked corners, over mismatch at the extreme corners and with its mode steps held across the band (doc/lna.md), with the paper's equations coded and compared with ngspice (doc/hand_analysis.md). Its four blocks and its four coupling and decoupling arrays are drawn and signed off one by one, and the LNA is laid out whole from them and signed off on its extracted netlist. There the gain steps hold at every corner, while NF at ss_hot, the gain over the band (below 20 dB at every corner and out of reach at this power) and four rows of its parasitic budget are still listed as missed.
 
 ## Setting up a fresh machine
 
@@ -123,7 +123,7 @@ Every dimension that the drawing code uses comes from the kit's `Drawing` table 
 
 ## LNA
 
-`make lna` draws the LNA's layout blocks and arrays into `build/lna/blocks/`, each with its netlists and with `join.json`, the LNA's net on each of their ports, and the top cell that places and joins them (designs/lna/build.py) as `build/lna/lna.gds` with `lna.spice` and `lna.cdl`, the netlists of what was placed. It also writes `lna_sizing.spice`, the flat netlist of the device list in `designs/lna/sizing.py`, for the studies that probe devices. `signoff run signoff/lna_blocks.toml` signs off every block and array alone (DRC, LVS and extraction with wire resistance) and holds the inverter's strap resistance to 0.5 ohm with `benches/lna_blocks/straps.py`. `signoff run signoff/lna.toml` signs off the whole LNA on its netlist extracted with wire resistance, with the locked rows, the rows of the project's own over mismatch and across the band, and the parasitic budget of the layout read by `benches/lna/parasitics.py`, and runs its five faults. `make pictures` renders the blocks and the whole LNA into doc/pictures/. The benches in `benches/lna/` (sp, s11, ac, noise, steps and op) are plain ngspice decks that signoff runs at every locked corner. `benches/lna/sparam.py` reads the two-port that the sp bench writes with `wrs2p` and prints the least Rollett K and the largest |Δ| from 10 MHz to 6 GHz, with scikit-rf. `benches/lna/bandsteps.py` reads the three gain sweeps that the steps bench writes and prints the steps over 0.46 to 2.2 GHz. `studies/lna_schematic.sh` holds every row on the placed schematic and `studies/lna_flat.sh` on the flat one, `studies/lna_headroom.sh` prints the saturation margins of the signal path at the corners and crossings, and `studies/lna_rows.py` tables the worst schematic and extracted figure of each row. The sizing, the results by corner and the testbenches are described in doc/lna.md.
+`make lna` draws the LNA's layout blocks and arrays into `build/lna/blocks/`, each with its netlists and with `join.json`, the LNA's net on each of their ports, and the top cell that places and joins them (designs/lna/build.py) as `build/lna/lna.gds` with `lna.spice` and `lna.cdl`, the netlists of what was placed. It also writes `lna_sizing.spice`, the flat netlist of the device list in `designs/lna/sizing.py`, for the studies that probe devices. `signoff run signoff/lna_blocks.toml` signs off every block and array alone (DRC, LVS and extraction with wire resistance) and holds the inverter's strap resistance to 0.5 ohm with `benches/lna_blocks/straps.py`. `signoff run signoff/lna.toml` signs off the whole LNA on its netlist extracted with wire resistance, with the locked rows, the rows of the project's own over mismatch and across the band, and the parasitic budget of the layout read by `benches/lna/parasitics.py`, and runs its five faults. `make pictures` renders the blocks and the whole LNA into doc/pictures/. The benches in `benches/lna/` (sp, s11, ac, noise, steps and op) are plain ngspice decks that signoff runs at every locked corner. `benches/lna/sparam.py` reads the two-port that the sp bench writes with `wrs2p` and prints the least Rollett K and the largest |Δ| from 10 MHz to 6 GHz, with scikit-rf. `benches/lna/bandsteps.py` reads the three gain sweeps that the steps bench writes and prints the steps over 0.46 to 2.2 GHz. `studies/lna_schematic.sh` holds every row on the placed schematic and `studies/lna_flat.sh` on the flat one, `studies/lna_headroom.sh` prints the saturation margins of the signal path at the corners and crossings, `studies/lna_band_gain.sh` the high-gain transconductance and RFOUT's node at both band edges after extraction, and `studies/lna_rows.py` tables the worst schematic and extracted figure of each row. The sizing, the results by corner and the testbenches are described in doc/lna.md.
 
 ## Layout rules of the project
 

@@ -1,6 +1,6 @@
 # LNA on SG13G2
 
-The LNA is an inductorless, single-ended, gm-boosted common-gate amplifier for 0.46 to 2.2 GHz at 1.2 V. M1 takes the input at its source on RFIN and drives RFOUT through a cascode. An inverter (MN over MP) amplifies RFIN through two MIM coupling arrays and drives M1's gate through a third, so the input sees gm1(1 + A). RD carries M1's current from RFIN to VSS. The load is an RL bank with a fixed branch and two branches switched at the VDD end by PMOS switches, which sets three gain modes 6 dB apart. Each switched branch carries a MIM across its string, so that the load halves in every mode over the whole band and not at 1 GHz alone. The LNA is laid out whole and signed off on the netlist extracted from its layout, where the noise figure and the gain steps at ss_hot, and four rows of the parasitic budget, are still missed (Layout below).
+The LNA is an inductorless, single-ended, gm-boosted common-gate amplifier for 0.46 to 2.2 GHz at 1.2 V. M1 takes the input at its source on RFIN and drives RFOUT through a cascode. An inverter (MN over MP) amplifies RFIN through two MIM coupling arrays and drives M1's gate through a third, so the input sees gm1(1 + A). RD carries M1's current from RFIN to VSS. The load is an RL bank with a fixed branch and two branches switched at the VDD end by PMOS switches, which sets three gain modes 6 dB apart. Each switched branch carries a MIM across its string, so that the load halves in every mode over the whole band and not at 1 GHz alone. The LNA is laid out whole and signed off on the netlist extracted from its layout, where the gain steps hold at every corner and over the band. The noise figure at ss_hot, the gain over the band (missed at every corner, and out of reach at this power) and four rows of the parasitic budget are still missed (Layout below).
 
 The devices and their sizes are listed once, in `designs/lna/sizing.py`. `make lna` draws the layout from that list and writes `build/lna/lna.gds` with `build/lna/lna.spice` (and the CDL form `lna.cdl`), the netlist of what was placed, which is the LVS source and the schematic that the benches simulate. It also writes the list alone as the flat netlist `build/lna/lna_sizing.spice`, which the studies that probe devices use.
 
@@ -30,7 +30,7 @@ The devices and their sizes are listed once, in `designs/lna/sizing.py`. `make l
 | MC | sg13_lv_nmos | 7 x 2 / 0.13 um | RFOUT VC D1 | cascode |
 | MN | sg13_lv_nmos | 60 x 2 / 0.13 um | VA GN VSS | inverter, NMOS half |
 | MP | sg13_lv_pmos | 150 x 2 / 0.13 um | VA GP VDD | inverter, PMOS half |
-| MS1, MS2 | sg13_lv_pmos | 16 x 2 and 14 x 2 / 0.13 um | T1 SEL1 VDD, T2 SEL2 VDD | load switches |
+| MS1, MS2 | sg13_lv_pmos | 10 x 2 and 12 x 2 / 0.13 um | T1 SEL1 VDD, T2 SEL2 VDD | load switches |
 | M1R | sg13_lv_nmos | 1 x 1.8 / 0.13 um | IBIAS IBIAS SR | replica of M1, diode |
 | MNB0 to MNB6 | sg13_lv_nmos | 7 in series, each 5 x 2 / 0.13 um | ITUNE ITUNE NB1, ..., NB6 ITUNE VSS | bias copy of MN, one diode of 7 devices in series |
 | MNR, MPR | sg13_lv_nmos, sg13_lv_pmos | 2.4 and 4.0 / 0.13 um | VR ITUNE VSS, VR VR VDD | replica of the inverter at 1/50, holds VR at VA's DC level |
@@ -38,14 +38,14 @@ The devices and their sizes are listed once, in `designs/lna/sizing.py`. `make l
 | RD | rppd | 2 x 8.5 um, 1.13 kohm | RFIN VSS | carries M1's current, sets the match with M1 |
 | RDR | rppd | 20 segments of 2 x 8.5 um in series | SR VSS | replica of RD |
 | RA | rppd | 2 x 5 um, 0.68 kohm | VA VR | inverter load, sets A |
-| RLF, RL1, RL2 | rppd | segments of 2 x 2.4 um (0.35 kohm): 6 in series, 2 strings of 10, 2 strings of 5 | VDD RFOUT, T1 RFOUT, T2 RFOUT | RL bank, fixed and switched branches |
+| RLF, RL1, RL2 | rppd | segments of 1 x 1.07 um (0.345 kohm): 6 in series, 5 in series, 2 strings of 5 | VDD RFOUT, T1 RFOUT, T2 RFOUT | RL bank, fixed and switched branches |
 | RBN, RBP, RB1 | rppd | 0.5 x 40 um, 20 kohm | ITUNE GN, VA GP, IBIAS G1 | gate bias resistors |
 | RCA, RCB | rppd | 0.5 x 18 and 0.5 x 16 um, 9.2 and 8.2 kohm | VDD VC, VCB VSS | the cascode's gate bias, ends of the divider |
 | CN, CP | cap_cmim | 4 x 4 units of 20 and 22 um, 9.7 and 11.7 pF | GN RFIN, GP RFIN | coupling of RFIN to the inverter |
 | CG | cap_cmim | 2 x 2 units of 16 um, 1.5 pF | G1 VA | coupling of the inverter to M1's gate |
 | CR | cap_cmim | 4 x 4 units of 10 um, 2.4 pF | VR VSS | decoupling of RA's far end |
 | CC | cap_cmim | 2 x 2 units of 10 um, 0.6 pF | VC VSS | decoupling of the cascode's gate |
-| CL1, CL2 | cap_cmim | one unit of 9.9 and of 13.8 um, 0.15 and 0.29 pF | RFOUT T1, RFOUT T2 | branch capacitance, equal R times C in every mode |
+| CL1, CL2 | cap_cmim | one unit of 10.0 and of 15.5 um, 0.15 and 0.36 pF | RFOUT T1, RFOUT T2 | branch capacitance, equal R times C in every mode |
 
 Resistances are at tt. M1's gate is biased from the diode M1R through RB1, and M1R sits on RDR, 20 times RD, so M1 carries 20 times IBIAS at the current density of its replica. MN's gate is biased from the copy MNB0 to MNB6 through RBN, and MP's gate from the inverter output through RBP, so the output settles where MP carries MN's current. RA runs from the inverter output to VR, which the 1/50 replica MNR and MPR holds at the output's own DC level and CR decouples, so no DC current flows in RA.
 
@@ -53,53 +53,15 @@ MC's gate sits on VC, which RCA, MCA, MCB and RCB hold near half of VDD plus one
 
 The copy of MN is seven devices of MN's own finger (2 x 0.13 um) in series, 35 fingers in all, which act as one diode of 9.1 um2 of gate. A single copy at MN's current density would be 1.1 um wide, 1/109 of MN, and its threshold mismatch alone gave the inverter current a sigma of 13 % (see Mismatch below). The stack carries ITUNE at no extra current, and with MN's finger width it tracks MN over the corners better than a copy of wider fingers does (the ratio of inverter current at ff_cold to ss_hot is 1.26, against 1.31 for the single copy).
 
-The load holds its steps over the band because every mode has the same R times C at RFOUT. The fixed branch and the node capacitance (cload, the cascode's drain, the off switches and the bank's segments) set the high-gain pole near 0.7 GHz. Branch 1 adds about the fixed branch's conductance, and CL1 about the node's capacitance. Branch 2 adds about twice both. Each MIM sits across its string, from RFOUT to the switch node, so an off branch adds only its MIM in series with the off switch's drain. The string values allow for the on-resistance of the switches.
+The load holds its steps over the band because every mode has about the same R times C at RFOUT. After extraction RFOUT holds 118.6 fF with cload and 1.93 kohm at 2.2 GHz at tt in high gain (Gain over the band), which puts the high-gain pole near 0.7 GHz. Branch 1 adds about the fixed branch's conductance, and CL1 about the node's capacitance. Branch 2 adds about twice both. Each MIM sits across its string, from RFOUT to the switch node, so an off branch adds its MIM in series with the switch node, which the off switch's drain, the string and their wiring load. In high gain that node follows RFOUT, so its capacitance lands on RFOUT almost whole. The strings are therefore drawn from 1 um wide segments, which hold 0.32 fF each in the rppd model against 0.85 fF for a 2 x 2.4 um segment of the same resistance, and the switches are no wider than the steps need. The string values allow for the on-resistance of the switches, and CL1 and CL2 are sized for the capacitance that the layout adds to RFOUT and to the switch nodes, so the steps lie about 1 dB higher on the schematic than after extraction.
 
-The design departs from the plan in three places, each for the NF at ss_hot and the power at ff_cold. A is near 8 at tt instead of 5, because a higher RA and larger coupling arrays raise the boost at less current than a wider inverter. The fixed branch is 2.07 kohm rather than 1 kohm and M1 carries 0.19 mA rather than 0.3 mA, which keeps 0.39 V across the load and lowers the load's share of the noise. The pole of A lies near 3 GHz rather than above 6 GHz, so A falls by about a quarter from 0.46 to 2.2 GHz, and S11 still holds over the band. The high-gain output pole below 1 GHz leaves the band-wide gain (the stretch row gain_band) short of 20 dB at ss_hot.
+The design departs from the plan in three places, each for the NF at ss_hot and the power at ff_cold. A is near 8 at tt instead of 5, because a higher RA and larger coupling arrays raise the boost at less current than a wider inverter. The fixed branch is 2.07 kohm rather than 1 kohm and M1 carries 0.19 mA rather than 0.3 mA, which keeps 0.39 V across the load and lowers the load's share of the noise. The pole of A lies near 3 GHz rather than above 6 GHz on the schematic, so A falls by about a quarter from 0.46 to 2.2 GHz there and by half after extraction, and S11 still holds over the band. With the high-gain output pole near 0.7 GHz, the gain row over the band (gain_band) is missed at every corner after extraction (Gain over the band).
 
 ## Results on the schematic
 
-Each figure is the worst over the modes of its row, from `studies/lna_flat.sh` (`signoff run` of signoff/lna.toml with the flat netlist of `sizing.py` as its schematic and no layout) at commit d304cb9. The placed schematic, which adds the dummies of every array, and the extracted netlist are compared under Layout.
+`studies/lna_flat.sh` runs `signoff run` of signoff/lna.toml with the flat netlist of `sizing.py` as its schematic and no layout. In its run at commit 80ab08c, S11 (-11.18 dB at worst, ff_cold, low gain), the gain at 1 GHz (26.81 dB at ss_hot), NF (3.710 dB at ss_hot), K, delta and power (2.185 mW at ff_cold) hold at every corner, and so do power_mc (2.303 mW), nf_mc (3.759 dB), s11_mc (-10.75 dB) and gain_mc (26.54 dB) over 30 mismatch samples at ss_hot and ff_cold. The gain over the band is 19.47 dB at ss_hot and 22.08 to 24.66 dB at the other corners. The steps are 6.69 to 7.76 dB at 1 GHz and 6.85 to 8.28 dB over the band, above 7 dB at every corner but ss_hot, because the load is sized for what its layout adds (Circuit above). The placed schematic, which adds the dummies of every array, and the extracted netlist are compared under Results after extraction. The stretch row nf_low (2 dB) is missed at every corner.
 
-| row | limit | tt | ss_hot | ff_cold | sf | fs |
-| --- | --- | --- | --- | --- | --- | --- |
-| s11, dB | at most -10 | -16.37 | -18.95 | -11.18 | -15.75 | -16.38 |
-| gain at 1 GHz, dB | at least 20 | 28.07 | 25.39 | 30.77 | 28.31 | 28.08 |
-| nf at 1 GHz, dB | at most 4 | 2.860 | 3.719 | 2.065 | 2.838 | 2.861 |
-| step_hm, dB | 5 to 7 | 6.115 | 5.692 | 6.536 | 6.145 | 6.090 |
-| step_ml, dB | 5 to 7 | 6.120 | 5.841 | 6.386 | 6.155 | 6.091 |
-| step_hm_band, dB | 5 to 7 | 6.216 | 5.498 | 6.649 | 6.246 | 6.193 |
-| step_ml_band, dB | 5 to 7 | 6.121 | 5.666 | 6.414 | 6.159 | 6.092 |
-| k | above 1 | 43.06 | 50.46 | 40.13 | 46.18 | 41.93 |
-| delta | at most 1 | 0.3717 | 0.3448 | 0.4327 | 0.3816 | 0.3728 |
-| power, mW | at most 2.4 | 1.903 | 1.565 | 2.185 | 1.906 | 1.878 |
-| gain_band (stretch), dB | at least 20 | 20.06 | 17.48 | 22.60 | 20.27 | 20.06 |
-
-The band rows take the step of 0.46 to 2.2 GHz that lies farthest from 6 dB. The steps at the band edges and at 1 GHz are these, from the same run.
-
-| step, dB | tt | ss_hot | ff_cold | sf | fs |
-| --- | --- | --- | --- | --- | --- |
-| high to medium, 0.46 GHz | 6.216 | 6.034 | 6.417 | 6.246 | 6.193 |
-| high to medium, 1 GHz | 6.116 | 5.692 | 6.536 | 6.145 | 6.090 |
-| high to medium, 2.2 GHz | 6.096 | 5.498 | 6.649 | 6.133 | 6.063 |
-| medium to low, 0.46 GHz | 6.083 | 5.909 | 6.264 | 6.115 | 6.060 |
-| medium to low, 1 GHz | 6.120 | 5.841 | 6.386 | 6.155 | 6.091 |
-| medium to low, 2.2 GHz | 6.044 | 5.666 | 6.390 | 6.103 | 5.997 |
-
-The step tilts over the band at ss_hot and ff_cold, by -0.54 and +0.23 dB from 0.46 to 2.2 GHz. The MIMs of the branches follow the bcs and wcs capacitance corners, while cload and the device capacitance of the fixed branch's node do not, so R times C is equal in the three modes only at tt.
-
-The rows over mismatch run 30 samples with signoff's fixed seeds, in the same run.
-
-| row | limit | corners | worst | where |
-| --- | --- | --- | --- | --- |
-| power_mc, mW | at most 2.4 | ss_hot, ff_cold | 2.303 | ff_cold, low gain, sample 6 |
-| nf_mc, dB | at most 4 | ss_hot, ff_cold | 3.770 | ss_hot, sample 15 |
-| s11_mc, dB | at most -10 | ss_hot, ff_cold | -10.75 | ff_cold, low gain, sample 12 |
-| gain_mc, dB | at least 20 | ss_hot, ff_cold | 25.10 | ss_hot, sample 15 |
-| step_hm_mc, dB | 5 to 7 | tt | 6.096 to 6.131 | |
-| step_ml_mc, dB | 5 to 7 | tt | 6.102 to 6.137 | |
-
-The stretch row nf_low (2 dB) is missed at every corner.
+The operating point in high gain is printed by `studies/lna_devices.sh` (Testbenches below), here from its run at commit 80ab08c.
 
 | operating point, high gain | tt | ss_hot | ff_cold | sf | fs |
 | --- | --- | --- | --- | --- | --- |
@@ -107,11 +69,11 @@ The stretch row nf_low (2 dB) is missed at every corner.
 | inverter current, uA | 1341 | 1158 | 1461 | 1347 | 1317 |
 | RFIN, V | 0.213 | 0.172 | 0.259 | 0.211 | 0.215 |
 | M1 VDS, V | 0.282 | 0.283 | 0.272 | 0.273 | 0.290 |
-| cascode VDS, V | 0.317 | 0.371 | 0.257 | 0.329 | 0.303 |
+| cascode VDS, V | 0.317 | 0.370 | 0.259 | 0.329 | 0.303 |
 | cascode gate VC, V | 1.126 | 1.094 | 1.157 | 1.141 | 1.111 |
 | inverter output, V | 0.691 | 0.607 | 0.773 | 0.723 | 0.657 |
 
-The cascode keeps 0.26 V of VDS at ff_cold in high gain, 86 mV above its VDSAT (Headroom below), which leaves it the least room for a large signal there. No row covers high-gain compression.
+The cascode keeps 0.26 V of VDS at ff_cold in high gain, 87 mV above its VDSAT (Headroom below), which leaves it the least room for a large signal there. No row covers high-gain compression.
 
 ## Room in NF at ss_hot
 
@@ -144,68 +106,81 @@ The figures are from `python3 studies/lna_mismatch.py` at commit 63b04a4, with t
 
 ## Corner crossings
 
-`studies/lna_crossings.sh` runs every bench of a binding row once on the schematic at the crossings that the specification's ranges allow and the locked corners leave out, through `studies/lna_crossings.toml`, which adds these corners to `signoff/lna.toml`. Each crossing is run with IBIAS and ITUNE both at 9 uA and both at 11 uA, since the low references harm gain, NF and S11 at the slow end and the high ones harm power. Every row holds at every crossing. The figures are from the run at commit d304cb9, the worst over the modes of each row.
+`studies/lna_crossings.sh` runs every bench of a binding row once on the placed schematic at the crossings that the specification's ranges allow and the locked corners leave out, through `studies/lna_crossings.toml`, which adds these corners to `signoff/lna.toml`. Each crossing is run with IBIAS and ITUNE both at 9 uA and both at 11 uA, since the low references harm gain, NF and S11 at the slow end and the high ones harm power. The crossings are ss_cold (ss, 1.14 V, -40 C, bcs), ff_hot_low_vdd (ff, 1.14 V, 85 C, wcs), ss_wcs (ss, 1.14 V, 85 C, wcs) and ff_bcs (ff, 1.26 V, -40 C, bcs), each with _lo (9 uA) and _hi (11 uA). Its run at commit 80ab08c prints these rows, the worst over the crossings and modes.
 
-| crossing | devices, VDD, temperature, passives | IBIAS, ITUNE | s11, dB | gain, dB | nf, dB | step_hm, dB | step_ml, dB | step_hm_band, dB | step_ml_band, dB | k | delta | power, mW |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold_lo | ss, 1.14 V, -40 C, bcs | 9 uA | -16.06 | 27.66 | 2.47 | 5.72 | 5.89 | 5.51 | 5.74 | 71.9 | 0.426 | 1.415 |
-| ss_cold_hi | ss, 1.14 V, -40 C, bcs | 11 uA | -12.66 | 29.19 | 2.26 | 5.69 | 5.88 | 5.50 | 5.73 | 54.5 | 0.459 | 1.669 |
-| ff_hot_low_vdd_lo | ff, 1.14 V, 85 C, wcs | 9 uA | -17.70 | 26.50 | 3.46 | 6.40 | 6.29 | 6.48 | 6.30 | 34.6 | 0.293 | 1.760 |
-| ff_hot_low_vdd_hi | ff, 1.14 V, 85 C, wcs | 11 uA | -15.90 | 27.83 | 3.20 | 6.25 | 6.27 | 6.38 | 6.29 | 21.7 | 0.325 | 2.048 |
-| ss_wcs_lo | ss, 1.14 V, 85 C, wcs | 9 uA | -20.54 | 26.35 | 3.56 | 6.34 | 6.15 | 6.37 | 6.15 | 41.9 | 0.294 | 1.563 |
-| ss_wcs_hi | ss, 1.14 V, 85 C, wcs | 11 uA | -17.47 | 27.68 | 3.29 | 6.22 | 6.12 | 6.27 | 6.12 | 27.9 | 0.329 | 1.827 |
-| ff_bcs_lo | ff, 1.26 V, -40 C, bcs | 9 uA | -15.34 | 27.97 | 2.39 | 5.82 | 6.04 | 5.66 | 6.10 | 63.0 | 0.423 | 1.875 |
-| ff_bcs_hi | ff, 1.26 V, -40 C, bcs | 11 uA | -12.20 | 29.55 | 2.18 | 5.81 | 6.04 | 5.66 | 6.09 | 49.5 | 0.459 | 2.188 |
+```
+row s11, met on the schematic: -12.1981 dB (at most -10) at ff_bcs_hi mode=2; 24 values from -20.826 to -12.198
+row k, met on the schematic: 22.7826 (at least 1) at ff_hot_low_vdd_hi mode=0; 24 values from 22.783 to 364.01
+row delta, met on the schematic: 0.459323 (at most 1) at ff_bcs_hi mode=0; 24 values from 0.24679 to 0.45932
+row gain, met on the schematic: 27.8539 dB (at least 20) at ss_wcs_lo mode=0; 8 values from 27.854 to 31.002
+row gain_band, missed on the schematic: 19.6923 dB (at least 20) at ss_wcs_lo mode=0; 8 values from 19.692 to 23.919, 1 outside
+row nf, met on the schematic: 3.5542 dB (at most 4) at ss_wcs_lo mode=0; 8 values from 2.1671 to 3.5542
+row nf_low, missed on the schematic: 3.5542 dB (at most 2) at ss_wcs_lo mode=0; 8 values from 2.1671 to 3.5542, 8 outside
+row step_hm, missed on the schematic: 7.5838 dB (at least 5, at most 7) at ff_hot_low_vdd_lo; 8 values from 6.7131 to 7.5838, 4 outside
+row step_ml, missed on the schematic: 7.3576 dB (at least 5, at most 7) at ff_hot_low_vdd_lo; 8 values from 6.7755 to 7.3576, 4 outside
+row step_hm_band, missed on the schematic: 8.030326 dB (at least 5, at most 7) at ff_hot_low_vdd_lo; 8 values from 6.8939 to 8.0303, 6 outside
+row step_ml_band, missed on the schematic: 7.504881 dB (at least 5, at most 7) at ff_hot_low_vdd_lo; 8 values from 6.9309 to 7.5049, 6 outside
+row power, met on the schematic: 2.18828 mW (at most 2.4) at ff_bcs_hi mode=2; 24 values from 1.4139 to 2.1883
+```
 
-The crossings run without mismatch, and the stretch rows are not listed. gain_band is missed at five of the eight (17.66 dB at worst, ss_wcs_lo) and nf_low at all eight.
+S11, the gain at 1 GHz, NF, K, delta and power hold at every crossing. On the schematic the steps lie above 7 dB at four to six crossings, as at the locked corners, because the load is sized for what its layout adds. The same steps bench on the extracted netlist, `signoff sim studies/lna_crossings.toml steps --samples 0 --corner` with the eight crossings, prints these rows at the same commit.
+
+```
+row step_hm, met: 6.4158 dB (at least 5, at most 7) at ff_hot_low_vdd_lo; 8 values from 5.622 to 6.4158
+row step_ml, met: 6.507 dB (at least 5, at most 7) at ff_hot_low_vdd_lo; 8 values from 6.0025 to 6.507
+row step_hm_band, met: 5.211738 dB (at least 5, at most 7) at ss_cold_hi; 8 values from 5.2117 to 6.4218
+row step_ml_band, met: 5.237491 dB (at least 5, at most 7) at ss_wcs_hi; 8 values from 5.2375 to 6.5235
+```
+
+The crossings run without mismatch. The gain over the band is missed on the schematic at ss_wcs_lo, and nf_low at all eight.
 
 ## Headroom
 
-`studies/lna_headroom.sh` runs studies/lna_headroom.sp on the flat schematic at the five locked corners and the eight crossings of Corner crossings, in every mode, and `studies/lna_headroom.py` prints VDS - VDSAT of M1, MC, MN and MP from PSP's own vds and vdss. Each margin must be at least 50 mV at the locked corners and above zero at the crossings. The script refuses a line whose vdss lies outside 0.7 to 1.6 times 2 Id/gm, which a swapped or wrong column would give. At tt in high gain M1's vdss is 148.6 mV against 2 Id/gm of 129.6 mV (187.7 uA, 2.896 mS). The figures below, in mV, are from its run at commit d304cb9.
+`studies/lna_headroom.sh` runs studies/lna_headroom.sp on the flat schematic at the five locked corners and the eight crossings of Corner crossings, in every mode, and `studies/lna_headroom.py` prints VDS - VDSAT of M1, MC, MN and MP from PSP's own vds and vdss. Each margin must be at least 50 mV at the locked corners and above zero at the crossings. The script refuses a line whose vdss lies outside 0.7 to 1.6 times 2 Id/gm, which a swapped or wrong column would give. At tt in high gain M1's vdss is 148.6 mV against 2 Id/gm of 129.6 mV (187.7 uA, 2.896 mS). The table below is as it prints, in mV, from its run at commit 80ab08c.
 
-| corner | mode | M1 | MC | MN | MP | least | device |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 (high gain) | 133.4 | 140.5 | 532.2 | 342.5 | 133.4 | M1 |
-| tt | 1 (medium) | 146.8 | 341.2 | 532.2 | 342.5 | 146.8 | M1 |
-| tt | 2 (low) | 152.0 | 429.7 | 532.2 | 342.5 | 152.0 | M1 |
-| ss_hot | 0 (high gain) | 128.8 | 193.3 | 442.3 | 356.5 | 128.8 | M1 |
-| ss_hot | 1 (medium) | 139.8 | 353.9 | 442.3 | 356.5 | 139.8 | M1 |
-| ss_hot | 2 (low) | 144.2 | 424.8 | 442.3 | 356.5 | 144.2 | M1 |
-| ff_cold | 0 (high gain) | 135.4 | 85.8 | 625.8 | 337.4 | 85.8 | MC |
-| ff_cold | 1 (medium) | 150.4 | 332.9 | 625.8 | 337.4 | 150.4 | M1 |
-| ff_cold | 2 (low) | 155.9 | 441.7 | 625.8 | 337.4 | 155.9 | M1 |
-| sf | 0 (high gain) | 128.8 | 157.2 | 568.1 | 308.3 | 128.8 | M1 |
-| sf | 1 (medium) | 141.5 | 357.4 | 568.1 | 308.3 | 141.5 | M1 |
-| sf | 2 (low) | 146.4 | 445.7 | 568.1 | 308.3 | 146.4 | M1 |
-| fs | 0 (high gain) | 140.8 | 124.8 | 497.5 | 379.5 | 124.8 | MC |
-| fs | 1 (medium) | 154.5 | 326.9 | 497.5 | 379.5 | 154.5 | M1 |
-| fs | 2 (low) | 159.9 | 416.1 | 497.5 | 379.5 | 159.9 | M1 |
-| ss_cold_lo | 0 (high gain) | 139.7 | -16.06 | 27.66 | 2.47 | 5.72 | 5.89 | 5.51 | 5.74 | 71.9 | 0.426 | 1.415 |
-| ss_cold_lo | 1 (medium) | 147.6 | -16.06 | 27.66 | 2.47 | 5.72 | 5.89 | 5.51 | 5.74 | 71.9 | 0.426 | 1.415 |
-| ss_cold_lo | 2 (low) | 150.8 | -16.06 | 27.66 | 2.47 | 5.72 | 5.89 | 5.51 | 5.74 | 71.9 | 0.426 | 1.415 |
-| ss_cold_hi | 0 (high gain) | 78.7 | -12.66 | 29.19 | 2.26 | 5.69 | 5.88 | 5.50 | 5.73 | 54.5 | 0.459 | 1.669 |
-| ss_cold_hi | 1 (medium) | 88.6 | -12.66 | 29.19 | 2.26 | 5.69 | 5.88 | 5.50 | 5.73 | 54.5 | 0.459 | 1.669 |
-| ss_cold_hi | 2 (low) | 92.4 | -12.66 | 29.19 | 2.26 | 5.69 | 5.88 | 5.50 | 5.73 | 54.5 | 0.459 | 1.669 |
-| ff_hot_low_vdd_lo | 0 (high gain) | 105.0 | -17.70 | 26.50 | 3.46 | 6.40 | 6.29 | 6.48 | 6.30 | 34.6 | 0.293 | 1.760 |
-| ff_hot_low_vdd_lo | 1 (medium) | 121.2 | -17.70 | 26.50 | 3.46 | 6.40 | 6.29 | 6.48 | 6.30 | 34.6 | 0.293 | 1.760 |
-| ff_hot_low_vdd_lo | 2 (low) | 127.4 | -17.70 | 26.50 | 3.46 | 6.40 | 6.29 | 6.48 | 6.30 | 34.6 | 0.293 | 1.760 |
-| ff_hot_low_vdd_hi | 0 (high gain) | 34.2 | -15.90 | 27.83 | 3.20 | 6.25 | 6.27 | 6.38 | 6.29 | 21.7 | 0.325 | 2.048 |
-| ff_hot_low_vdd_hi | 1 (medium) | 54.7 | -15.90 | 27.83 | 3.20 | 6.25 | 6.27 | 6.38 | 6.29 | 21.7 | 0.325 | 2.048 |
-| ff_hot_low_vdd_hi | 2 (low) | 62.0 | -15.90 | 27.83 | 3.20 | 6.25 | 6.27 | 6.38 | 6.29 | 21.7 | 0.325 | 2.048 |
-| ss_wcs_lo | 0 (high gain) | 83.3 | -20.54 | 26.35 | 3.56 | 6.34 | 6.15 | 6.37 | 6.15 | 41.9 | 0.294 | 1.563 |
-| ss_wcs_lo | 1 (medium) | 96.9 | -20.54 | 26.35 | 3.56 | 6.34 | 6.15 | 6.37 | 6.15 | 41.9 | 0.294 | 1.563 |
-| ss_wcs_lo | 2 (low) | 102.2 | -20.54 | 26.35 | 3.56 | 6.34 | 6.15 | 6.37 | 6.15 | 41.9 | 0.294 | 1.563 |
-| ss_wcs_hi | 0 (high gain) | 12.9 | -17.47 | 27.68 | 3.29 | 6.22 | 6.12 | 6.27 | 6.12 | 27.9 | 0.329 | 1.827 |
-| ss_wcs_hi | 1 (medium) | 29.6 | -17.47 | 27.68 | 3.29 | 6.22 | 6.12 | 6.27 | 6.12 | 27.9 | 0.329 | 1.827 |
-| ss_wcs_hi | 2 (low) | 35.9 | -17.47 | 27.68 | 3.29 | 6.22 | 6.12 | 6.27 | 6.12 | 27.9 | 0.329 | 1.827 |
-| ff_bcs_lo | 0 (high gain) | 252.8 | -15.34 | 27.97 | 2.39 | 5.82 | 6.04 | 5.66 | 6.10 | 63.0 | 0.423 | 1.875 |
-| ff_bcs_lo | 1 (medium) | 262.5 | -15.34 | 27.97 | 2.39 | 5.82 | 6.04 | 5.66 | 6.10 | 63.0 | 0.423 | 1.875 |
-| ff_bcs_lo | 2 (low) | 266.4 | -15.34 | 27.97 | 2.39 | 5.82 | 6.04 | 5.66 | 6.10 | 63.0 | 0.423 | 1.875 |
-| ff_bcs_hi | 0 (high gain) | 192.1 | -12.20 | 29.55 | 2.18 | 5.81 | 6.04 | 5.66 | 6.09 | 49.5 | 0.459 | 2.188 |
-| ff_bcs_hi | 1 (medium) | 204.1 | -12.20 | 29.55 | 2.18 | 5.81 | 6.04 | 5.66 | 6.09 | 49.5 | 0.459 | 2.188 |
-| ff_bcs_hi | 2 (low) | 208.7 | -12.20 | 29.55 | 2.18 | 5.81 | 6.04 | 5.66 | 6.09 | 49.5 | 0.459 | 2.188 |
+| Corner | Mode | M1 (mV) | MC (mV) | MN (mV) | MP (mV) | Least (mV) | Device | Status |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 (high gain) | 133.4 | 140.8 | 532.2 | 342.5 | 133.4 | M1 | met |
+| tt | 1 (medium) | 146.7 | 339.3 | 532.2 | 342.5 | 146.7 | M1 | met |
+| tt | 2 (low) | 152.0 | 428.7 | 532.2 | 342.5 | 152.0 | M1 | met |
+| ss_hot | 0 (high gain) | 128.8 | 192.4 | 442.3 | 356.5 | 128.8 | M1 | met |
+| ss_hot | 1 (medium) | 139.6 | 351.2 | 442.3 | 356.5 | 139.6 | M1 | met |
+| ss_hot | 2 (low) | 144.2 | 423.5 | 442.3 | 356.5 | 144.2 | M1 | met |
+| ff_cold | 0 (high gain) | 135.5 | 87.2 | 625.8 | 337.4 | 87.2 | MC | met |
+| ff_cold | 1 (medium) | 150.4 | 332.0 | 625.8 | 337.4 | 150.4 | M1 | met |
+| ff_cold | 2 (low) | 155.9 | 441.2 | 625.8 | 337.4 | 155.9 | M1 | met |
+| sf | 0 (high gain) | 128.8 | 157.4 | 568.1 | 308.3 | 128.8 | M1 | met |
+| sf | 1 (medium) | 141.4 | 355.8 | 568.1 | 308.3 | 141.4 | M1 | met |
+| sf | 2 (low) | 146.4 | 444.8 | 568.1 | 308.3 | 146.4 | M1 | met |
+| fs | 0 (high gain) | 140.8 | 125.0 | 497.5 | 379.5 | 125.0 | MC | met |
+| fs | 1 (medium) | 154.4 | 324.9 | 497.5 | 379.5 | 154.4 | M1 | met |
+| fs | 2 (low) | 159.9 | 415.1 | 497.5 | 379.5 | 159.9 | M1 | met |
+| ss_cold_lo | 0 (high gain) | 139.4 | 244.4 | 414.8 | 464.7 | 139.4 | M1 | met |
+| ss_cold_lo | 1 (medium) | 147.4 | 408.3 | 414.8 | 464.7 | 147.4 | M1 | met |
+| ss_cold_lo | 2 (low) | 150.7 | 482.3 | 414.8 | 464.7 | 150.7 | M1 | met |
+| ss_cold_hi | 0 (high gain) | 78.4 | 181.9 | 400.0 | 469.5 | 78.4 | M1 | met |
+| ss_cold_hi | 1 (medium) | 88.3 | 381.7 | 400.0 | 469.5 | 88.3 | M1 | met |
+| ss_cold_hi | 2 (low) | 92.3 | 471.9 | 400.0 | 469.5 | 92.3 | M1 | met |
+| ff_hot_low_vdd_lo | 0 (high gain) | 105.6 | 78.1 | 560.1 | 213.7 | 78.1 | MC | met |
+| ff_hot_low_vdd_lo | 1 (medium) | 121.3 | 272.0 | 560.1 | 213.7 | 121.3 | M1 | met |
+| ff_hot_low_vdd_lo | 2 (low) | 127.5 | 359.1 | 560.1 | 213.7 | 127.5 | M1 | met |
+| ff_hot_low_vdd_hi | 0 (high gain) | 35.0 | 12.6 | 543.8 | 220.6 | 12.6 | MC | met |
+| ff_hot_low_vdd_hi | 1 (medium) | 54.8 | 245.3 | 543.8 | 220.6 | 54.8 | M1 | met |
+| ff_hot_low_vdd_hi | 2 (low) | 62.0 | 350.5 | 543.8 | 220.6 | 62.0 | M1 | met |
+| ss_wcs_lo | 0 (high gain) | 83.8 | 145.6 | 442.3 | 356.5 | 83.8 | M1 | met |
+| ss_wcs_lo | 1 (medium) | 96.9 | 332.0 | 442.3 | 356.5 | 96.9 | M1 | met |
+| ss_wcs_lo | 2 (low) | 102.2 | 416.5 | 442.3 | 356.5 | 102.2 | M1 | met |
+| ss_wcs_hi | 0 (high gain) | 13.5 | 79.3 | 426.2 | 363.0 | 13.5 | M1 | met |
+| ss_wcs_hi | 1 (medium) | 29.6 | 304.7 | 426.2 | 363.0 | 29.6 | M1 | met |
+| ss_wcs_hi | 2 (low) | 35.9 | 407.2 | 426.2 | 363.0 | 35.9 | M1 | met |
+| ff_bcs_lo | 0 (high gain) | 252.4 | 206.3 | 640.7 | 332.3 | 206.3 | MC | met |
+| ff_bcs_lo | 1 (medium) | 262.3 | 380.3 | 640.7 | 332.3 | 262.3 | M1 | met |
+| ff_bcs_lo | 2 (low) | 266.3 | 457.9 | 640.7 | 332.3 | 266.3 | M1 | met |
+| ff_bcs_hi | 0 (high gain) | 191.7 | 144.0 | 625.8 | 337.4 | 144.0 | MC | met |
+| ff_bcs_hi | 1 (medium) | 203.8 | 354.5 | 625.8 | 337.4 | 203.8 | M1 | met |
+| ff_bcs_hi | 2 (low) | 208.6 | 448.4 | 625.8 | 337.4 | 208.6 | M1 | met |
 
-Every margin holds. The least at the locked corners is MC's 85.8 mV at ff_cold in high gain, and at the crossings MC's 5.7 mV at ff_hot_low_vdd_hi. There M1 and MC share 39.9 mV in high gain, because RL drops most of the supply at 1.14 V with 11 uA references, and no gate bias gives both 50 mV. That crossing is not a locked corner and its margins are above zero, but 50 mV there needs headroom from RL or RD, which is not found yet. MN and MP keep at least 213 mV everywhere, and the medium and low modes, with less drop across the load, give MC 240 mV or more.
+Every margin holds. The least at the locked corners is MC's 87.2 mV at ff_cold in high gain, and at the crossings MC's 12.6 mV at ff_hot_low_vdd_hi. There M1 and MC share 47.6 mV in high gain, because RL drops most of the supply at 1.14 V with 11 uA references, and no gate bias gives both 50 mV. That crossing is not a locked corner and its margins are above zero, but 50 mV there needs headroom from RL or RD, which is not found yet. MN and MP keep at least 213 mV everywhere, and the medium and low modes, with less drop across the load, give MC 240 mV or more.
 
 ## Testbenches
 
@@ -222,13 +197,13 @@ Every deck feeds IBIAS and ITUNE from `{ibias}` and `{itune}`, loads RFOUT with 
 
 The benches run on the netlist extracted from the layout, in which the devices are renumbered and the inner nets named afresh. A probe of a device or of an unlabelled net would then stop ngspice with "no such device" or "no such vector" and void the run. The benches therefore print figures of the pins and of VA alone (the supply current, v(RFIN), v(RFOUT) and v(VA)), and VA is labelled in the top cell as a probe that adds no port. The extracted netlist holds some 6000 nodes, most of them from the wire resistance, so every deck but the noise deck sets `.options klu`. KLU gave the same figures as the default solver to the last printed digit and ran an sp deck four times faster, and ngspice does not run a noise analysis with it. The five benches were run with `signoff sim signoff/lna.toml BENCH --schematic --corner tt --samples 0` on the netlist of commit a677f35 and on a copy of it with every device and every inner net but VA renamed, and gave the same figures on both.
 
-Device figures are taken on the schematic only, by `studies/lna_devices.sh`. It runs studies/lna_devices.sp in high gain at the five locked corners with `signoff sim --schematic --samples 0`, through studies/lna_devices.toml, which adds the deck to signoff/lna.toml as the bench `devices`. The deck prints the currents of M1 and of the inverter (MN's drain current), the VDS of M1 and of the cascode, the cascode's gate VC, RFIN and the inverter output, and the shares of the output noise at 1 GHz. Its run on the netlist of commit d304cb9 gives the operating-point table under Results on the schematic at every corner, and these noise shares.
+Device figures are taken on the schematic only, by `studies/lna_devices.sh`. It runs studies/lna_devices.sp in high gain at the five locked corners with `signoff sim --schematic --samples 0`, through studies/lna_devices.toml, which adds the deck to signoff/lna.toml as the bench `devices`. The deck prints the currents of M1 and of the inverter (MN's drain current), the VDS of M1 and of the cascode, the cascode's gate VC, RFIN and the inverter output, and the shares of the output noise at 1 GHz. Its run on the netlist of commit 80ab08c gives the operating-point table under Results on the schematic at every corner, and these noise shares.
 
 | share of the output noise, % | tt | ss_hot | ff_cold | sf | fs |
 | --- | --- | --- | --- | --- | --- |
-| MP | 40.8 | 37.6 | 44.0 | 40.7 | 41.1 |
-| MN | 23.7 | 22.5 | 24.1 | 24.2 | 23.5 |
-| M1 | 15.0 | 16.8 | 13.4 | 14.8 | 15.0 |
+| MP | 40.9 | 37.8 | 44.0 | 40.8 | 41.2 |
+| MN | 23.8 | 22.6 | 24.2 | 24.2 | 23.6 |
+| M1 | 15.1 | 16.9 | 13.4 | 14.8 | 15.0 |
 | RD | 4.9 | 4.4 | 5.4 | 5.0 | 4.9 |
 | RA | 2.4 | 3.0 | 2.0 | 2.4 | 2.5 |
 
@@ -240,25 +215,25 @@ Note that the rppd model (r3_cmc) prints a warning at the operating point that t
 
 ## Blocks
 
-The layout is drawn in two levels. `designs/lna/blocks.py` draws four blocks and the five coupling and decoupling arrays from the device list in `designs/lna/sizing.py`, each a cell with its own rings and pin labels, and `make lna` writes them to `build/lna/blocks/` with their netlists. The top cell that places and joins them is not drawn yet. Every device carries its name from the list, and every dummy is named after the device beside it with `_DL` or `_DR`.
+The layout is drawn in two levels. `designs/lna/blocks.py` draws four blocks and the five coupling and decoupling arrays from the device list in `designs/lna/sizing.py`, each a cell with its own rings and pin labels, and `make lna` writes them to `build/lna/blocks/` with their netlists. The top cell places and joins them (Layout below). Every device carries its name from the list, and every dummy is named after the device beside it with `_DL` or `_DR`.
 
 | cell | devices | rings | ports |
 | --- | --- | --- | --- |
 | lna_stage | M1 and MC in one row sharing D1, RD left of M1's source | p+ around each | RFIN RFOUT G1 VC VSS |
 | lna_inverter | MN in 4 rows of 15 fingers, MP in 5 rows of 30 above it | p+ around MN, n+ in NWell around MP | VSS VDD VA GN GP |
-| lna_load | the RL bank (RLF, RL1, RL2), MS1, CL1 and CL2 along its top edge, MS2 past its end | p+ around the bank, n+ in NWell around each switch | RFOUT SEL1 SEL2 VDD VSS |
+| lna_load | the RL bank (RLF, RL1, RL2), MS2 and MS1 past its end at its foot, CL2 and CL1 above them | p+ around the bank, n+ in NWell around each switch | RFOUT SEL1 SEL2 VDD VSS |
 | lna_bias | M1R, MNR and MNB0 to MNB6 in one ring, RDR over them, RB1, RBN, RBP and RA beside them, MPR, then MCA and MCB in one ring with RCA and RCB | p+ around each nmos group and string, n+ in NWell around MPR | VR VC GN G1 GP VA IBIAS ITUNE VDD VSS |
 | lna_cn, lna_cp, lna_cg, lna_cr, lna_cc | the MIM arrays CN, CP, CG, CR and CC at their sized units | none | PLUS MINUS |
 
 MC's drain is the right end of the stage, so that it can lie next to the bank's OUT strap in the top cell. The long bias resistors are drawn as single 40 um segments, as listed. Folding them into four columns would add about 2 % of heads and change the device list.
 
-The sizes below are from `signoff run signoff/lna_blocks.toml` on commit d304cb9, which ended SIGNOFF PASS (DRC, LVS and extraction with wire resistance on all nine cells). The area is signoff's LVS figure, and width and height are the bounding box of the GDS.
+The sizes below are from `signoff run signoff/lna_blocks.toml` at commit 80ab08c, whose DRC, LVS and extraction with wire resistance pass on all nine cells. The area is signoff's LVS figure, and width and height are the bounding box of the GDS.
 
 | cell | width (um) | height (um) | area (um2) |
 | --- | --- | --- | --- |
 | lna_stage | 28.51 | 14.22 | 405.4 |
 | lna_inverter | 22.63 | 35.11 | 794.5 |
-| lna_load | 109.41 | 23.08 | 2525.2 |
+| lna_load | 66.06 | 24.78 | 1637.0 |
 | lna_bias | 62.40 | 62.94 | 3927.5 |
 | lna_cn | 83.00 | 83.00 | 6889.0 |
 | lna_cp | 91.00 | 91.00 | 8281.0 |
@@ -300,15 +275,15 @@ The MN figure was checked once by hand with Magic's extraction values for SG13G2
 | CP | 21.08 | -97.70 | 112.08 | -6.70 |
 | CG | -34.14 | 0.00 | -0.34 | 33.80 |
 | inverter | 2.66 | 0.00 | 25.29 | 35.11 |
-| stage | 28.29 | 2.38 | 56.80 | 16.60 |
-| load | 57.80 | 0.00 | 167.21 | 23.08 |
+| stage | 28.29 | 1.05 | 56.80 | 15.27 |
+| load | 57.80 | 0.00 | 123.86 | 24.78 |
 | bias | 0.00 | 44.11 | 62.40 | 107.05 |
 | CR | 65.40 | 44.11 | 108.40 | 87.11 |
 | CC | -24.80 | 44.11 | -3.00 | 65.91 |
 
 ![lna](pictures/lna.png)
 
-The cell is 235.1 um wide and 204.8 um high (48 143 um2, against the stretch row area of 5900 um2). Most of it is the MIM arrays and the space that their placement leaves beside the bias block and CR.
+The cell is 191.8 um wide and 204.8 um high (39 267 um2, against the stretch row area of 5900 um2). Most of it is the MIM arrays and the space that their placement leaves beside the bias block and CR.
 
 | net | path | metal | width (um) | route |
 | --- | --- | --- | --- | --- |
@@ -323,12 +298,12 @@ The cell is 235.1 um wide and 204.8 um high (48 143 um2, against the stretch row
 | VR | vr | TopMetal1 | 1.64 | the bias block's VR rail to CR's top plate |
 | VC | vc | Metal5 | 1.0 | the bias block's VC wire straight down across the channel to MC's gates |
 | VC | vc_decoupling | TopMetal1 | 1.64 | CC's top plate across the bias block to the top of vc |
-| VDD | rail and three paths | TopMetal1 | 1.64 to 3.0 | a rail in the channel, joined to the inverter's bus, the load's switch ring and MPR's ring |
+| VDD | rail and three paths | TopMetal1 | 1.64 to 3.0 | a rail in the channel, joined to the inverter's bus, the load's fixed-string line and MPR's ring |
 | VSS | three rails and six paths | Metal3, Metal5 | 1.0 to 3.0 | a rail in the channel and one under the rf row, joined beyond the load, to the inverter's bus and every ring |
 
 Each supply is labelled once, on the inverter's own bus, and its rails are pins for paths that carry no label (`rail(..., port=False)`). The extracted netlist puts the port node where the label is, so the inverter's 1.3 mA reaches its pin without crossing the rails. The inverter's VSS bus rises to the channel rail 10 um from the bias block's ring, so MN's sources and those of its copy in the bias block are joined by a short length of rail that carries only the copy's current. In a first drawing every rail carried a label and the inverter's VSS bus went down to the rail under the rf row, which reached the bias block only through the rail beyond the load. After extraction the inverter then carried about 20 % less current, and power at tt fell from 1.90 to 1.54 mW.
 
-`make check-rules` runs the project's own rules on lna.gds: LU.b is met with 6.26 um at most from N+ to a tie, the least wide-metal spaces are 0.40 um on Metal3 and 0.34 um on Metal5, and every gate lies in a closed ring of its type. signoff's DRC finds no violation, and its LVS matches 191 devices and 8 ports (the list of `sizing.py` and the dummies of every array). `tests/test_lna.py` compares the placed netlist with the list device by device, as tests/test_lna_blocks.py does for the blocks, and fails on a copy of the list without CG.
+`make check-rules` runs the project's own rules on lna.gds: LU.b is met with 6.26 um at most from N+ to a tie, the least wide-metal spaces are 0.40 um on Metal3 and 0.34 um on Metal5, and every gate lies in a closed ring of its type. signoff's DRC finds no violation, and its LVS matches 176 devices and 8 ports (the list of `sizing.py` and the dummies of every array). `tests/test_lna.py` compares the placed netlist with the list device by device, as tests/test_lna_blocks.py does for the blocks, and fails on a copy of the list without CG.
 
 ### Parasitic budget
 
@@ -336,61 +311,96 @@ Each figure is read from signoff's extracted netlist by `benches/lna/parasitics.
 
 | row | figure | budget | status |
 | --- | --- | --- | --- |
-| rfout_cap | 24.6 fF | 15 fF | listed |
-| rfin_cap | 184.6 fF | 100 fF | listed |
-| va_cap | 131.1 fF | 30 fF | listed |
-| rfin_feed_cn | 0.134 ohm | 0.5 ohm | met |
-| rfin_feed_cp | 0.042 ohm | 0.5 ohm | met |
-| rail_vdd | 0.234 ohm | 0.5 ohm | met |
-| rail_vss | 0.448 ohm | 0.5 ohm | met |
-| m1_source | 17.6 ohm | 5 ohm | listed |
+| rfout_cap | 15.6 fF | 15 fF | listed |
+| rfin_cap | 72.0 fF | 100 fF | met |
+| va_cap | 131.0 fF | 15 fF | listed |
+| rfin_feed_cn | 0.036 ohm | 0.25 ohm | met |
+| rfin_feed_cp | 0.010 ohm | 0.25 ohm | met |
+| rail_vdd | 0.234 ohm | 0.25 ohm | met |
+| rail_vss | 0.448 ohm | 0.25 ohm | listed |
+| m1_source | 5.38 ohm | 2.5 ohm | listed |
 
-The blocks alone were last measured at commit 9b92464, where the load gave 20.3 fF of RFOUT and the stage 2.6 fF, the inverter 103.8 fF of VA, and the stage 14.7 ohm of M1's source path. RFIN's capacitance is mostly the bottom plates of CN and CP over the substrate, which grew from 116.8 fF with the larger arrays of Room in NF at ss_hot.
+The budgets of VA and of the resistances are half the plan's, because NF at ss_hot pays for all of them at once. In the blocks' run at commit 80ab08c the load gives 11.4 fF of RFOUT and the stage 3.6 fF, and the inverter 103.8 fF of VA. RFIN holds 72.0 fF since the coupling arrays' top plates face it.
 
 The gate path of M1 (budget 5 ohm) runs between inner nets, G1 and CG's top plate, with no pin of the LNA to measure from, so it is not held on the whole cell. It is to be held on the stage alone, in signoff/lna_blocks.toml, where no row covers it yet. The top cell adds little of its own. The VA route round the bias block and CG's bottom plate give most of the 27 fF that VA carries beyond the inverter, and the rfin path and rail about 3 ohm of M1's source path. The blocks are brought within their shares in a later step, and each listed row stays in signoff/pending with its figure until then.
 
-The RFOUT figure was also worked from the output pole by `studies/lna_rfout_cap.sh` at tt in high gain, in a run on the layout before the cascode bias, when the sum was 23.6 fF. On the placed schematic the pole (ac.pole_ghz) is 0.2730 GHz, and 0.2495 GHz with 20 fF added at RFOUT, which gives a node of 212.5 fF with cload and 1/pole linear in the added capacitance (40 fF added works back to 39.05 fF). The extracted pole of 0.2517 GHz then stands for 18.0 fF added, against the 23.6 fF summed, a ratio of 0.76. The two do not agree within the 20 % that the check asks. The study traced the difference on scratch copies of the extracted netlist. Of the 23.6 fF, 8.1 fF couples RFOUT to the load's own nodes (T1 4.1 fF, T2 1.1 fF and the string taps 2.9 fF), which follow RFOUT in high gain, where the switches are off and CL1 and CL2 tie T1 and T2 to RFOUT. Removing them moved the pole by the equivalent of 0.9 fF, while removing the 13.9 fF to VSS and VDD moved it by 14.2 fF. The rest is the net of two large effects of opposite sign, the extracted devices' own models (pre_layout=0, rppd postsim=1) and the wire resistance, which lowers the peak gain from which the pole is measured. So the summed figure overstates the load on the pole, and rfout_cap is kept on the sum, which is the stricter of the two.
+The RFOUT figure was also worked from the output pole by `studies/lna_rfout_cap.sh` at tt in high gain, in a run on the layout before the cascode bias, when the sum was 23.6 fF. On the placed schematic the pole (ac.pole_ghz) is 0.2730 GHz, and 0.2495 GHz with 20 fF added at RFOUT, which gives a node of 212.5 fF with cload and 1/pole linear in the added capacitance (40 fF added works back to 39.05 fF). The extracted pole of 0.2517 GHz then stands for 18.0 fF added, against the 23.6 fF summed, a ratio of 0.76. The two do not agree within the 20 % that the check asks. The study traced the difference on scratch copies of the extracted netlist. Of the 23.6 fF, 8.1 fF couples RFOUT to the load's own nodes (T1 4.1 fF, T2 1.1 fF and the string taps 2.9 fF), which follow RFOUT in high gain, where the switches are off and CL1 and CL2 tie T1 and T2 to RFOUT. Removing them moved the pole by the equivalent of 0.9 fF, while removing the 13.9 fF to VSS and VDD moved it by 14.2 fF. The rest is the net of two large effects of opposite sign, the extracted devices' own models (pre_layout=0, rppd postsim=1) and the wire resistance, which lowers the peak gain from which the pole is measured. So the summed figure overstates the load on the pole, and rfout_cap is kept on the sum, which is the stricter of the two. The pole also takes in more than RFOUT's own node: a current driven into RFOUT (Gain over the band) finds 121.6 fF with cload at 0.46 GHz at tt in high gain after extraction, not the 212.5 fF that the pole works back to.
 
 ### Results after extraction
 
-The table gives the worst figure of every row on the placed schematic and on the extracted netlist, with where each lies, from `python3 studies/lna_rows.py`. The schematic figures are from `studies/lna_schematic.sh` (signoff/lna.toml with the layout left out, so that every row is held by its item ROW/schematic) and the extracted figures from `signoff run signoff/lna.toml`, both at commit d304cb9.
+The table gives the worst figure of every row on the placed schematic and on the extracted netlist, with where each lies, as printed by `python3 studies/lna_rows.py`. The schematic figures are from `studies/lna_schematic.sh` (signoff/lna.toml with the layout left out, so that every row is held by its item ROW/schematic) and the extracted figures from `signoff run signoff/lna.toml`, both at commit 80ab08c.
 
-| row | limit | placed schematic | where | extracted | where |
-| --- | --- | --- | --- | --- | --- |
-| s11, dB | at most -10 | -11.20 | ff_cold, low gain | -12.65 | ff_cold, low gain |
-| gain, dB | at least 20 | 25.26 | ss_hot | 22.07 | ss_hot |
-| nf, dB | at most 4 | 3.726 | ss_hot | 4.408 | ss_hot |
-| step_hm, dB | 5 to 7 | 6.484 | ff_cold | 4.695 | ss_hot |
-| step_ml, dB | 5 to 7 | 6.364 | ff_cold | 4.824 | ss_hot |
-| step_hm_mc, dB | 5 to 7 | 6.081 | tt, sample 9 | 5.082 | tt, sample 8 |
-| step_ml_mc, dB | 5 to 7 | 6.121 | tt, sample 14 | 5.086 | tt, sample 20 |
-| k | above 1 | 40.13 | ff_cold | 40.18 | ff_cold |
-| delta | at most 1 | 0.433 | ff_cold | 0.434 | ss_hot |
-| power, mW | at most 2.4 | 2.185 | ff_cold, low gain | 2.223 | ff_cold, low gain |
-| power_mc, mW | at most 2.4 | 2.311 | ff_cold, low gain, sample 18 | 2.302 | ff_cold, low gain, sample 21 |
-| nf_mc, dB | at most 4 | 3.851 | ss_hot, sample 22 | 4.460 | ss_hot, sample 30 |
-| s11_mc, dB | at most -10 | -10.79 | ff_cold, low gain, sample 27 | -12.18 | ff_cold, low gain, sample 18 |
-| gain_mc, dB | at least 20 | 24.58 | ss_hot, sample 22 | 21.82 | ss_hot, sample 13 |
-| step_hm_band, dB | 5 to 7 | 6.581 | ff_cold | 4.229 | ss_hot |
-| step_ml_band, dB | 5 to 7 | 6.388 | ff_cold | 4.021 | ss_hot |
-| gain_band (stretch), dB | at least 20 | 17.26 | ss_hot | 11.65 | ss_hot |
-| nf_low (stretch), dB | at most 2 | 3.726 | ss_hot | 4.408 | ss_hot |
+| Row | Limit | Unit | Schematic | Where | Extracted | Where | Extracted meets |
+|---|---|---|---|---|---|---|---|
+| s11 | at most -10 | dB | -11.195 | ff_cold mode=2 | -12.04 | ff_cold mode=2 | yes |
+| gain | at least 20 | dB | 26.671 | ss_hot mode=0 | 23.721 | ss_hot mode=0 | yes |
+| nf | at most 4 | dB | 3.7162 | ss_hot mode=0 | 4.3338 | ss_hot mode=0 | no |
+| step_hm | 5 to 7 | dB | 7.6951 | ff_cold | 6.5269 | ff_cold | yes |
+| step_ml | 5 to 7 | dB | 7.4565 | ff_cold | 6.627 | ff_cold | yes |
+| step_hm_mc | 5 to 7 | dB | 7.2096 | tt sample 15 | 6.069 | tt sample 22 | yes |
+| step_ml_mc | 5 to 7 | dB | 7.1323 | tt sample 28 | 6.304 | tt sample 10 | yes |
+| k | at least 1 |  | 40.403 | ff_cold mode=0 | 38.477 | ff_cold mode=0 | yes |
+| delta | at most 1 |  | 0.43247 | ff_cold mode=0 | 0.43385 | ss_hot mode=0 | yes |
+| power | at most 2.4 | mW | 2.1848 | ff_cold mode=2 | 2.2253 | ff_cold mode=2 | yes |
+| gain_band | at least 20 | dB | 19.219 | ss_hot mode=0 | 13.604 | ss_hot mode=0 | no |
+| nf_low (stretch) | at most 2 | dB | 3.7162 | ss_hot mode=0 | 4.3338 | ss_hot mode=0 | no |
+| iip3_lg (stretch) | at least -10 | dBm | not run |  | not run |  | not run |
+| p1db_lg (stretch) | at least -15 | dBm | not run |  | not run |  | not run |
+| area (stretch) | at most 5900 | um2 | not run |  | 39267 | the bounding box of lna | no |
+| power_mc | at most 2.4 | mW | 2.3107 | ff_cold mode=2 sample 7 | 2.3124 | ff_cold mode=2 sample 17 | yes |
+| nf_mc | at most 4 | dB | 3.796 | ss_hot mode=0 sample 25 | 4.4095 | ss_hot mode=0 sample 11 | no |
+| s11_mc | at most -10 | dB | -10.679 | ff_cold mode=2 sample 23 | -11.713 | ff_cold mode=2 sample 18 | yes |
+| gain_mc | at least 20 | dB | 26.41 | ss_hot mode=0 sample 28 | 23.407 | ss_hot mode=0 sample 11 | yes |
+| step_hm_band | 5 to 7 | dB | 8.183 | ff_cold | 5.095 | ss_hot | yes |
+| step_ml_band | 5 to 7 | dB | 7.6492 | ff_cold | 5.1791 | ss_hot | yes |
+| rfout_cap | at most 15 | fF | not run |  | 15.628 | tt | no |
+| rfin_cap | at most 100 | fF | not run |  | 72.014 | tt | yes |
+| va_cap | at most 15 | fF | not run |  | 131.01 | tt | no |
+| rfin_feed_cn | at most 0.25 | ohm | not run |  | 0.035864 | tt | yes |
+| rfin_feed_cp | at most 0.25 | ohm | not run |  | 0.010314 | tt | yes |
+| rail_vdd | at most 0.25 | ohm | not run |  | 0.23352 | tt | yes |
+| rail_vss | at most 0.25 | ohm | not run |  | 0.44765 | tt | no |
+| m1_source | at most 2.5 | ohm | not run |  | 5.3846 | tt | no |
 
-Rows not named otherwise are in high gain. s11, gain, the steps over mismatch, k, delta, power and the rows over mismatch of power, S11 and gain are met after extraction. NF at ss_hot (4.408 dB, 3.45 dB at tt), the steps at ss_hot (4.69 and 4.82 dB, 5.09 dB at tt) and the band steps are missed, and stay in signoff/pending with these figures. They follow the parasitic rows above. VA's 131 fF lowers the boost at 1 GHz at tt from 7.98 to 7.14, which costs gain and NF, and the load's capacitance on RFOUT and its switch nodes shrinks the steps, most at ss_hot and at 2.2 GHz. The placed schematic differs from the flat one of Results on the schematic by the dummies of the arrays, and its 30 samples draw other values, so nf_mc reads 3.851 dB on the placed schematic against 3.770 dB on the flat one.
+Rows not named otherwise are in high gain. S11, the gain at 1 GHz, the steps at 1 GHz, over mismatch and over the band, K, delta, power and the rows over mismatch of power, S11 and gain are met after extraction. NF at ss_hot (4.334 dB, 3.39 dB at tt) and the gain over the band (13.60 dB at ss_hot, 16.24 dB at tt) are missed, and stay in signoff/pending with these figures, as do the parasitic rows above that are listed. VA's 131 fF lowers the boost, which costs gain and NF, most at 2.2 GHz. The extraction lowers the steps by about 1 dB, and the load is sized for that, so on the placed schematic the steps lie above 7 dB at ff_cold. The placed schematic differs from the flat one of Results on the schematic by the dummies of the arrays, and its 30 samples draw other values, so nf_mc reads 3.796 dB on the placed schematic against 3.759 dB on the flat one.
+
+### Gain over the band
+
+The specification's gain row holds over the band that the LNA serves, and the lock holds it as gain_band, the least |v(RFOUT)/v(RFIN)| from 0.46 to 2.2 GHz in high gain. After extraction it is least at 2.2 GHz and below 20 dB at every corner. `studies/lna_band_gain.sh` runs studies/lna_band_gain.sp on the extracted netlist in high gain at the five corners. The deck prints the gain and the boost at both band edges, the capacitance and resistance of RFOUT with cload, from a current driven into RFOUT with the source at rest, and the transconductance into the load, which is the gain over the magnitude of RFOUT's impedance. The table is as the script prints it, from its run at commit 80ab08c.
+
+| corner | gain 0.46 GHz, dB | gain 2.2 GHz, dB | boost 0.46 GHz | boost 2.2 GHz | RFOUT 0.46 GHz, fF | RFOUT 2.2 GHz, fF | RFOUT 2.2 GHz, ohm | gm 0.46 GHz, mS | gm 2.2 GHz, mS |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 31.73 | 16.24 | 8.761 | 4.366 | 121.57 | 118.59 | 1925.30 | 23.15 | 11.15 |
+| ss_hot | 28.97 | 13.61 | 7.665 | 3.755 | 122.37 | 118.86 | 1776.50 | 17.85 | 8.32 |
+| ff_cold | 34.57 | 18.82 | 9.964 | 4.983 | 120.78 | 118.36 | 2083.20 | 30.45 | 14.88 |
+| sf | 31.98 | 16.44 | 8.873 | 4.403 | 121.20 | 118.33 | 1933.60 | 23.77 | 11.39 |
+| fs | 31.74 | 16.24 | 8.723 | 4.342 | 121.80 | 118.78 | 1921.70 | 23.21 | 11.17 |
+
+At ss_hot RFOUT's 118.86 fF and 1776.5 ohm make an impedance of 576 ohm at 2.2 GHz, and the gain of 13.61 dB (4.79) over it is 8.32 mS, as printed. The transconductance falls from 17.85 mS at 0.46 GHz to 8.32 mS at 2.2 GHz because the boost falls from 7.67 to 3.75. Worked as one pole, the two boosts put the boost's pole at 1.12 GHz and its low-frequency value at 8.3, a gain-bandwidth of 9.3 GHz, which is the inverter's GM over the capacitance of VA (MN's and MP's drains, the 131 fF of va_cap and M1's gate through CG). 20 dB at 2.2 GHz asks for a product of 10. With cload alone on RFOUT at the same resistance, the impedance would be 1122 ohm and the gain 19.4 dB, so no load reaches the row while the boost falls as it does. With RFOUT as it is, the transconductance at 2.2 GHz would have to double to 17.4 mS, about its value at 0.46 GHz, which S11 at ff_cold bounds (-12.04 dB in low gain), and power (2.312 mW over mismatch against 2.4 mW) leaves the inverter no current for a wider gain-bandwidth.
+
+The row is a row of the locked limits, to which the project adds no out_of_reach records, so its attempts are recorded here and the row stays in signoff/pending with its figure. Each attempt was built, extracted by `signoff run signoff/lna.toml --only drc,lvs,pex`, and run with the sweeps of the ac and steps benches at the five corners. Attempts 2 and 3 are not in the tree.
+
+| attempt | change | gain_band at ss_hot, dB | other rows | kept |
+| --- | --- | --- | --- | --- |
+| start | the load of 2 x 2.4 um segments, RL1 in 2 strings of 10, switches of 16 and 14 fingers (commit 1468b83) | 11.84 | steps at ss_hot 4.70 and 4.82 dB, band steps 4.23 and 4.02 dB | |
+| 1 | the bank of 1 x 1.07 um segments in strings of 6, 5 and 2 x 5, switches of 7 and 8 fingers, CL1 9.25 and CL2 13.4 um, the switches past the bank's end | 14.24 | step_hm_band 4.67 dB and step_ml_band 4.60 dB at ss_hot | retuned |
+| 1, retuned | switches of 10 and 12 fingers, CL1 10.0 and CL2 15.5 um | 13.60 | every step row met, 5.10 to 6.63 dB | yes |
+| 2 | attempt 1 with MP at 120 fingers in 4 rows and MPR at 3.2 um | 14.70 | VA's wiring 116.5 fF, rail_vdd 0.279 ohm against 0.25 ohm | no |
+| 3 | the retuned load with RA at 5.75 um, at 6.5 um, or with MC at 5 fingers | 13.64, 13.67, 13.62 | S11 at ff_cold -11.60 and -11.26 dB with the longer RA | no |
 
 ### Faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project before `make lna`, and a [[fault]] entry of signoff/lna.toml. The results are from `signoff run signoff/lna.toml` at commit d304cb9, which ran every entry.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project before `make lna`, and a [[fault]] entry of signoff/lna.toml. The results are from `signoff run signoff/lna.toml` at commit 80ab08c with its documents, which ran every entry.
 
 | fault | patch | must fail | result |
 | --- | --- | --- | --- |
-| m1_half_width | M1 at 10 fingers in sizing.py, its replica unchanged | spec:s11 | escapes, S11 -12.60 dB at worst (ss_hot, medium gain), listed |
+| m1_half_width | M1 at 10 fingers in sizing.py, its replica unchanged | spec:s11 | escapes, S11 -12.79 dB at worst (ss_hot, high gain), listed |
 | open_gate_lvs | the path `gate` left out of build.py | lvs | caught, CG's top plate is a net of its own |
-| open_gate_gain | the same | spec:gain | caught, gain 0.97 dB at best |
-| rl_segment_missing | RL1_0_4 left undrawn and out of the netlist, so one string of RL1 is open | spec:step_hm_mc | caught, step_hm 4.722 to 4.746 dB at tt over mismatch |
-| rl_segment_rejoined | RL1_0_4 strapped across on Metal1 and its ends joined, so the string is one segment shorter | spec:step_hm_mc | escapes, step_hm 5.117 to 5.138 dB at tt over mismatch, listed |
+| open_gate_gain | the same | spec:gain | caught, gain 1.22 dB at best |
+| rl_segment_missing | RL1_0_4 left undrawn and out of the netlist, so the single string of RL1 is open | spec:step_hm | caught, step_hm 4.856 dB at ss_hot |
+| rl_segment_rejoined | RL1_0_4 strapped across on Metal1 and its ends joined, so the string is one segment shorter | spec:step_hm_mc | escapes, step_hm 6.225 to 6.266 dB at tt over mismatch, listed |
 
-The RL faults name step_hm_mc, the step at tt over mismatch, which holds from 5.082 to 5.103 dB without a fault, because step_hm itself is missed at ss_hot without any fault and signoff then counts no catch. In an earlier run with step_hm named, the open string gave 4.32 to 4.80 dB at four corners and 5.10 dB at ff_cold. At 1 GHz CL1 carries most of branch 1's admittance, so the open string moves the step by only 0.36 dB, and the string one segment shorter by 0.035 dB. Case 19 of the design review found 0.2 to 0.5 dB for a string of five segments, of which one segment is a larger share than of RL1's ten. An earlier form of the rejoined patch drew the row one column short, which moved the load's paths and failed the build, so the patch straps the segment across and keeps the row as drawn.
+With RL1 open, CL1 and the switch still carry branch 1 at 1 GHz, so the step falls from 5.56 to 4.86 dB at ss_hot and lies between 4.86 and 6.03 dB over the five corners. The string one segment shorter raises step_hm_mc at tt from 6.03 to 6.07 dB without the fault to 6.23 to 6.27 dB, within the row. An earlier form of the rejoined patch drew the row one column short, which moved the load's paths and failed the build, so the patch straps the segment across and keeps the row as drawn.
 
 ## Not done yet
 
